@@ -1,0 +1,157 @@
+* Chopped CCIA
+
+.subckt ccia vdda vssa inp inn vop von vcm ib atp chop chopb orst orstb short shortb conn connb g64 g64b mon monb
+
+* input connect
+xcon_pn in_p conn inp vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcon_pp in_p connb inp vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcon_nn in_n conn inn vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcon_np in_n connb inn vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* input short
+xsh_pn in_p short vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsh_pp in_p shortb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsh_nn in_n short vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsh_np in_n shortb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* CH1
+* Wide low-threshold gates keep conn and CH1 below about 1 kOhm a side at ss_cold, because their resistance adds to the input noise.
+xch1_1n cin_p chop in_p vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xch1_1p cin_p chopb in_p vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xch1_2n cin_n chop in_n vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xch1_2p cin_n chopb in_n vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xch1_3n cin_p chopb in_n vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xch1_3p cin_p chop in_n vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xch1_4n cin_n chopb in_p vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xch1_4p cin_n chop in_p vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* CIN
+* The kit's mf scales only the mismatch of a MIM capacitor, so m sets the 64 units and mf their matching.
+xcin_p cin_p gate_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=64 m=64
+xcin_n cin_n gate_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=64 m=64
+
+* CFB
+xcfb_p fb_p gate_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1
+xcfb_n fb_n gate_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1
+* The three gain-16 units go to vcm at gain 64 rather than float.
+xcf3_p fb3_p gate_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=3 m=3
+xcf3_n fb3_n gate_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=3 m=3
+xg16_pn fb3_p g64b fb_p vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg16_pp fb3_p g64 fb_p vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xg16_nn fb3_n g64b fb_n vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg16_np fb3_n g64 fb_n vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xg64_pn fb3_p g64 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xg64_pp fb3_p g64b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg64_nn fb3_n g64 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xg64_np fb3_n g64b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CH3
+xch3_1n fb_p chop von vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch3_1p fb_p chopb von vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xch3_2n fb_n chop vop vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch3_2p fb_n chopb vop vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xch3_3n fb_p chopb vop vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch3_3p fb_p chop vop vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xch3_4n fb_n chopb von vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch3_4p fb_n chop von vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pseudo-resistors
+xpi_p1 gate_p mid_p mid_p vcmi sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpi_p2 vcmi mid_p mid_p vcmi sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpi_n1 gate_n mid_n mid_n vcmi sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpi_n2 vcmi mid_n mid_n vcmi sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* OTA reset
+* PMOS with its well on vcmi, so that every junction on the OTA inputs returns to vcmi.
+xrs_p gate_p orstb vcmi vcmi sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs_n gate_n orstb vcmi vcmi sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The outputs are shorted together rather than tied to vcm, so that no common-mode current flows into the shared vcm divider. The CMFB holds them at vcm.
+xro_n vop orst von vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xro_p vop orstb von vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bias input
+xm0 ib ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* tail
+xm5 tail_mid ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=172.8 l=4 nf=1 ad=50.11 as=50.11 pd=346.2 ps=346.2
+xm6 tail vpc tail_mid vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* tail monitor
+xm7 mon_mid ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=17.28 l=4 nf=1 ad=5.011 as=5.011 pd=35.14 ps=35.14
+xm8 mon_drain vpc mon_mid vdda sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.5 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmon_n atp mon mon_drain vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmon_p atp monb mon_drain vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair
+* Weak inversion at W/L 800 gives the gm/Id that settling needs at ss_cold, and L of 1 um the output resistance that the DC gain needs.
+xm1 fold_a gate_p tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=1 ad=232 as=232 pd=1601 ps=1601
+xm2 fold_b gate_n tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=1 ad=232 as=232 pd=1601 ps=1601
+
+* folding sinks
+* Long channel, because their flicker noise at the chopper frequency sets the input noise.
+xm3 fold_a vbn vssa vssa sky130_fd_pr__nfet_01v8 w=67 l=12 nf=1 ad=19.43 as=19.43 pd=134.6 ps=134.6
+xm4 fold_b vbn vssa vssa sky130_fd_pr__nfet_01v8 w=67 l=12 nf=1 ad=19.43 as=19.43 pd=134.6 ps=134.6
+
+* CH2n
+xch2n_1 fold_a chop ncs_n vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch2n_2 fold_b chop ncs_p vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch2n_3 fold_a chopb ncs_p vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch2n_4 fold_b chopb ncs_n vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NMOS cascodes
+* Long, because the fold nodes sit on the pair's output resistance and the DC gain rests on the cascode gm ro.
+xm9 von vnc ncs_n vssa sky130_fd_pr__nfet_01v8 w=60 l=5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xm10 vop vnc ncs_p vssa sky130_fd_pr__nfet_01v8 w=60 l=5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+
+* PMOS sources
+xm11 top_a pcm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=6 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm12 top_b pcm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=6 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* CH2p
+xch2p_1 top_a chopb pcs_n vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xch2p_2 top_b chopb pcs_p vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xch2p_3 top_a chop pcs_p vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xch2p_4 top_b chop pcs_n vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PMOS cascodes
+xm13 von vpco pcs_n vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm14 vop vpco pcs_p vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* output common-mode sense
+* Capacitors sense the common mode without loading the outputs, and the pseudo-resistors set its DC.
+xcs_p vop cm_sense sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1
+xcs_n von cm_sense sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1
+xps_p1 vop sense_mid_p sense_mid_p vop sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xps_p2 cm_sense sense_mid_p sense_mid_p cm_sense sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xps_n1 von sense_mid_n sense_mid_n von sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xps_n2 cm_sense sense_mid_n sense_mid_n cm_sense sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* common-mode amplifier
+xm15 cm_load cm_sense cm_tail vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm16 pcm vcm cm_tail vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm17 cm_tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=11.2 l=12 nf=1 ad=3.248 as=3.248 pd=22.98 ps=22.98
+xm18 cm_load cm_load vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm19 pcm pcm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* sink reference
+xm20 vbn ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm21 vbn vnc sink_ref vssa sky130_fd_pr__nfet_01v8 w=30 l=5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xm22 sink_ref vbn vssa vssa sky130_fd_pr__nfet_01v8 w=5.6 l=12 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+
+* NMOS cascode gate
+xm24 vnc ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm25 vnc vnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PMOS cascode gate
+xm26 vpc vpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm27 vpc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output cascode gate
+xm30 vpco vpco vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm31 vpco vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input common mode
+xm28 vcmi ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm29 vcmi vcmi vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+.ends

@@ -1,0 +1,80 @@
+* Phase drivers
+
+.subckt drivers vdda vssa rst_n en c_chop c_orst_n c_short_n c_conn c_irst_n c_p11 c_p12 c_p21 c_p22
++ c_p1 c_p2 c_p31 c_p32 c_pdp c_pdn c_latch c_g64 c_byp c_mon chop chopb orst orstb short shortb
++ conn connb irst irstb p11 p11b p12 p12b p21 p21b p22 p22b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb
++ pdn pdnb latch latchb g64 g64b byp bypb mon monb ena enab
+
+.subckt pair vdda vssa in x xb
+* complement path
+* Sized for about 1 pF of switch gates and wiring.
+* No PMOS is shorter than 0.25 um, because at 0.15 um it leaks about 180 nA/um at ff_hot.
+xm1 xb in vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 xb in vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* true path
+* One small inverter more than the complement, so x lags xb by about 0.1 ns, far inside the one-tick gaps.
+xm3 mid in vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4 mid in vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm5 x mid vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6 x mid vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+.ends
+
+.subckt delay vdda vssa in out
+* Long, narrow inverters into gate capacitors give about 1.5 ns a stage on both edges.
+xm1 mid in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2 mid in vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm3 vssa mid vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4 vdda mid vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5 out mid vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm6 out mid vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm7 vssa out vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm8 vdda out vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+.subckt nand vdda vssa a b y
+xm1 y a vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm2 y b vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm3 y a stack vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm4 stack b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends
+
+* chopper
+* Two delay stages put the chopper edge after the late sampling switch has opened.
+xchop_delay1 vdda vssa c_chop chop_late1 delay
+xchop_delay2 vdda vssa chop_late1 chop_late2 delay
+xchop vdda vssa chop_late2 chop chopb pair
+
+* resets forced by the pin
+xorst_gate vdda vssa c_orst_n rst_n orst_raw nand
+xorst vdda vssa orst_raw orst orstb pair
+xshort_gate vdda vssa c_short_n rst_n short_raw nand
+xshort vdda vssa short_raw short shortb pair
+xirst_gate vdda vssa c_irst_n rst_n irst_raw nand
+xirst vdda vssa irst_raw irst irstb pair
+xconn_gate vdda vssa c_conn rst_n connb_raw nand
+xconn vdda vssa connb_raw connb conn pair
+
+* late bottom-plate sampling
+xp11_delay vdda vssa c_p11 p11_late delay
+xp11 vdda vssa p11_late p11 p11b pair
+xp12_delay vdda vssa c_p12 p12_late delay
+xp12 vdda vssa p12_late p12 p12b pair
+
+* integration and comparator phases
+xp21 vdda vssa c_p21 p21 p21b pair
+xp22 vdda vssa c_p22 p22 p22b pair
+xp1 vdda vssa c_p1 p1 p1b pair
+xp2 vdda vssa c_p2 p2 p2b pair
+xp31 vdda vssa c_p31 p31 p31b pair
+xp32 vdda vssa c_p32 p32 p32b pair
+xpdp vdda vssa c_pdp pdp pdpb pair
+xpdn vdda vssa c_pdn pdn pdnb pair
+xlatch vdda vssa c_latch latch latchb pair
+
+* static settings
+xg64 vdda vssa c_g64 g64 g64b pair
+xbyp vdda vssa c_byp byp bypb pair
+xmon vdda vssa c_mon mon monb pair
+xena vdda vssa en ena enab pair
+
+.ends

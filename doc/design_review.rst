@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. A second reading of the plan added S1 and S2. Each row gives the case that failed, its severity, the fix, and the test or run that now covers it. Where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The CCIA reset cleared the OTA nodes but left CIN charged to the input, so after release the output alternated between 0 and twice the signal. A 64-cycle conversion of +10 mV at gain 16 read 278 or 269.
+     - blocker
+     - The reset also ties the CH1 inputs to VCM. The OTA switches open at tick 0 and the input short at tick 1.
+     - ``conversion`` runs with the input present through the reset. ``settling`` prints ``window_diff_mv``, the CS1 against CS2 window-end difference, held by the project's row ``settling_ripple``.
+   * - R2
+     - Once the pseudo-resistors drift, the chopper ripple grows to gm Vos/(4 fch CL), about 380 Vos, which is beyond the modulator's full scale at gain 64 for a 0.3 mV offset.
+     - major
+     - The CCIA is reset before every conversion, the offset sigma is held under 0.2 mV, and the ripple-reduction loop is later work.
+     - Ripple run at ff_hot over N = 4096 with mismatch (make target, not built yet) and the model's ripple term (model not built yet). Both are pending.
+   * - R3
+     - The first integration used a sample from the reset frame and a decision taken with both integrators at zero. The result was 9 codes low, or 40 to 94 codes off without that decision.
+     - major
+     - Release at tick 0 of a frame, incremental reset at ticks 25 to 31 of the same frame, and the CoI counts the N decisions that the CDAC applied.
+     - ``conversion`` on transistors. The logic bench case on the sequence and on D is not built yet (pending).
+   * - R4
+     - Both switched-capacitor CMFB nodes start anywhere, and 41% of the error is left after the reset frames.
+     - minor
+     - The reset also resets both CMFB nodes.
+     - ``conversion`` prints ``int1_cm_mv`` and ``int2_cm_mv`` at the first integration, held within 20 mV by the project's rows.
+   * - R5
+     - A change of LEN during a conversion ended it at once or ran the counter past its wrap.
+     - major
+     - LEN is latched at the start of a conversion, and a change restarts the sequence like GAIN and MODE.
+     - Logic bench cases that change LEN both ways during a conversion (logic bench not built yet, pending).
+   * - R6
+     - At ss_cold a ``pfet_01v8`` input pair needs 1.14 V of source-gate voltage, which leaves 0.16 V for the tail and its cascode, so the monitor ratio fails.
+     - blocker
+     - ``pfet_01v8_lvt`` input pair.
+     - ``monitor`` at every corner. ``settling`` prints the tail and cascode saturation margins.
+   * - R7
+     - The settling budget took gm/Id as 1/(n UT). The kit gives 15 to 22 per volt, so tau came to 2.33 us and the error to 0.23% at ss_cold.
+     - major
+     - gm sized from the kit's gm/Id at ss_cold, tail about 45 uA.
+     - ``settling`` at every corner. The model's gm from block runs is not built yet (pending).
+   * - R8
+     - A registered active-high reset is open while Verilator's registers start at zero, and a supply ramp with RST_N high never resets the CCIA.
+     - major
+     - Analog resets are active low from the controller, RST_N low forces the CCIA reset through ``drivers``, and RST_N must be low while VDDA ramps.
+     - ``startup`` prints the CCIA output common mode after each ramp. The Icarus reset test is not built yet (pending).
+   * - R9
+     - With CH2 at the folding nodes the PMOS current sources lie outside the chopper, which gives about 170 uV of offset sigma and 1.05 uV rms of flicker noise.
+     - blocker
+     - Choppers at the NMOS cascode sources and at the PMOS cascode sources, switched together.
+     - ``offset`` with ten fixed-seed mismatch samples.
+   * - R10
+     - The NMOS folding sinks give 24 to 30 nV/rtHz of flicker noise at 30.72 kHz, and the bridge another 8 to 10.5, against the 30 nV/rtHz row.
+     - major
+     - Sinks at least 8 um long. The noise bench gives the bridge resistors ``noisy=0``, so the figure is the CCIA's own.
+     - ``noise`` at every corner, with the largest contributions printed.
+   * - R11
+     - MIM capacitance goes as Ca(w + dw)(l + dw), so a 16 pF square against 0.25 pF and 1 pF squares moves the gain by about 1% at the capacitor corners.
+     - major
+     - CIN, CFB and the integrator capacitors are each built from one unit, and the VCM divider is at least 200 kOhm.
+     - ``conversion`` at ss_cold and ff_hot. ``settling`` prints ``gain_error_pct`` at every corner.
+   * - R12
+     - CI's longest chain with a fault on a long row came to about 29 minutes, and the settling reference run cost 85% of a conversion.
+     - minor
+     - Faults aim at short benches, TMAX is 20 ns, and the settling reference comes from one frame run at a quarter of the clock rate.
+     - The CI run of ``signoff run`` on 8 cores, whose time the README records.
+   * - R13
+     - Aliasing folds the CCIA noise 5 to 6 times, not twice, so the resolution budget was about 1 bit high.
+     - minor
+     - The model takes the fold factor from the time constant measured at each corner.
+     - ``model`` (not built yet, pending).
+   * - S1
+     - A CCIA that clips below full scale passes every row. At 0.5 V of swing, the settling bench compares the clipped output with its own clipped final value, and every other row runs at a small signal.
+     - major
+     - ``settling`` also prints ``gain_error_pct``, the final value against 64 times the +9.0 mV input, held within 1% by the project's row ``settling_gain``. Conversions at both full-scale ends are a make target, and the model's swing limits come with the model.
+     - ``settling`` at every corner. The full-scale conversions and the model's swing limits are pending.
+   * - S2
+     - The input short sits in parallel with a bridge that stays connected, so mode 01 reads one sixth of the signal as offset, and each reset leaves that residue on CIN.
+     - major
+     - Series switches between INP/INN and CH1 open one tick before the short closes, in mode 01 and in every reset.
+     - ``offset`` runs mode 01 with a full-scale bridge signal of 9.375 mV behind the short.

@@ -1,0 +1,1 @@
+"""hipsi: bridge-to-digital front end, its figures and its behavioural model."""

@@ -1,0 +1,344 @@
+"""Figures of the transistor benches, from the raw values and data that their decks write."""
+
+import cmath
+import math
+import re
+
+from . import clock, decode
+
+TICK = 1 / 983.04e3
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+class MissingValue(ValueError):
+    """A value that a figure needs was not printed, or not as a number."""
+
+
+def read_values(text, names):
+    """The last value printed as 'name = number' for each name; any name missing or garbled fails."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match and match[1].lower() in names:
+            found[match[1].lower()] = match[2]
+    values = {}
+    for name in names:
+        if name not in found:
+            raise MissingValue(f"the deck printed no value for {name}")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise MissingValue(f"{name} = {found[name]} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise MissingValue(f"{name} = {found[name]} is not a finite number")
+    return values
+
+
+def conversion(text, length=64, input_volts=10.0e-3, gain=16):
+    """The 11-bit result read on CODE at DRDY against the exact one, the supply current and the integrators' common modes.
+
+    supply_current is ngspice's current into the supply source, negative while it delivers.
+    """
+    bits = [f"code{bit}" for bit in range(23, -1, -1)]
+    values = read_values(text, ["vdd", "supply_current", "int1_cm_error", "int2_cm_error"] + bits)
+    count = decode.count_from_bits([values[name] for name in bits], values["vdd"])
+    code = decode.result(count, length)
+    return {
+        "count": count,
+        "code": code,
+        "code_error": round(code - decode.ideal_result(input_volts, gain), 4),
+        "supply_ua": round(-1e6 * values["supply_current"], 3),
+        "int1_cm_mv": round(1e3 * values["int1_cm_error"], 3),
+        "int2_cm_mv": round(1e3 * values["int2_cm_error"], 3),
+    }
+
+
+def check_release(values):
+    """The decks sample fixed clock edges, so the release frame must start where they assume."""
+    if abs(values["release_edge"] - clock.RELEASE_EDGE) > 0.1:
+        raise MissingValue(f"the release frame started at clock edge {values['release_edge']:.3f}, not {clock.RELEASE_EDGE}")
+
+
+def settling(text, input_volts=9.0e-3, gain=64):
+    """Worst settling error of the window ends, the window-end difference and the gain error.
+
+    a_* are the CCIA's differential output at the end of the CS1 and CS2 windows in the normal run,
+    b_* the same windows with the clock stretched four times, taken as the final values.
+    """
+    values = read_values(text, ["release_edge", "a_cs1", "a_cs2", "b_cs1", "b_cs2"])
+    check_release(values)
+    errors = []
+    for window in ("cs1", "cs2"):
+        final = values[f"b_{window}"]
+        if final == 0:
+            raise MissingValue(f"the final value of the {window} window is exactly 0")
+        errors.append(100 * abs(values[f"a_{window}"] - final) / abs(final))
+    mean = (values["b_cs1"] + values["b_cs2"]) / 2
+    return {
+        "error_pct": round(max(errors), 5),
+        "window_diff_mv": round(1e3 * (values["a_cs1"] - values["a_cs2"]), 4),
+        "gain_error_pct": round(100 * (mean / (gain * input_volts) - 1), 4),
+    }
+
+
+def offset(text, gain=64):
+    """Input-referred offset: the mean of the CS1 and CS2 window ends over the nominal gain."""
+    values = read_values(text, ["release_edge", "cs1_end", "cs2_end"])
+    check_release(values)
+    return {"offset_uv": round(1e6 * (values["cs1_end"] + values["cs2_end"]) / 2 / gain, 3)}
+
+
+def chopper_in_window(edges, windows):
+    """How many chopper edges fall strictly inside a sampling window (start, end)."""
+    for start, end in windows:
+        if not start < end:
+            raise MissingValue(f"a window from {start:g} to {end:g} does not end after it starts")
+    return sum(any(start < edge < end for start, end in windows) for edge in edges)
+
+
+def phases(text, edges=4, windows=4):
+    """Chopper edges inside sampling windows, and the edge ticks that matter, from the phases deck."""
+    names = [f"chop_edge{index}" for index in range(1, edges + 1)]
+    names += [f"window{index}_{side}" for index in range(1, windows + 1) for side in ("start", "end")]
+    values = read_values(text, names)
+    spans = [(values[f"window{index}_start"], values[f"window{index}_end"]) for index in range(1, windows + 1)]
+    return {"chop_in_window": chopper_in_window([values[name] for name in names[:edges]], spans)}
+
+
+def read_table(path, names):
+    """Columns of a wrdata file (wr_singlescale, wr_vecnames) by vector name; a complex vector fills two columns."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MissingValue(f"the deck wrote no readable {path.name}: {error.strerror}") from None
+    if not lines:
+        raise MissingValue(f"{path.name} is empty")
+    header = lines[0].lower().split()
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MissingValue(f"line {number} of {path.name} holds {len(fields)} values, not {len(header)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MissingValue(f"line {number} of {path.name} is not all numbers") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MissingValue(f"line {number} of {path.name} holds a value that is not a finite number")
+        rows.append(row)
+    if not rows:
+        raise MissingValue(f"{path.name} holds no data")
+    columns = {}
+    for name in names:
+        places = [index for index, title in enumerate(header) if title == name.lower()]
+        if len(places) == 1:
+            columns[name] = [row[places[0]] for row in rows]
+        elif len(places) == 2:
+            columns[name] = [complex(row[places[0]], row[places[1]]) for row in rows]
+        else:
+            raise MissingValue(f"{path.name} holds {len(places)} columns named {name}, not one or two")
+    return columns
+
+
+def crossing(scale, values, level, rising, last=False):
+    """Where values pass level, rising or falling, interpolated linearly; the first crossing or the last."""
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            fraction = (level - before) / (after - before)
+            found.append(scale[index - 1] + fraction * (scale[index] - scale[index - 1]))
+    if not found:
+        raise MissingValue(f"the data never {'rise' if rising else 'fall'}s through {level:g}")
+    return found[-1] if last else found[0]
+
+
+def value_at(scale, values, point):
+    """The value at a point of a rising scale, interpolated linearly; a point outside the scale fails."""
+    for index in range(1, len(scale)):
+        low, high = scale[index - 1], scale[index]
+        if low <= point <= high and low < high:
+            return values[index - 1] + (point - low) / (high - low) * (values[index] - values[index - 1])
+    raise MissingValue(f"{point:g} lies outside the data")
+
+
+def rounded(value):
+    return float(f"{value:.6g}")
+
+
+def monitor(log):
+    """Worst signed error of the test-pin current against one tenth of the tail over the pin sweep."""
+    table = read_table(log.parent / "monitor.dat", ["monitor", "tail"])
+    if 0 in table["tail"]:
+        raise MissingValue("the tail current is exactly 0 at a point of the sweep")
+    errors = [100 * (10 * pin / tail - 1) for pin, tail in zip(table["monitor"], table["tail"])]
+    return {
+        "tail_ua": rounded(1e6 * table["tail"][0]),
+        "monitor_ua": rounded(1e6 * table["monitor"][0]),
+        "error_pct": rounded(max(errors, key=abs)),
+    }
+
+
+def settling_time(time, current, band=0.05):
+    """The last time that a current enters the band around its final value."""
+    if current[-1] == 0:
+        raise MissingValue("the current ends at exactly 0")
+    return crossing(time, [abs(value / current[-1] - 1) for value in current], band, rising=False, last=True)
+
+
+def startup(log):
+    """Time from 95% of the supply or from enable until each bias current is within 5% of its final value."""
+    loads = ["vccia", "vint1", "vint2"]
+    fast_names = ["time", "vdda_fast", "ena_step", "vop_fast", "von_fast", "vop_step", "von_step"]
+    fast_names += [f"i(v.x{case}.{load})" for case in ("fast", "step") for load in loads]
+    fast = read_table(log.parent / "startup_fast.dat", fast_names)
+    slow_names = ["time", "vdda_slow", "vop_slow", "von_slow"] + [f"i(v.xslow.{load})" for load in loads]
+    slow = read_table(log.parent / "startup_slow.dat", slow_names)
+
+    # find the reference of each case
+    starts = {
+        "fast": (fast, crossing(fast["time"], fast["vdda_fast"], 0.95 * fast["vdda_fast"][-1], rising=True)),
+        "step": (fast, crossing(fast["time"], fast["ena_step"], 0.5 * fast["ena_step"][-1], rising=True)),
+        "slow": (slow, crossing(slow["time"], slow["vdda_slow"], 0.95 * slow["vdda_slow"][-1], rising=True)),
+    }
+
+    # time each current
+    figures, delays = {}, []
+    for case, (table, start) in starts.items():
+        for load in loads:
+            current = table[f"i(v.x{case}.{load})"]
+            delays.append(1e6 * (settling_time(table["time"], current) - start))
+            figures[f"{case}_{load}_us"] = rounded(delays[-1])
+            figures[f"{case}_{load}_ua"] = rounded(1e6 * abs(current[-1]))
+
+    # average the outputs, reset held
+    for name, table, case in (("fast_ramp", fast, "fast"), ("enable", fast, "step"), ("slow_ramp", slow, "slow")):
+        figures[f"ccia_cm_{name}_v"] = rounded((table[f"vop_{case}"][-1] + table[f"von_{case}"][-1]) / 2)
+    figures["time_us"] = rounded(max(delays))
+    return figures
+
+
+NOISE_SOURCES = {
+    "pair": [("xm1", "pfet_01v8_lvt"), ("xm2", "pfet_01v8_lvt")],
+    "sinks": [("xm3", "nfet_01v8"), ("xm4", "nfet_01v8")],
+    "ncascodes": [("xm9", "nfet_01v8"), ("xm10", "nfet_01v8")],
+    "psources": [("xm11", "pfet_01v8_lvt"), ("xm12", "pfet_01v8_lvt")],
+    "pcascodes": [("xm13", "pfet_01v8_lvt"), ("xm14", "pfet_01v8_lvt")],
+    "switches": [(f"x{name}n", "nfet_01v8_lvt") for name in ("con_p", "con_n", "ch1_1", "ch1_2")]
+    + [(f"x{name}p", "pfet_01v8_lvt") for name in ("con_p", "con_n", "ch1_1", "ch1_2")],
+}
+BIAS_RESISTOR = "onoise_r.xbias.xrs.rbody"
+
+
+def device_noise(instance, model, part=""):
+    return f"onoise.m.xdut.{instance}.msky130_fd_pr__{model}{part}"
+
+
+def noise(log):
+    """Input-referred density at the chopper frequency, and the share of each group of devices."""
+    gain = read_table(log.parent / "noise_gain.dat", ["v(vop)", "v(von)"])
+    names = ["inoise_spectrum", "onoise_spectrum", BIAS_RESISTOR]
+    for devices in NOISE_SOURCES.values():
+        names += [device_noise(*device, part) for device in devices for part in ("", ".1overf")]
+    spectrum = {name: values[0] for name, values in read_table(log.parent / "noise.dat", names).items()}
+    vcm = read_table(log.parent / "noise_vcm.dat", ["onoise_spectrum"])
+    if spectrum["onoise_spectrum"] == 0:
+        raise MissingValue("the output noise is exactly 0")
+
+    # refer each group to the input
+    scale = 1e9 * spectrum["inoise_spectrum"] / spectrum["onoise_spectrum"]
+    figures = {
+        "gain_30khz": rounded(abs(gain["v(vop)"][0] - gain["v(von)"][0])),
+        "density_nv": rounded(1e9 * spectrum["inoise_spectrum"]),
+    }
+    for group, devices in NOISE_SOURCES.items():
+        parts = ("", ".1overf") if group in ("pair", "sinks") else ("",)
+        for part in parts:
+            total = sum(spectrum[device_noise(*device, part)] ** 2 for device in devices)
+            figures[f"{group}{'_flicker' if part else ''}_nv"] = rounded(scale * math.sqrt(total))
+    figures["bias_resistor_nv"] = rounded(scale * spectrum[BIAS_RESISTOR])
+    figures["vcm_noise_nv"] = rounded(1e9 * vcm["onoise_spectrum"][0])
+    return figures
+
+
+def phase_degrees(values):
+    """Phase of complex values in degrees, continuous from point to point as ngspice's cph."""
+    phases = []
+    for value in values:
+        phase = math.degrees(cmath.phase(value))
+        if phases:
+            phase -= 360 * round((phase - phases[-1]) / 360)
+        phases.append(phase)
+    return phases
+
+
+def phase_margin(frequency, magnitude, phase):
+    """Phase margin in degrees, folded into -180 to 180, and crossover in Hz of a loop gain.
+
+    magnitude is linear and phase in degrees; the crossover is the last fall of the magnitude through 1.
+    """
+    crossover = crossing(frequency, magnitude, 1.0, rising=False, last=True)
+    margin = 180 + value_at(frequency, phase, crossover)
+    return margin - 360 * math.floor((margin + 180) / 360), crossover
+
+
+def return_ratio(closed, ideal):
+    """The loop gain T = G / (Ginf - G), from the closed-loop gain G and the ideal gain Ginf."""
+    if ideal in closed:
+        raise MissingValue(f"the closed-loop gain equals the ideal gain {ideal:g} exactly")
+    return [gain / (ideal - gain) for gain in closed]
+
+
+def loop_figures(frequency, loop):
+    """Phase margin, crossover and magnitude of a loop gain given as complex values."""
+    magnitude = [abs(value) for value in loop]
+    return (*phase_margin(frequency, magnitude, phase_degrees(loop)), magnitude)
+
+
+def stability(log):
+    """Phase margins and crossovers of the CCIA's differential loop at gains 64 and 16 and of its common-mode loop."""
+    figures, margins = {}, []
+
+    # take the differential loop at each gain
+    for gain in (64, 16):
+        names = ["frequency", "v(vop)", "v(von)", "v(xccia.cin_p)", "v(xccia.cin_n)"]
+        table = read_table(log.parent / f"stability_g{gain}.dat", names)
+        inputs = [positive - negative for positive, negative in zip(table["v(xccia.cin_p)"], table["v(xccia.cin_n)"])]
+        outputs = [positive - negative for positive, negative in zip(table["v(vop)"], table["v(von)"])]
+        if 0 in inputs:
+            raise MissingValue(f"the amplifier input at gain {gain} is exactly 0 at a point")
+        closed = [output / drive for output, drive in zip(outputs, inputs)]
+        margin, crossover, magnitude = loop_figures(table["frequency"], return_ratio(closed, gain))
+        margins.append(margin)
+        figures[f"ccia_pm{gain}_deg"] = rounded(margin)
+        figures[f"ccia_fc{gain}_khz"] = rounded(crossover / 1e3)
+        if gain == 64:
+            figures["ccia_loop64_1khz_db"] = rounded(20 * math.log10(value_at(table["frequency"], magnitude, 1e3)))
+    figures["ccia_pm_deg"] = rounded(min(margins))
+
+    # take the common-mode loop, from vcm to the sense node
+    table = read_table(log.parent / "stability_cm.dat", ["frequency", "v(xccia.cm_sense)", "v(vcm_ccia)"])
+    if 0 in table["v(vcm_ccia)"]:
+        raise MissingValue("the common-mode test signal is exactly 0 at a point")
+    closed = [sense / source for sense, source in zip(table["v(xccia.cm_sense)"], table["v(vcm_ccia)"])]
+    margin, crossover, _ = loop_figures(table["frequency"], return_ratio(closed, 1))
+    figures["ccia_cm_pm_deg"] = rounded(margin)
+    figures["ccia_cm_fc_khz"] = rounded(crossover / 1e3)
+    return figures
+
+
+def on_log(figures):
+    """A bench function of the log path, for a deck that prints every raw value in its log."""
+    return lambda log: figures(log.read_text())
+
+
+BENCHES = {
+    "conversion": on_log(conversion),
+    "settling": on_log(settling),
+    "offset": on_log(offset),
+    "phases": on_log(phases),
+    "monitor": monitor,
+    "startup": startup,
+    "noise": noise,
+    "stability": stability,
+}

@@ -1,0 +1,274 @@
+// Conversion controller
+
+module hipsi_ctrl (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        en,
+  input  logic        gain,
+  input  logic [1:0]  mode,
+  input  logic [1:0]  len,
+  input  logic        cmp,
+  output logic        chop,
+  output logic        orst_n,
+  output logic        short_n,
+  output logic        conn,
+  output logic        irst_n,
+  output logic        p11,
+  output logic        p12,
+  output logic        p21,
+  output logic        p22,
+  output logic        p1,
+  output logic        p2,
+  output logic        p31,
+  output logic        p32,
+  output logic        pdp,
+  output logic        pdn,
+  output logic        latch,
+  output logic        g64,
+  output logic        byp,
+  output logic        mon,
+  output logic        bs,
+  output logic        drdy,
+  output logic [23:0] code
+);
+
+  // IDLE must stay the all-zero encoding, because Verilator starts every register at zero.
+  typedef enum logic [2:0] {
+    IDLE    = 3'd0,
+    ENTER   = 3'd1,
+    HOLD    = 3'd2,
+    RELEASE = 3'd3,
+    CONVERT = 3'd4
+  } state_t;
+
+  localparam logic [1:0] MODE_SHORTED = 2'b01;
+  localparam logic [1:0] MODE_BYPASS  = 2'b10;
+  localparam logic [1:0] MODE_MONITOR = 2'b11;
+
+  // reset synchroniser
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // pin synchronisers
+  logic [5:0] pins_meta;
+  logic [5:0] pins;
+  logic       enabled;
+  logic [4:0] settings;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      pins_meta <= '0;
+      pins      <= '0;
+    end else begin
+      pins_meta <= {en, gain, mode, len};
+      pins      <= pins_meta;
+    end
+
+  assign enabled  = pins[5];
+  assign settings = pins[4:0];
+
+  // tick counter
+  logic [4:0] tick;
+  logic [4:0] next_tick;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) tick <= '0;
+    else          tick <= next_tick;
+
+  assign next_tick = tick + 5'd1;
+
+  // sequence state
+  state_t      state;
+  state_t      next_state;
+  logic [4:0]  settings_held;
+  logic [4:0]  next_settings;
+  logic [1:0]  frames_left;
+  logic [1:0]  next_frames_left;
+  logic        short_hold;
+  logic        next_short_hold;
+  logic [12:0] decisions;
+  logic [12:0] length;
+  logic        decision_edge;
+  logic        restart;
+  logic        done;
+
+  assign length        = 13'd64 << {settings_held[1:0], 1'b0};
+  assign decision_edge = (next_tick == 5'd0) || (next_tick == 5'd16);
+  assign restart       = (state != IDLE) && (state != ENTER) && (!enabled || settings != settings_held);
+  assign done          = (state == CONVERT) && (next_tick == 5'd24) && (decisions == length) && !restart;
+
+  // choose the next state
+  always_comb begin
+    next_state       = state;
+    next_settings    = settings_held;
+    next_frames_left = frames_left;
+    next_short_hold  = short_hold;
+
+    case (state)
+      IDLE:
+        if (enabled) begin
+          next_state       = HOLD;
+          next_settings    = settings;
+          next_frames_left = 2'd2 + {1'b0, next_tick != 5'd0};
+        end
+
+      ENTER:
+        if (!enabled) begin
+          next_state = IDLE;
+        end else begin
+          next_state       = HOLD;
+          next_frames_left = (short_hold ? 2'd1 : 2'd2) + {1'b0, next_tick != 5'd0};
+        end
+
+      HOLD:
+        if (next_tick == 5'd0) begin
+          if (frames_left == 2'd1) next_state = RELEASE;
+          else                     next_frames_left = frames_left - 2'd1;
+        end
+
+      RELEASE:
+        if (next_tick == 5'd0) next_state = CONVERT;
+
+      CONVERT:
+        if (done) begin
+          next_state      = ENTER;
+          next_short_hold = 1'b1;
+        end
+
+      default:
+        next_state = IDLE;
+    endcase
+
+    // Restart on a disable or on any change of gain, mode or length.
+    if (restart) begin
+      next_state      = ENTER;
+      next_settings   = settings;
+      next_short_hold = 1'b0;
+    end
+
+    if (next_state == IDLE) next_settings = '0;
+  end
+
+  // register the sequence
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      state         <= IDLE;
+      settings_held <= '0;
+      frames_left   <= '0;
+      short_hold    <= 1'b0;
+    end else begin
+      state         <= next_state;
+      settings_held <= next_settings;
+      frames_left   <= next_frames_left;
+      short_hold    <= next_short_hold;
+    end
+
+  // decode the phases one edge ahead
+  logic active;
+  logic shorted;
+
+  assign active  = (next_state != IDLE);
+  assign shorted = (next_settings[3:2] == MODE_SHORTED);
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      {chop, p11, p12, p21, p22, p1, p2, p31, p32, latch, pdp, pdn} <= '0;
+    end else begin
+      chop  <= active && next_tick >= 5'd16;
+      p11   <= active && next_tick >= 5'd1  && next_tick <= 5'd15;
+      p12   <= active && next_tick >= 5'd17;
+      p22   <= active && next_tick >= 5'd1  && next_tick <= 5'd7;
+      p21   <= active && next_tick >= 5'd17 && next_tick <= 5'd23;
+      p2    <= active && next_tick[3:0] >= 4'd1 && next_tick[3:0] <= 4'd7;
+      p1    <= active && next_tick[3:0] >= 4'd9;
+      p31   <= active && next_tick >= 5'd9  && next_tick <= 5'd23;
+      p32   <= active && (next_tick >= 5'd25 || next_tick <= 5'd7);
+      latch <= active && next_tick[3:0] >= 4'd14;
+      pdp   <= active && next_tick[3:0] >= 4'd1 && next_tick[3:0] <= 4'd7 && bs;
+      pdn   <= active && next_tick[3:0] >= 4'd1 && next_tick[3:0] <= 4'd7 && !bs;
+    end
+
+  // drive the analog resets
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      {orst_n, short_n, conn, irst_n} <= '0;
+    end else begin
+      case (next_state)
+        RELEASE: begin
+          orst_n  <= 1'b1;
+          short_n <= !shorted && next_tick >= 5'd1;
+          conn    <= !shorted && next_tick >= 5'd2;
+          irst_n  <= next_tick <= 5'd24;
+        end
+        CONVERT: begin
+          orst_n  <= 1'b1;
+          short_n <= !shorted;
+          conn    <= !shorted;
+          irst_n  <= 1'b1;
+        end
+        // Open the input switches one tick before the resets close.
+        ENTER: conn <= 1'b0;
+        default: {orst_n, short_n, conn, irst_n} <= '0;
+      endcase
+    end
+
+  // apply the gain and mode only while the reset is held
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      {g64, byp, mon} <= '0;
+    end else if (next_state == IDLE) begin
+      {g64, byp, mon} <= '0;
+    end else if (next_state == HOLD) begin
+      g64 <= next_settings[4];
+      byp <= next_settings[3:2] == MODE_BYPASS;
+      mon <= next_settings[3:2] == MODE_MONITOR;
+    end
+
+  // take the decision at the end of each latch phase
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)                     bs <= 1'b0;
+    else if (!active)                 bs <= 1'b0;
+    else if (decision_edge)           bs <= cmp;
+
+  // accumulate the cascade of integrators
+  logic [12:0] first_sum;
+  logic [23:0] second_sum;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      first_sum  <= '0;
+      second_sum <= '0;
+      decisions  <= '0;
+    end else if (state == RELEASE && next_state == CONVERT) begin
+      // Count the decision latched at the end of the release frame as the first one.
+      first_sum  <= {12'd0, cmp};
+      second_sum <= {23'd0, cmp};
+      decisions  <= 13'd1;
+    end else if (state == CONVERT && next_state == CONVERT && decision_edge && decisions != length) begin
+      first_sum  <= first_sum + {12'd0, cmp};
+      second_sum <= second_sum + {11'd0, first_sum} + {23'd0, cmp};
+      decisions  <= decisions + 13'd1;
+    end else if (next_state != CONVERT) begin
+      first_sum  <= '0;
+      second_sum <= '0;
+      decisions  <= '0;
+    end
+
+  // publish the result
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      code <= '0;
+      drdy <= 1'b0;
+    end else begin
+      drdy <= done;
+      if (next_state == IDLE) code <= '0;
+      else if (done)          code <= second_sum;
+    end
+
+endmodule

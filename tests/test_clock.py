@@ -1,0 +1,36 @@
+"""The settling bench's stretched clock."""
+
+import pytest
+
+from hipsi import clock
+
+
+def test_only_the_chosen_ticks_are_stretched():
+    lengths = clock.tick_lengths(10, 4, 2, 4)
+    assert lengths == pytest.approx([clock.TICK] * 4 + [4 * clock.TICK] * 2 + [clock.TICK] * 4)
+
+
+def test_edges_match_the_pulse_source_before_the_stretch():
+    edges = clock.rising_edges(clock.tick_lengths(10, 4, 2, 4))
+    assert edges[3] == pytest.approx(3.5 * clock.TICK)
+    assert edges[6] == pytest.approx((0.5 + 4 + 8) * clock.TICK)
+
+
+def test_points_rise_then_fall_in_each_tick():
+    corners = clock.points([clock.TICK, 2 * clock.TICK])
+    times = [time for time, _ in corners]
+    assert times == sorted(times)
+    assert [share for _, share in corners[1:5]] == [0, 1, 1, 0]
+    assert corners[7][0] - corners[5][0] == pytest.approx(clock.TICK)
+
+
+@pytest.mark.parametrize("arguments", [(10, 9, 2, 4), (10, 2, 2, 0.5), (10, -1, 2, 4)])
+def test_a_stretch_outside_the_run_or_shorter_fails(arguments):
+    with pytest.raises(ValueError):
+        clock.tick_lengths(*arguments)
+
+
+def test_committed_source_is_the_generators(capsys):
+    clock.main()
+    with open("benches/stretched_clock.inc") as committed:
+        assert committed.read() == capsys.readouterr().out

@@ -1,0 +1,124 @@
+"""Figures computed from the raw values that the decks print."""
+
+import pytest
+
+from hipsi import figures, post
+
+
+def log(**values):
+    return "ngspice noise\n" + "".join(f"{name} = {value}\n" for name, value in values.items()) + "done\n"
+
+
+def released(**values):
+    return log(release_edge=102.004, **values)
+
+
+def test_read_values_takes_the_last_number_of_each_name():
+    assert figures.read_values("x = 1\nx = 2\n y  =  3e-3 at= 4\n", ["x", "y"]) == {"x": 2.0, "y": 3e-3}
+
+
+@pytest.mark.parametrize("text", ["", "x = \n", "x = abc\n", "x = nan\n", "x = 1\nx = oops\n"])
+def test_missing_or_garbled_value_fails(text):
+    with pytest.raises(figures.MissingValue):
+        figures.read_values(text, ["x"])
+
+
+def test_settling_known_answer():
+    found = figures.settling(released(a_cs1=0.575, a_cs2=0.576, b_cs1=0.576, b_cs2=0.576))
+    assert found["error_pct"] == pytest.approx(0.17361, abs=1e-4)
+    assert found["gain_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert found["window_diff_mv"] == pytest.approx(-1.0, abs=1e-6)
+
+
+def test_settling_takes_the_worse_window_in_either_order():
+    first = figures.settling(released(a_cs1=0.570, a_cs2=0.5759, b_cs1=0.576, b_cs2=0.576))
+    second = figures.settling(released(a_cs1=0.5759, a_cs2=0.570, b_cs1=0.576, b_cs2=0.576))
+    assert first["error_pct"] == second["error_pct"] == pytest.approx(1.04167, abs=1e-4)
+    assert first["window_diff_mv"] == -second["window_diff_mv"] == pytest.approx(-5.9, abs=1e-6)
+
+
+def test_settling_gain_error_catches_a_clipped_output():
+    found = figures.settling(released(a_cs1=0.5, a_cs2=0.5, b_cs1=0.5, b_cs2=0.5))
+    assert found["error_pct"] == 0
+    assert found["gain_error_pct"] == pytest.approx(-13.194, abs=1e-3)
+    doubled = figures.settling(released(a_cs1=1.152, a_cs2=0.0, b_cs1=1.152, b_cs2=0.0001))
+    assert doubled["window_diff_mv"] == pytest.approx(1152, abs=1e-6)
+
+
+def test_settling_without_a_final_value_fails():
+    with pytest.raises(figures.MissingValue):
+        figures.settling(released(a_cs1=0.5, a_cs2=0.5, b_cs1=0.5))
+    with pytest.raises(figures.MissingValue):
+        figures.settling(released(a_cs1=0.5, a_cs2=0.5, b_cs1=0.5, b_cs2=0.0))
+
+
+def test_offset_is_the_mean_of_both_windows_over_the_gain():
+    assert figures.offset(released(cs1_end=1.28e-3, cs2_end=0.0))["offset_uv"] == pytest.approx(10.0)
+    assert figures.offset(released(cs1_end=0.0, cs2_end=-1.28e-3))["offset_uv"] == pytest.approx(-10.0)
+    assert figures.offset(released(cs1_end=0.05, cs2_end=-0.05))["offset_uv"] == pytest.approx(0.0)
+
+
+def test_chopper_edges_on_window_boundaries_are_outside():
+    windows = [(1.0, 15.0), (17.0, 31.0)]
+    assert figures.chopper_in_window([0.0, 16.0, 32.0], windows) == 0
+    assert figures.chopper_in_window([15.0, 17.0], windows) == 0
+    assert figures.chopper_in_window([8.0, 16.0], windows) == 1
+    assert figures.chopper_in_window([16.0, 8.0, 20.0], list(reversed(windows))) == 2
+
+
+def test_a_reversed_window_fails():
+    with pytest.raises(figures.MissingValue):
+        figures.chopper_in_window([3.0], [(15.0, 1.0)])
+
+
+def test_phases_from_a_log():
+    values = {"chop_edge1": 32, "chop_edge2": 48, "chop_edge3": 64, "chop_edge4": 72}
+    values |= {"window1_start": 33, "window1_end": 47, "window2_start": 49, "window2_end": 63}
+    values |= {"window3_start": 65, "window3_end": 79, "window4_start": 81, "window4_end": 95}
+    assert figures.phases(log(**values))["chop_in_window"] == 1
+
+
+def conversion_log(count, vdd=1.8, current=-1.2e-4, first=0.004, second=-0.002):
+    bits = {f"code{bit}": vdd * ((count >> bit) & 1) for bit in range(24)}
+    return log(vdd=vdd, supply_current=current, int1_cm_error=first, int2_cm_error=second, **bits)
+
+
+def test_conversion_code_error():
+    found = figures.conversion(conversion_log(1225))
+    assert (found["count"], found["code"]) == (1225, 273)
+    assert found["code_error"] == pytest.approx(-0.0667, abs=1e-4)
+    assert figures.conversion(conversion_log(1227))["code_error"] == pytest.approx(2.9333, abs=1e-4)
+
+
+def test_conversion_supply_and_common_modes():
+    found = figures.conversion(conversion_log(1225))
+    assert found["supply_ua"] == pytest.approx(120.0)
+    assert (found["int1_cm_mv"], found["int2_cm_mv"]) == (pytest.approx(4.0), pytest.approx(-2.0))
+    swapped = figures.conversion(conversion_log(1225, first=-0.002, second=0.004))
+    assert (swapped["int1_cm_mv"], swapped["int2_cm_mv"]) == (pytest.approx(-2.0), pytest.approx(4.0))
+
+
+def test_conversion_without_the_supply_current_fails():
+    with pytest.raises(figures.MissingValue):
+        figures.conversion(conversion_log(1225).replace("supply_current", "supply_curren"))
+
+
+def test_conversion_with_a_pin_missing_fails():
+    text = conversion_log(1225).replace("code7 =", "cod7 =")
+    with pytest.raises(figures.MissingValue):
+        figures.conversion(text)
+
+
+def test_post_prints_figures_and_fails_without_a_log(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(released(cs1_end=1.28e-3, cs2_end=1.28e-3))
+    assert post.main(["offset", str(tmp_path / "run.log")]) == 0
+    assert capsys.readouterr().out == "offset_uv = 20.0\n"
+    assert post.main(["offset", str(tmp_path / "absent.log")]) == 1
+    assert post.main(["nobench"]) == 2
+
+
+def test_a_release_at_another_edge_fails():
+    with pytest.raises(figures.MissingValue):
+        figures.offset(log(release_edge=134.0, cs1_end=0.0, cs2_end=0.0))
+    with pytest.raises(figures.MissingValue):
+        figures.settling(log(a_cs1=0.5, a_cs2=0.5, b_cs1=0.5, b_cs2=0.5))

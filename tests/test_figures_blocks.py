@@ -1,0 +1,305 @@
+"""Figures of the block benches, from the data files that their decks write."""
+
+import cmath
+import math
+
+import pytest
+
+from hipsi import figures, post
+
+
+def write_table(path, columns):
+    """Write columns as ngspice's wrdata does with one scale and vector names; a complex one fills two."""
+    header, data = [], []
+    for name, values in columns.items():
+        if any(isinstance(value, complex) for value in values):
+            header += [name, name]
+            data += [[complex(value).real for value in values], [complex(value).imag for value in values]]
+        else:
+            header.append(name)
+            data.append(values)
+    lines = [" ".join(f"{title:<17}" for title in header)]
+    lines += [" ".join(f"{value: .10e}" for value in row) for row in zip(*data)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def decades(start, stop, per_decade=20):
+    count = round(per_decade * math.log10(stop / start))
+    return [start * 10 ** (index / per_decade) for index in range(count + 1)]
+
+
+def two_pole(gain, first, second):
+    return lambda frequency: gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+# Crossover exactly at the second pole: margin 45 degrees less the first pole's lag past 90.
+LOOP_45 = two_pole(math.sqrt(2 * (1 + 1000**2)), 1e3, 1e6)
+MARGIN_45 = 45 - math.degrees(math.atan(1000)) + 90
+
+# Crossover at 1/sqrt(3) of the second pole: margin 60 degrees less the first pole's lag past 90.
+CROSSOVER_60 = 1e7 / math.sqrt(3)
+LOOP_60 = two_pole(math.sqrt((1 + (CROSSOVER_60 / 100) ** 2) * 4 / 3), 100, 1e7)
+MARGIN_60 = 60 - math.degrees(math.atan(CROSSOVER_60 / 100)) + 90
+
+
+def test_read_table_takes_real_and_complex_columns_by_name(tmp_path):
+    path = write_table(tmp_path / "data.dat", {"frequency": [1.0, 2.0], "v(out)": [1 + 2j, 3 - 4j], "gain": [5.0, 6.0]})
+    table = figures.read_table(path, ["frequency", "V(OUT)", "gain"])
+    assert table == {"frequency": [1.0, 2.0], "V(OUT)": [1 + 2j, 3 - 4j], "gain": [5.0, 6.0]}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time  a\n",
+    " time  a\n 1.0  2.0\n 2.0\n",
+    " time  a\n 1.0  2.0\n 2.0  3.0  4.0\n",
+    " time  a\n 1.0  abc\n",
+    " time  a\n 1.0  nan\n",
+    " time  a\n 1.0  inf\n",
+    " time  b\n 1.0  2.0\n",
+    " time  a  a  a\n 1.0  2.0  3.0  4.0\n",
+])
+def test_garbled_or_empty_table_fails(tmp_path, text):
+    (tmp_path / "data.dat").write_text(text)
+    with pytest.raises(figures.MissingValue):
+        figures.read_table(tmp_path / "data.dat", ["time", "a"])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(figures.MissingValue):
+        figures.read_table(tmp_path / "absent.dat", ["time"])
+
+
+def test_crossing_interpolates_the_first_rise_and_the_last_fall():
+    scale = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 2.0, 0.0, 2.0, 0.0]
+    assert figures.crossing(scale, values, 0.5, rising=True) == pytest.approx(0.25)
+    assert figures.crossing(scale, values, 0.5, rising=True, last=True) == pytest.approx(2.25)
+    assert figures.crossing(scale, values, 0.5, rising=False) == pytest.approx(1.75)
+    assert figures.crossing(scale, values, 0.5, rising=False, last=True) == pytest.approx(3.75)
+    with pytest.raises(figures.MissingValue):
+        figures.crossing(scale, values, 3.0, rising=True)
+
+
+def test_value_at_interpolates_and_fails_outside():
+    assert figures.value_at([1.0, 3.0], [10.0, 30.0], 1.5) == pytest.approx(15.0)
+    with pytest.raises(figures.MissingValue):
+        figures.value_at([1.0, 3.0], [10.0, 30.0], 3.5)
+
+
+def monitor_run(tmp_path, ratios, tail=50e-6):
+    """A pin sweep whose monitor current is the tail times each ratio."""
+    voltages = [0.3 + 0.025 * index for index in range(len(ratios))]
+    write_table(tmp_path / "monitor.dat", {"v-sweep": voltages, "monitor": [ratio * tail for ratio in ratios],
+                                           "tail": [tail] * len(ratios)})
+    return tmp_path / "run.log"
+
+
+def test_monitor_known_answer(tmp_path):
+    found = figures.monitor(monitor_run(tmp_path, [0.1, 0.102, 0.1005]))
+    assert found == {"tail_ua": pytest.approx(50.0), "monitor_ua": pytest.approx(5.0), "error_pct": pytest.approx(2.0)}
+
+
+@pytest.mark.parametrize("ratios, worst", [
+    ([0.097, 0.1, 0.102], -3.0),
+    ([0.102, 0.1, 0.097], -3.0),
+    ([0.103, 0.1, 0.098], 3.0),
+    ([0.098, 0.1, 0.103], 3.0),
+])
+def test_monitor_takes_the_largest_error_with_its_sign(tmp_path, ratios, worst):
+    assert figures.monitor(monitor_run(tmp_path, ratios))["error_pct"] == pytest.approx(worst)
+
+
+def test_monitor_without_data_or_tail_fails(tmp_path):
+    with pytest.raises(figures.MissingValue):
+        figures.monitor(tmp_path / "run.log")
+    with pytest.raises(figures.MissingValue):
+        figures.monitor(monitor_run(tmp_path, [0.1, 0.1], tail=0.0))
+
+
+def rising_current(times, start, constant, final=-5e-6):
+    return [0.0 if time < start else final * (1 - math.exp(-(time - start) / constant)) for time in times]
+
+
+def test_settling_time_of_an_exponential():
+    times = [index * 1e-9 for index in range(3001)]
+    settled = figures.settling_time(times, rising_current(times, 0.5e-6, 100e-9))
+    assert settled == pytest.approx(0.5e-6 + 100e-9 * math.log(20), abs=2e-9)
+
+
+def test_settling_time_takes_the_last_entry_into_the_band():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    assert figures.settling_time(times, [0.0, 1.0, 1.0, 0.5, 1.0, 1.0]) == pytest.approx(3.9)
+    with pytest.raises(figures.MissingValue):
+        figures.settling_time(times, [1.0, 0.5, 0.0, 0.0, 0.0, 0.0])
+    with pytest.raises(figures.MissingValue):
+        figures.settling_time(times, [1.0] * 6)
+
+
+def startup_run(tmp_path, constants, slow_start=500e-6):
+    """Supply and enable ramps, with a current per load that rises with its own time constant."""
+    fast_times = [index * 10e-9 for index in range(6001)]
+    slow_times = [index * 200e-9 for index in range(6001)]
+    fast = {"time": fast_times, "vdda_fast": [1.8 * min(max(time - 1e-6, 0) / 1e-6, 1) for time in fast_times],
+            "ena_step": [1.8 * min(max(time - 10e-6, 0) / 1e-6, 1) for time in fast_times]}
+    slow = {"time": slow_times, "vdda_slow": [1.8 * min(max(time - 1e-6, 0) / 1e-3, 1) for time in slow_times]}
+    for case, table, start in (("fast", fast, 1.5e-6), ("step", fast, 10.5e-6), ("slow", slow, slow_start)):
+        table[f"vop_{case}"] = [0.9] * 6001
+        table[f"von_{case}"] = [0.94] * 6001
+        for load in ("vccia", "vint1", "vint2"):
+            table[f"i(v.x{case}.{load})"] = rising_current(table["time"], start, constants.get(f"{case}_{load}", 0.1e-6))
+    write_table(tmp_path / "startup_fast.dat", fast)
+    write_table(tmp_path / "startup_slow.dat", slow)
+    return tmp_path / "run.log"
+
+
+def test_startup_known_answer(tmp_path):
+    found = figures.startup(startup_run(tmp_path, {"fast_vint1": 1e-6, "step_vint2": 2e-6}))
+    assert found["fast_vint1_us"] == pytest.approx(1.5 - 1.95 + math.log(20), abs=0.01)
+    assert found["step_vint2_us"] == pytest.approx(2 * math.log(20), abs=0.01)
+    assert found["step_vccia_us"] == pytest.approx(0.1 * math.log(20), abs=0.01)
+    assert found["slow_vccia_us"] == pytest.approx(500 - 951 + 0.1 * math.log(20), abs=0.2)
+    assert found["fast_vccia_ua"] == pytest.approx(5.0, abs=1e-3)
+    assert found["ccia_cm_enable_v"] == pytest.approx(0.92)
+    assert found["time_us"] == found["step_vint2_us"]
+
+
+@pytest.mark.parametrize("slowest, constant, expected", [
+    ("fast_vccia", 4e-6, 1.5 + 4 * math.log(20) - 1.95),
+    ("slow_vint2", 20e-6, 950 + 20 * math.log(20) - 951),
+])
+def test_startup_takes_the_slowest_current_first_or_last(tmp_path, slowest, constant, expected):
+    found = figures.startup(startup_run(tmp_path, {slowest: constant}, slow_start=950e-6))
+    assert found["time_us"] == pytest.approx(expected, abs=0.05)
+
+
+def test_startup_with_a_file_or_current_missing_fails(tmp_path):
+    startup_run(tmp_path, {})
+    (tmp_path / "startup_slow.dat").unlink()
+    with pytest.raises(figures.MissingValue):
+        figures.startup(tmp_path / "run.log")
+    startup_run(tmp_path, {})
+    text = (tmp_path / "startup_fast.dat").read_text()
+    (tmp_path / "startup_fast.dat").write_text(text.replace("i(v.xstep.vint1)", "i(v.xstep.vintx)"))
+    with pytest.raises(figures.MissingValue):
+        figures.startup(tmp_path / "run.log")
+
+
+def noise_run(tmp_path, sources, gain=64.0):
+    """One frequency of .noise output, with every device's output noise gain times its input-referred share."""
+    spectrum = {"frequency": [30.72e3], "inoise_spectrum": [17e-9], "onoise_spectrum": [gain * 17e-9],
+                figures.BIAS_RESISTOR: [gain * 1e-9]}
+    for devices in figures.NOISE_SOURCES.values():
+        for device in devices:
+            for part in ("", ".1overf"):
+                spectrum[figures.device_noise(*device, part)] = [gain * sources.get(device[0] + part, 0.0)]
+    write_table(tmp_path / "noise.dat", spectrum)
+    write_table(tmp_path / "noise_gain.dat", {"frequency": [30.72e3], "v(vop)": [gain / 2 + 0j], "v(von)": [-gain / 2 + 0j]})
+    write_table(tmp_path / "noise_vcm.dat", {"frequency": [30.72e3], "onoise_spectrum": [30e-9]})
+    return tmp_path / "run.log"
+
+
+def test_noise_known_answer(tmp_path):
+    found = figures.noise(noise_run(tmp_path, {"xm1": 3e-9, "xm2": 4e-9, "xm1.1overf": 1e-9, "xm4": 2e-9,
+                                               "xch1_2p": 12e-9, "xcon_nn": 5e-9}))
+    assert found["gain_30khz"] == pytest.approx(64.0)
+    assert found["density_nv"] == pytest.approx(17.0)
+    assert found["pair_nv"] == pytest.approx(5.0)
+    assert found["pair_flicker_nv"] == pytest.approx(1.0)
+    assert found["sinks_nv"] == pytest.approx(2.0)
+    assert found["switches_nv"] == pytest.approx(13.0)
+    assert found["ncascodes_nv"] == 0
+    assert found["bias_resistor_nv"] == pytest.approx(1.0)
+    assert found["vcm_noise_nv"] == pytest.approx(30.0)
+
+
+def test_noise_with_a_device_missing_fails(tmp_path):
+    noise_run(tmp_path, {})
+    text = (tmp_path / "noise.dat").read_text()
+    (tmp_path / "noise.dat").write_text(text.replace("xdut.xm13.", "xdut.xm15."))
+    with pytest.raises(figures.MissingValue):
+        figures.noise(tmp_path / "run.log")
+    noise_run(tmp_path, {})
+    (tmp_path / "noise_vcm.dat").unlink()
+    with pytest.raises(figures.MissingValue):
+        figures.noise(tmp_path / "run.log")
+
+
+def test_phase_is_continuous_across_180_degrees():
+    angles = [150.0, 175.0, 190.0, 215.0, 170.0]
+    values = [cmath.rect(2.0, math.radians(angle)) for angle in angles]
+    assert figures.phase_degrees(values) == pytest.approx(angles)
+    assert figures.phase_degrees([cmath.rect(1.0, math.radians(-100.0))]) == pytest.approx([-100.0])
+
+
+@pytest.mark.parametrize("loop, margin, crossover", [(LOOP_45, MARGIN_45, 1e6), (LOOP_60, MARGIN_60, CROSSOVER_60)])
+def test_phase_margin_of_a_two_pole_loop(loop, margin, crossover):
+    frequency = decades(10, 1e9)
+    values = [loop(point) for point in frequency]
+    found, found_crossover = figures.phase_margin(frequency, [abs(value) for value in values], figures.phase_degrees(values))
+    assert found == pytest.approx(margin, abs=0.3)
+    assert found_crossover == pytest.approx(crossover, rel=5e-3)
+
+
+def test_phase_margin_folds_into_180_degrees_either_way():
+    frequency, magnitude = [1.0, 2.0, 3.0], [2.0, 1.0, 0.5]
+    assert figures.phase_margin(frequency, magnitude, [-180.0, -200.0, -220.0]) == pytest.approx((-20.0, 2.0))
+    assert figures.phase_margin(frequency, magnitude, [180.0, 160.0, 140.0]) == pytest.approx((-20.0, 2.0))
+    assert figures.phase_margin(frequency, magnitude, [-420.0, -450.0, -480.0]) == pytest.approx((90.0, 2.0))
+
+
+def test_phase_margin_without_a_crossover_fails():
+    frequency = decades(10, 1e9)
+    for loop in (two_pole(0.5, 1e3, 1e6), two_pole(1e6, 1e8, 1e10)):
+        values = [loop(point) for point in frequency]
+        with pytest.raises(figures.MissingValue):
+            figures.phase_margin(frequency, [abs(value) for value in values], figures.phase_degrees(values))
+
+
+def stability_run(tmp_path, loop64, loop16, loop_cm):
+    """Closed-loop responses G = Ginf T / (1 + T) for the loop gains T, written as the deck writes them."""
+    frequency = decades(10, 1e9)
+    for gain, loop in ((64, loop64), (16, loop16)):
+        closed = [gain * loop(point) / (1 + loop(point)) for point in frequency]
+        write_table(tmp_path / f"stability_g{gain}.dat", {
+            "frequency": frequency, "v(vop)": [value / 2 for value in closed], "v(von)": [-value / 2 for value in closed],
+            "v(xccia.cin_p)": [0.5 + 0j] * len(frequency), "v(xccia.cin_n)": [-0.5 + 0j] * len(frequency)})
+    sense = [-loop_cm(point) / (1 + loop_cm(point)) for point in frequency]
+    write_table(tmp_path / "stability_cm.dat",
+                {"frequency": frequency, "v(xccia.cm_sense)": sense, "v(vcm_ccia)": [-1 + 0j] * len(frequency)})
+    return tmp_path / "run.log"
+
+
+def test_stability_known_answer(tmp_path):
+    found = figures.stability(stability_run(tmp_path, LOOP_60, LOOP_45, LOOP_45))
+    assert found["ccia_pm64_deg"] == pytest.approx(MARGIN_60, abs=0.3)
+    assert found["ccia_fc64_khz"] == pytest.approx(CROSSOVER_60 / 1e3, rel=5e-3)
+    assert found["ccia_pm16_deg"] == pytest.approx(MARGIN_45, abs=0.3)
+    assert found["ccia_fc16_khz"] == pytest.approx(1e3, rel=5e-3)
+    assert found["ccia_cm_pm_deg"] == pytest.approx(MARGIN_45, abs=0.3)
+    assert found["ccia_loop64_1khz_db"] == pytest.approx(20 * math.log10(abs(LOOP_60(1e3))), abs=0.01)
+
+
+@pytest.mark.parametrize("loops", [(LOOP_45, LOOP_60), (LOOP_60, LOOP_45)])
+def test_stability_takes_the_worse_gain_in_either_order(tmp_path, loops):
+    found = figures.stability(stability_run(tmp_path, *loops, LOOP_60))
+    assert found["ccia_pm_deg"] == pytest.approx(MARGIN_45, abs=0.3)
+    assert found["ccia_cm_pm_deg"] == pytest.approx(MARGIN_60, abs=0.3)
+
+
+def test_stability_without_a_crossover_or_a_file_fails(tmp_path):
+    with pytest.raises(figures.MissingValue):
+        figures.stability(stability_run(tmp_path, LOOP_60, LOOP_45, two_pole(0.5, 1e3, 1e6)))
+    stability_run(tmp_path, LOOP_60, LOOP_45, LOOP_45)
+    (tmp_path / "stability_g16.dat").write_text("")
+    with pytest.raises(figures.MissingValue):
+        figures.stability(tmp_path / "run.log")
+
+
+def test_post_reads_the_files_beside_the_log(tmp_path, capsys):
+    monitor_run(tmp_path, [0.1, 0.099])
+    assert post.main(["monitor", str(tmp_path / "run.log")]) == 0
+    assert capsys.readouterr().out == "tail_ua = 50.0\nmonitor_ua = 5.0\nerror_pct = -1.0\n"
+    (tmp_path / "monitor.dat").unlink()
+    assert post.main(["monitor", str(tmp_path / "run.log")]) == 1

@@ -1,0 +1,76 @@
+# hipsi
+
+hipsi is a bridge-to-digital front end for a pressure-sensor chip on SKY130 at 1.8 V. It converts the differential DC output of a Wheatstone bridge into an incremental delta-sigma code. A chopped capacitively-coupled instrumentation amplifier (CCIA) with a gain of 16 or 64 drives a second-order CIFF incremental modulator. The modulator's first integrator uses doubled sampling time (DST): two sampling capacitors take turns, so each one samples the CCIA for a whole modulator period and the CCIA needs only half the bandwidth.
+
+```
+INP/INN -> series switches -> CH1 -> CIN -> [CH2n, CH2p folded-cascode OTA] -> VOP/VON -> CH3 -> CFB
+VOP/VON or ATP/ATN -> CS1 | CS2 -> CCDS -> integ1 (CF1, CDAC) -> integ2 + passive sum -> StrongARM + SR -> decision
+bias (beta multiplier, VCM divider) -> currents to ccia, integ1, integ2
+hipsi_ctrl (SystemVerilog, Verilator in ngspice) -> drivers (transistors) -> phases;  decision -> hipsi_ctrl -> BS, CODE, DRDY
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+The machine needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Python 3.11 or newer, and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off tool, which runs every bench at every corner and holds each figure to the specification. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+Run a 64-cycle transistor-level conversion of +10.0 mV at gain 16 at the typical corner, which prints the 11-bit result (about 20 minutes on one core):
+
+```
+make sim
+```
+
+Run the tests, which are the project's own unit tests followed by the whole sign-off (about 30 minutes on 8 cores):
+
+```
+make test
+```
+
+`make test` needs pytest. `.ci/run` installs it into `build/venv` with numpy and scipy and then runs `make test` with that Python.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One hand-written SPICE subcircuit a leaf block: `bias`, `ccia`, `integ1_ota`, `integ1_core`, `integ2`, `comparator`, `drivers` |
+| `levels/` | The levels above the leaves: `integ1`, `controller` (the d_cosim instance and its bridges), `hipsi_top` |
+| `rtl/` | The controller in SystemVerilog and its wrapper for d_cosim |
+| `benches/` | Plain ngspice decks, one a bench |
+| `hipsi/` | Python: decoding of the count, the benches' figures from their raw values, the settling bench's clock |
+| `signoff/` | The sign-off configuration, the locked rows and the list of open items |
+| `tests/` | Unit tests, planted faults (`tests/faults/`) and test inputs |
+| `doc/` | Design review, design failures |
+
+## Pins
+
+| Pin | Kind | Function |
+|---|---|---|
+| VDDA, VSSA | supply | 1.8 V, 1.7 to 1.9 V |
+| INP, INN | analog input | Bridge output, common mode near VDDA/2 |
+| VREFP, VREFN | analog input | 1.2 V and 0.6 V. VCM = 0.9 V is their midpoint |
+| ATP, ATN | analog test | Modulator input in CCIA bypass. ATP carries the bias-monitor current in mode 11 |
+| CLK | digital input | 983.04 kHz master clock |
+| RST_N, EN | digital input | Reset and enable. RST_N must be low while VDDA ramps |
+| GAIN | digital input | 0 for gain 16, 1 for gain 64 |
+| MODE[1:0] | digital input | 00 normal, 01 inputs shorted, 10 CCIA bypass, 11 bias monitor |
+| LEN[1:0] | digital input | N = 64, 256, 1024 or 4096 integrations a conversion, latched at its start |
+| BS | digital output | Bitstream, one decision a modulator period |
+| CODE[23:0], DRDY | digital output | Second-order cascade-of-integrators count D, and its strobe |
+
+A conversion result is decoded as x = 1.5 (4D/(N(N+1)) - 1), and the 11-bit result is round(1024 x), so that plus and minus 0.6 V differential at the modulator input map to plus and minus 1024. `hipsi/decode.py` holds the decoding.
+
+## Test modes
+
+| MODE | What the tester does |
+|---|---|
+| 00 | Normal conversion. Apply the bridge, wait for DRDY, read CODE. |
+| 01 | Inputs shorted. The series switches disconnect INP and INN, and the CH1 inputs are tied to VCM. The codes of repeated conversions give the offset (their mean) and the noise (their spread), with the bridge still connected. |
+| 10 | CCIA bypassed. Drive ATP and ATN with a differential voltage around 0.9 V. CS1 and CS2 sample it in place of the CCIA output, so the modulator is tested alone. |
+| 11 | Bias monitor. Hold ATP between 0.3 and 1.2 V and measure the current that flows out of it. It is one tenth of the CCIA tail current within 3%. |
+
+A change of GAIN, MODE or LEN, or a release of RST_N or EN, restarts the reset sequence, so the first code after a change is valid.
+
+DESIGN_NOTES
