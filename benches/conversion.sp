@@ -42,6 +42,8 @@ xtop vdda 0 inp inn vrefp vrefn atp atn clk rst_n en gain mode1 mode0 len1 len0 
 
 .control
 set num_threads=1
+* The bridges would lower trtol to 1 for the whole circuit; keep the analog default.
+set xtrtol=7
 save v(drdy) v(vdda) i(vsupply) v(xtop.irst) v(xtop.v1p) v(xtop.v1n) v(xtop.vcm) v(xtop.xint2.v2p) v(xtop.xint2.v2n)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19) v(code20) v(code21) v(code22) v(code23)
 tran 20n 1.18m 0 20n

@@ -41,6 +41,8 @@ xtop vdda 0 inp inn vrefp vrefn atp atn clk rst_n en gain mode1 mode0 len1 len0 
 
 .control
 set num_threads=1
+* The bridges would lower trtol to 1 for the whole circuit; keep the analog default.
+set xtrtol=7
 * The release frame starts at clock edge 102, and the second frame after it is measured.
 let t_edge = 1.0172526u
 let t_cs1 = (0.5 + 182) * t_edge

@@ -83,6 +83,8 @@ xload_ena_p vcm enab vcm vdda sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=5 ad=14.5 a
 
 .control
 set num_threads=1
+* The bridges would lower trtol to 1 for the whole circuit; keep the analog default.
+set xtrtol=7
 save vdda chop p11 p12 irst orst short conn i(vdrivers)
 tran 10n 205u 0 20n
 let tick = 1 / 983.04k

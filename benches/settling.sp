@@ -16,11 +16,9 @@ rbridgen bridgen inn 2.5k
 ratp atp bridgep 10k
 ratn atn bridgen 10k
 
-* clock: the pulse source in the normal run, the stretched one in the reference run
-.param tick = {1 / 983.04k}
+* clock with 5 ns edges, whose measured frame runs four times slower in the reference run
 .param stretch = 0
-vclk clk_n 0 pulse(0 {vdd * (1 - stretch)} {tick / 2} 5n 5n {tick / 2 - 5n} {tick})
-.include stretched_clock.inc
+.include settling_clock.inc
 rclk clk_s clk 50
 
 * digital pins: gain 64, mode 00, N = 64
@@ -45,6 +43,8 @@ xtop vdda 0 inp inn vrefp vrefn atp atn clk rst_n en gain mode1 mode0 len1 len0 
 
 .control
 set num_threads=1
+* The bridges would lower trtol to 1 for the whole circuit; keep the analog default.
+set xtrtol=7
 * The release frame starts at clock edge 102, and the second frame after it is measured.
 let t_edge = 1.0172526u
 let t_cs1 = (0.5 + 182) * t_edge

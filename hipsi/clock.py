@@ -1,4 +1,4 @@
-"""Writes the settling bench's stretched clock: python3 -m hipsi.clock > benches/stretched_clock.inc."""
+"""Writes the settling bench's clock: python3 -m hipsi.clock > benches/settling_clock.inc."""
 
 import sys
 
@@ -30,9 +30,16 @@ def points(lengths):
     return corners
 
 
-def source(name, plus, minus, lengths, level):
+def source(name, plus, minus, normal, stretched):
+    """One PWL clock for both runs: each corner's time moves from the normal to the stretched clock with the parameter stretch."""
+    if len(normal) != len(stretched):
+        raise ValueError("both clocks need the same number of ticks")
     lines = [f"{name} {plus} {minus} pwl("]
-    lines += [f"+ {time:.9e} {{{level}}}" if share else f"+ {time:.9e} 0" for time, share in points(lengths)]
+    for (time, share), (late, other) in zip(points(normal), points(stretched)):
+        if share != other:
+            raise ValueError("both clocks must rise and fall in the same order")
+        when = f"{time:.9e}" if late == time else f"{{{time:.9e} + {late - time:.9e} * stretch}}"
+        lines.append(f"+ {when} {{vdd}}" if share else f"+ {when} 0")
     return "\n".join(lines) + " )\n"
 
 
@@ -44,9 +51,10 @@ FACTOR = 4
 def main():
     # Stretch the second frame after the release frame; the run ends a few ticks after it.
     first = RELEASE_EDGE + 32 * MEASURED_FRAME
-    lengths = tick_lengths(first + 40, first, 32, FACTOR)
-    sys.stdout.write("* Stretched clock of the settling bench, written by python3 -m hipsi.clock; do not edit\n")
-    sys.stdout.write(source("vclk_stretched", "clk_s", "clk_n", lengths, "vdd * stretch"))
+    normal = tick_lengths(first + 40, first, 32, 1)
+    stretched = tick_lengths(first + 40, first, 32, FACTOR)
+    sys.stdout.write("* Clock of the settling bench, written by python3 -m hipsi.clock; do not edit\n")
+    sys.stdout.write(source("vclk", "clk_s", "0", normal, stretched))
 
 
 if __name__ == "__main__":

@@ -295,8 +295,71 @@ def loop_figures(frequency, loop):
     return (*phase_margin(frequency, magnitude, phase_degrees(loop)), magnitude)
 
 
+def middlebrook(forward_voltage, return_voltage, forward_current, return_current):
+    """The loop gain T = (Tv Ti - 1) / (Tv + Ti + 2) from Middlebrook's voltage and current injection.
+
+    Each ratio is minus the returned signal over the forward one (Tv = -v_return / v_forward, Ti = -i_return / i_forward).
+    The forward voltage is taken on the probe's load side and the returned one on its driven side. The forward
+    current flows into the load, and the returned one comes out of the driver.
+    """
+    loop = []
+    for point in zip(forward_voltage, return_voltage, forward_current, return_current, strict=True):
+        if point[0] == 0 or point[2] == 0:
+            raise MissingValue("a forward signal of the Middlebrook probe is exactly 0")
+        voltage_ratio, current_ratio = -point[1] / point[0], -point[3] / point[2]
+        if voltage_ratio + current_ratio + 2 == 0:
+            raise MissingValue("the voltage and current ratios of the Middlebrook probe cancel")
+        loop.append((voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2))
+    return loop
+
+
+# Each integrator probe: its voltage sources, the nodes on their load and driven sides, and whether the
+# loop is common-mode. Every probe injects 1 V or 1 A in all, half on each side.
+INTEGRATOR_PROBES = {
+    "int1_p1": ("vinj_a", ("v1p_a", "v1n_a"), ("outp_a", "outn_a"), False),
+    "int1_p2": ("vinj_b", ("v1p_b", "v1n_b"), ("outp_b", "outn_b"), False),
+    "int1_cm": ("vinj_c", ("sensep_c", "sensen_c"), ("v1p_c", "v1n_c"), True),
+    "int2_p1": ("vinj_d", ("feedbackp_d", "feedbackn_d"), ("xint2_d.v2p", "xint2_d.v2n"), False),
+    "int2_p2": ("vinj_e", ("feedbackp_e", "feedbackn_e"), ("xint2_e.v2p", "xint2_e.v2n"), False),
+    "int2_cm": ("vinj_f", ("sensep_f", "sensen_f"), ("xint2_f.v2p", "xint2_f.v2n"), True),
+}
+
+
+def both_sides(positive, negative, common_mode):
+    """The sum of a probe's two sides in a common-mode loop, and their difference in a differential one."""
+    return [first + second if common_mode else first - second for first, second in zip(positive, negative)]
+
+
+def integrator_loops(folder):
+    """Frequencies and loop gains of the integrator probes, from the voltage and the current injection run."""
+    voltage_names = ["frequency"]
+    current_names = ["frequency"]
+    for probe, load, driven, _ in INTEGRATOR_PROBES.values():
+        voltage_names += [f"v({node})" for node in load + driven]
+        current_names += [f"i({probe}_{side})" for side in ("p", "n")]
+    voltage = read_table(folder / "stability_int_voltage.dat", voltage_names)
+    current = read_table(folder / "stability_int_current.dat", current_names)
+    frequency = voltage["frequency"]
+    if len(frequency) != len(current["frequency"]) or not all(
+            math.isclose(first, second, rel_tol=1e-9) for first, second in zip(frequency, current["frequency"])):
+        raise MissingValue("the voltage and current injection runs were not taken at the same frequencies")
+
+    # combine the sides, then the two injections
+    loops = {}
+    for name, (probe, load, driven, common_mode) in INTEGRATOR_PROBES.items():
+        forward = both_sides(*(voltage[f"v({node})"] for node in load), common_mode)
+        returned = both_sides(*(voltage[f"v({node})"] for node in driven), common_mode)
+        through = both_sides(current[f"i({probe}_p)"], current[f"i({probe}_n)"], common_mode)
+        loops[name] = middlebrook(forward, returned, [1 - value for value in through], [-value for value in through])
+    return frequency, loops
+
+
 def stability(log):
-    """Phase margins and crossovers of the CCIA's differential loop at gains 64 and 16 and of its common-mode loop."""
+    """Phase margins and crossovers of the CCIA's and the integrators' loops.
+
+    The CCIA's differential loop is taken at gains 64 and 16, each integrator's in its p1 and p2
+    configurations, and each amplifier's common-mode loop once.
+    """
     figures, margins = {}, []
 
     # take the differential loop at each gain
@@ -324,6 +387,16 @@ def stability(log):
     margin, crossover, _ = loop_figures(table["frequency"], return_ratio(closed, 1))
     figures["ccia_cm_pm_deg"] = rounded(margin)
     figures["ccia_cm_fc_khz"] = rounded(crossover / 1e3)
+
+    # take each integrator loop, then the worse phase configuration
+    frequency, loops = integrator_loops(log.parent)
+    for name, loop in loops.items():
+        margin, crossover, magnitude = loop_figures(frequency, loop)
+        figures[f"{name}_pm_deg"] = rounded(margin)
+        figures[f"{name}_fc_mhz"] = rounded(crossover / 1e6)
+        figures[f"{name}_dc_db"] = rounded(20 * math.log10(magnitude[0]))
+    for integrator in ("int1", "int2"):
+        figures[f"{integrator}_pm_deg"] = min(figures[f"{integrator}_p1_pm_deg"], figures[f"{integrator}_p2_pm_deg"])
     return figures
 
 

@@ -30,7 +30,23 @@ def test_a_stretch_outside_the_run_or_shorter_fails(arguments):
         clock.tick_lengths(*arguments)
 
 
+def test_one_source_serves_both_runs():
+    normal = clock.tick_lengths(6, 2, 2, 1)
+    stretched = clock.tick_lengths(6, 2, 2, 4)
+    lines = clock.source("vclk", "a", "0", normal, stretched).splitlines()
+    assert lines[0] == "vclk a 0 pwl("
+    assert "stretch" not in " ".join(lines[:10])
+    moved = [line for line in lines if "stretch" in line]
+    assert len(moved) == 2 + 3 * 4
+    assert moved[0].startswith(f"+ {{{clock.points(normal)[11][0]:.9e} + {1.5 * clock.TICK:.9e} * stretch}}")
+
+
+def test_clocks_of_different_lengths_fail():
+    with pytest.raises(ValueError):
+        clock.source("vclk", "a", "0", clock.tick_lengths(6, 2, 2, 1), clock.tick_lengths(7, 2, 2, 4))
+
+
 def test_committed_source_is_the_generators(capsys):
     clock.main()
-    with open("benches/stretched_clock.inc") as committed:
+    with open("benches/settling_clock.inc") as committed:
         assert committed.read() == capsys.readouterr().out

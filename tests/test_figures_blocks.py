@@ -257,8 +257,79 @@ def test_phase_margin_without_a_crossover_fails():
             figures.phase_margin(frequency, [abs(value) for value in values], figures.phase_degrees(values))
 
 
-def stability_run(tmp_path, loop64, loop16, loop_cm):
-    """Closed-loop responses G = Ginf T / (1 + T) for the loop gains T, written as the deck writes them."""
+def split_ratios(loop, ratio):
+    """Voltage and current injection ratios of a probe whose load and driven sides have the impedance ratio given.
+
+    They obey 1 / (1 + T) = 1 / (1 + Tv) + 1 / (1 + Ti), and either alone is not the loop gain T.
+    """
+    return (1 + loop) * (1 + ratio) - 1, (1 + loop) * (1 + ratio) / ratio - 1
+
+
+def test_middlebrook_recovers_the_loop_gain():
+    frequency = decades(10, 1e9, per_decade=5)
+    loops = [LOOP_60(point) for point in frequency]
+    ratios = [split_ratios(loop, 0.5 + 0.3j * point / 1e6) for loop, point in zip(loops, frequency)]
+    forward_voltage = [0.2 - 0.1j] * len(frequency)
+    forward_current = [1e-3 + 2e-3j] * len(frequency)
+    return_voltage = [-voltage * drive for (voltage, _), drive in zip(ratios, forward_voltage)]
+    return_current = [-current * drive for (_, current), drive in zip(ratios, forward_current)]
+    found = figures.middlebrook(forward_voltage, return_voltage, forward_current, return_current)
+    for value, loop, (voltage, current) in zip(found, loops, ratios):
+        assert value == pytest.approx(loop, rel=1e-9)
+        assert abs(voltage / loop - 1) > 0.3 and abs(current / loop - 1) > 0.3
+
+
+def test_middlebrook_with_a_swapped_pair_is_wrong():
+    loop = LOOP_45(1e6)
+    voltage, current = split_ratios(loop, 0.4 + 0.2j)
+    forward_voltage, return_voltage, forward_current, return_current = [1.0], [-voltage], [1.0], [-current]
+    assert figures.middlebrook(forward_voltage, return_voltage, forward_current, return_current)[0] == pytest.approx(loop)
+    for swapped in ((return_voltage, forward_voltage, forward_current, return_current),
+                    (forward_voltage, return_voltage, return_current, forward_current),
+                    (forward_voltage, [voltage], forward_current, return_current)):
+        assert abs(figures.middlebrook(*swapped)[0] / loop - 1) > 0.5
+    # The formula is symmetric, so exchanging the two injections as a whole changes nothing.
+    assert figures.middlebrook(forward_current, return_current, forward_voltage, return_voltage)[0] == pytest.approx(loop)
+
+
+def test_middlebrook_without_a_forward_signal_fails():
+    with pytest.raises(figures.MissingValue):
+        figures.middlebrook([0j], [1.0], [1.0], [1.0])
+    with pytest.raises(figures.MissingValue):
+        figures.middlebrook([1.0], [1.0], [0.0], [1.0])
+    with pytest.raises(figures.MissingValue):
+        figures.middlebrook([1.0], [1.0], [1.0], [1.0])
+    with pytest.raises(ValueError):
+        figures.middlebrook([1.0, 1.0], [-1.0], [1.0], [-1.0])
+
+
+INTEGRATOR_LOOPS = {"int1_p1": LOOP_60, "int1_p2": LOOP_45, "int1_cm": LOOP_60,
+                    "int2_p1": LOOP_45, "int2_p2": LOOP_60, "int2_cm": LOOP_45}
+
+
+def integrator_run(folder, loops):
+    """Both sides of every integrator probe under voltage and under current injection, as the deck writes them.
+
+    Each probe injects 1 V or 1 A in all, so the forward side less the returned one is 1.
+    """
+    frequency = decades(100, 1e9)
+    voltage, current = {"frequency": frequency}, {"frequency": frequency}
+    for name, (probe, load, driven, common_mode) in figures.INTEGRATOR_PROBES.items():
+        ratios = [split_ratios(loops[name](point), 0.5 * (1 + 1j * point / 1e6)) for point in frequency]
+        forward = [1 / (1 + ratio) for ratio, _ in ratios]
+        through = [ratio / (1 + ratio) for _, ratio in ratios]
+        sign = 1 if common_mode else -1
+        for nodes, values in ((load, forward), (driven, [value - 1 for value in forward])):
+            voltage[f"v({nodes[0]})"] = [value / 2 for value in values]
+            voltage[f"v({nodes[1]})"] = [sign * value / 2 for value in values]
+        current[f"i({probe}_p)"] = [value / 2 for value in through]
+        current[f"i({probe}_n)"] = [sign * value / 2 for value in through]
+    write_table(folder / "stability_int_voltage.dat", voltage)
+    write_table(folder / "stability_int_current.dat", current)
+
+
+def stability_run(tmp_path, loop64, loop16, loop_cm, integrators=None):
+    """Closed-loop responses G = Ginf T / (1 + T) for the CCIA's loop gains T, and the integrator probes' data."""
     frequency = decades(10, 1e9)
     for gain, loop in ((64, loop64), (16, loop16)):
         closed = [gain * loop(point) / (1 + loop(point)) for point in frequency]
@@ -268,6 +339,7 @@ def stability_run(tmp_path, loop64, loop16, loop_cm):
     sense = [-loop_cm(point) / (1 + loop_cm(point)) for point in frequency]
     write_table(tmp_path / "stability_cm.dat",
                 {"frequency": frequency, "v(xccia.cm_sense)": sense, "v(vcm_ccia)": [-1 + 0j] * len(frequency)})
+    integrator_run(tmp_path, INTEGRATOR_LOOPS | (integrators or {}))
     return tmp_path / "run.log"
 
 
@@ -281,6 +353,23 @@ def test_stability_known_answer(tmp_path):
     assert found["ccia_loop64_1khz_db"] == pytest.approx(20 * math.log10(abs(LOOP_60(1e3))), abs=0.01)
 
 
+def test_stability_integrator_known_answer(tmp_path):
+    found = figures.stability(stability_run(tmp_path, LOOP_60, LOOP_45, LOOP_45))
+    for name, loop in INTEGRATOR_LOOPS.items():
+        margin, crossover = (MARGIN_60, CROSSOVER_60) if loop is LOOP_60 else (MARGIN_45, 1e6)
+        assert found[f"{name}_pm_deg"] == pytest.approx(margin, abs=0.3)
+        assert found[f"{name}_fc_mhz"] == pytest.approx(crossover / 1e6, rel=5e-3)
+        assert found[f"{name}_dc_db"] == pytest.approx(20 * math.log10(abs(loop(100))), abs=0.01)
+    assert found["int1_pm_deg"] == pytest.approx(MARGIN_45, abs=0.3)
+    assert found["int2_pm_deg"] == pytest.approx(MARGIN_45, abs=0.3)
+
+
+def test_stability_integrator_loop_of_the_wrong_sign_loses_180_degrees(tmp_path):
+    inverted = lambda frequency: -LOOP_60(frequency)
+    found = figures.stability(stability_run(tmp_path, LOOP_60, LOOP_45, LOOP_45, {"int2_cm": inverted}))
+    assert found["int2_cm_pm_deg"] == pytest.approx(MARGIN_60 - 180, abs=0.3)
+
+
 @pytest.mark.parametrize("loops", [(LOOP_45, LOOP_60), (LOOP_60, LOOP_45)])
 def test_stability_takes_the_worse_gain_in_either_order(tmp_path, loops):
     found = figures.stability(stability_run(tmp_path, *loops, LOOP_60))
@@ -288,11 +377,53 @@ def test_stability_takes_the_worse_gain_in_either_order(tmp_path, loops):
     assert found["ccia_cm_pm_deg"] == pytest.approx(MARGIN_60, abs=0.3)
 
 
+@pytest.mark.parametrize("integrator", ["int1", "int2"])
+@pytest.mark.parametrize("loops", [(LOOP_45, LOOP_60), (LOOP_60, LOOP_45)])
+def test_stability_takes_the_worse_integrator_configuration_in_either_order(tmp_path, integrator, loops):
+    others = {"int1_p1": LOOP_60, "int1_p2": LOOP_60, "int2_p1": LOOP_60, "int2_p2": LOOP_60}
+    others |= {f"{integrator}_p1": loops[0], f"{integrator}_p2": loops[1]}
+    found = figures.stability(stability_run(tmp_path, LOOP_60, LOOP_60, LOOP_60, others))
+    assert found[f"{integrator}_pm_deg"] == pytest.approx(MARGIN_45, abs=0.3)
+    other = "int2" if integrator == "int1" else "int1"
+    assert found[f"{other}_pm_deg"] == pytest.approx(MARGIN_60, abs=0.3)
+
+
 def test_stability_without_a_crossover_or_a_file_fails(tmp_path):
     with pytest.raises(figures.MissingValue):
         figures.stability(stability_run(tmp_path, LOOP_60, LOOP_45, two_pole(0.5, 1e3, 1e6)))
+    with pytest.raises(figures.MissingValue):
+        figures.stability(stability_run(tmp_path, LOOP_60, LOOP_45, LOOP_45, {"int1_p2": two_pole(0.5, 1e3, 1e6)}))
     stability_run(tmp_path, LOOP_60, LOOP_45, LOOP_45)
     (tmp_path / "stability_g16.dat").write_text("")
+    with pytest.raises(figures.MissingValue):
+        figures.stability(tmp_path / "run.log")
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: None,
+    lambda text: "",
+    lambda text: text.replace("i(vinj_e_n)", "i(vinj_e_x)"),
+    lambda text: text.replace("i(vinj_b_p)", "i(vinj_a_p)"),
+    lambda text: text.replace("e+03 ", "e+03x ", 1),
+    lambda text: "\n".join(text.splitlines()[:-1]) + "\n",
+    lambda text: text.replace("1.0000000000e+02", "1.1000000000e+02", 1),
+])
+def test_stability_with_missing_or_garbled_integrator_data_fails(tmp_path, damage):
+    stability_run(tmp_path, LOOP_60, LOOP_45, LOOP_45)
+    path = tmp_path / "stability_int_current.dat"
+    text = damage(path.read_text())
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    with pytest.raises(figures.MissingValue):
+        figures.stability(tmp_path / "run.log")
+
+
+def test_stability_with_a_voltage_node_missing_fails(tmp_path):
+    stability_run(tmp_path, LOOP_60, LOOP_45, LOOP_45)
+    path = tmp_path / "stability_int_voltage.dat"
+    path.write_text(path.read_text().replace("v(xint2_d.v2n)", "v(xint2_d.v2m)"))
     with pytest.raises(figures.MissingValue):
         figures.stability(tmp_path / "run.log")
 
