@@ -52,7 +52,8 @@ tran 20n 203u 0 20n
 meas tran t_release when v(xtop.irst)=0.9 fall=1
 let release_edge = t_release / t_edge - 0.5
 echo "release_edge = $&release_edge"
-meas tran cs1_end find v(xtop.vop,xtop.von) at=$&t_cs1
-meas tran cs2_end find v(xtop.vop,xtop.von) at=$&t_cs2
+let output = v(xtop.vop) - v(xtop.von)
+meas tran cs1_end find output at=$&t_cs1
+meas tran cs2_end find output at=$&t_cs2
 .endc
 .end

@@ -58,15 +58,17 @@ tran 20n 203u 0 20n
 meas tran t_release when v(xtop.irst)=0.9 fall=1
 let release_edge = t_release / t_edge - 0.5
 echo "release_edge = $&release_edge"
-meas tran a_cs1 find v(xtop.vop,xtop.von) at=$&t_cs1
-meas tran a_cs2 find v(xtop.vop,xtop.von) at=$&t_cs2
+let output = v(xtop.vop) - v(xtop.von)
+meas tran a_cs1 find output at=$&t_cs1
+meas tran a_cs2 find output at=$&t_cs2
 
 * reference run with the measured frame stretched four times
 alterparam stretch = 1
 reset
 save v(xtop.vop) v(xtop.von)
 tran 20n 301u 0 20n
-meas tran b_cs1 find v(xtop.vop,xtop.von) at=$&t_cs1_stretched
-meas tran b_cs2 find v(xtop.vop,xtop.von) at=$&t_cs2_stretched
+let output = v(xtop.vop) - v(xtop.von)
+meas tran b_cs1 find output at=$&t_cs1_stretched
+meas tran b_cs2 find output at=$&t_cs2_stretched
 .endc
 .end

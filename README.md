@@ -73,4 +73,18 @@ A conversion result is decoded as x = 1.5 (4D/(N(N+1)) - 1), and the 11-bit resu
 
 A change of GAIN, MODE or LEN, or a release of RST_N or EN, restarts the reset sequence, so the first code after a change is valid.
 
-DESIGN_NOTES
+## Design notes
+
+The circuit follows the plan in its blocks, pins, timing and reset sequence. Where it differs, the reason is given here.
+
+- The CCIA input pair is `pfet_01v8_lvt`, W/L = 800/1, with VCMI near 0.65 V. Its tail is 52.5 uA at tt rather than 45 uA, because the settling time constant at ss_cold came out at 1.75 us with the larger tail.
+- The CCIA reset shorts VOP to VON instead of tying each output to VCM. Tied to VCM, the output common-mode current flowed into the VCM divider and pulled VCM to 1.06 V.
+- Series switches between INP/INN and CH1 open one tick before the input short closes and close one tick after it opens, in every reset and in mode 01, so the bridge is never shorted through the input short.
+- The integrator OTAs compare their output common mode against a local copy of VCM filtered at about 0.1 MHz, because the switched-capacitor networks kick the shared VCM node by 60 to 80 mV.
+- The first integrator has a1 = CS/CF1 = 1/3 (CF1 = 18 pF) rather than 0.5, so that V2 stays within plus and minus 0.4 V a side at the gain-64 full-scale input. The noise transfer stays (1 - z^-1)^2 because the passive sum weighs V1 and V2 equally with a2 = 0.5.
+- CF1's left plate moves to the summing node T during P2 and back to the OTA input during the rest of the period. With CF1 fixed on the OTA input, the charge passed through CCDS came back out when P1 tied T to VCM.
+- The CCIA's loop gains (differential and common mode) are computed from its closed-loop response as T = G/(G∞ - G), because both loops lie wholly inside the `ccia` cell and no probe can be inserted there. The integrator loops use a Middlebrook double injection.
+- The controller's d_cosim wrapper has two output vectors (`controls[20:0]` and `code[23:0]`), because ngspice's `vlnggen` shim reads bits above 31 of one vector wrongly.
+- The chopper driver has two extra delay stages, so each chopper edge falls about 4 ns after the late bottom-plate switch of the closing window has opened.
+- Every simulation uses Gear integration. The transient decks with the controller use KLU and keep trtol at 7 (`set xtrtol=7`), because the XSPICE bridges would otherwise lower it to 1 for the whole circuit.
+- The settling bench's reference run stretches one frame of the clock four times, from one generated PWL clock source shared by both runs (`python3 -m hipsi.clock`).
