@@ -54,6 +54,8 @@ let t_cs2_stretched = (0.5 + 166 + 4 * 32) * t_edge
 
 * normal run
 save v(xtop.vop) v(xtop.von) v(xtop.irst)
+save @m.xtop.xccia.xm5.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xtop.xccia.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xtop.xccia.xm6.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xtop.xccia.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 20n 203u 0 20n
 meas tran t_release when v(xtop.irst)=0.9 fall=1
 let release_edge = t_release / t_edge - 0.5
@@ -61,6 +63,12 @@ echo "release_edge = $&release_edge"
 let output = v(xtop.vop) - v(xtop.von)
 meas tran a_cs1 find output at=$&t_cs1
 meas tran a_cs2 find output at=$&t_cs2
+
+* tail and its cascode against saturation (R6)
+meas tran tail_vds find @m.xtop.xccia.xm5.msky130_fd_pr__pfet_01v8_lvt[vds] at=$&t_cs1
+meas tran tail_vdsat find @m.xtop.xccia.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&t_cs1
+meas tran cascode_vds find @m.xtop.xccia.xm6.msky130_fd_pr__pfet_01v8_lvt[vds] at=$&t_cs1
+meas tran cascode_vdsat find @m.xtop.xccia.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&t_cs1
 
 * reference run with the measured frame stretched four times
 alterparam stretch = 1

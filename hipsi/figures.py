@@ -59,13 +59,21 @@ def check_release(values):
         raise MissingValue(f"the release frame started at clock edge {values['release_edge']:.3f}, not {clock.RELEASE_EDGE}")
 
 
+SATURATION = ["tail_vds", "tail_vdsat", "cascode_vds", "cascode_vdsat"]
+
+
+def saturation_margin(values, device):
+    """How far a device's drain-source voltage lies beyond its saturation voltage, in mV, whatever its polarity."""
+    return round(1e3 * (abs(values[f"{device}_vds"]) - abs(values[f"{device}_vdsat"])), 3)
+
+
 def settling(text, input_volts=9.0e-3, gain=64):
     """Worst settling error of the window ends, the window-end difference and the gain error.
 
     a_* are the CCIA's differential output at the end of the CS1 and CS2 windows in the normal run,
     b_* the same windows with the clock stretched four times, taken as the final values.
     """
-    values = read_values(text, ["release_edge", "a_cs1", "a_cs2", "b_cs1", "b_cs2"])
+    values = read_values(text, ["release_edge", "a_cs1", "a_cs2", "b_cs1", "b_cs2"] + SATURATION)
     check_release(values)
     errors = []
     for window in ("cs1", "cs2"):
@@ -78,6 +86,8 @@ def settling(text, input_volts=9.0e-3, gain=64):
         "error_pct": round(max(errors), 5),
         "window_diff_mv": round(1e3 * (values["a_cs1"] - values["a_cs2"]), 4),
         "gain_error_pct": round(100 * (mean / (gain * input_volts) - 1), 4),
+        "tail_margin_mv": saturation_margin(values, "tail"),
+        "cascode_margin_mv": saturation_margin(values, "cascode"),
     }
 
 

@@ -13,6 +13,10 @@ def released(**values):
     return log(release_edge=102.004, **values)
 
 
+def settled(**values):
+    return released(tail_vds=-0.35, tail_vdsat=-0.2, cascode_vds=0.4, cascode_vdsat=0.14, **values)
+
+
 def test_read_values_takes_the_last_number_of_each_name():
     assert figures.read_values("x = 1\nx = 2\n y  =  3e-3 at= 4\n", ["x", "y"]) == {"x": 2.0, "y": 3e-3}
 
@@ -24,32 +28,32 @@ def test_missing_or_garbled_value_fails(text):
 
 
 def test_settling_known_answer():
-    found = figures.settling(released(a_cs1=0.575, a_cs2=0.576, b_cs1=0.576, b_cs2=0.576))
+    found = figures.settling(settled(a_cs1=0.575, a_cs2=0.576, b_cs1=0.576, b_cs2=0.576))
     assert found["error_pct"] == pytest.approx(0.17361, abs=1e-4)
     assert found["gain_error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert found["window_diff_mv"] == pytest.approx(-1.0, abs=1e-6)
 
 
 def test_settling_takes_the_worse_window_in_either_order():
-    first = figures.settling(released(a_cs1=0.570, a_cs2=0.5759, b_cs1=0.576, b_cs2=0.576))
-    second = figures.settling(released(a_cs1=0.5759, a_cs2=0.570, b_cs1=0.576, b_cs2=0.576))
+    first = figures.settling(settled(a_cs1=0.570, a_cs2=0.5759, b_cs1=0.576, b_cs2=0.576))
+    second = figures.settling(settled(a_cs1=0.5759, a_cs2=0.570, b_cs1=0.576, b_cs2=0.576))
     assert first["error_pct"] == second["error_pct"] == pytest.approx(1.04167, abs=1e-4)
     assert first["window_diff_mv"] == -second["window_diff_mv"] == pytest.approx(-5.9, abs=1e-6)
 
 
 def test_settling_gain_error_catches_a_clipped_output():
-    found = figures.settling(released(a_cs1=0.5, a_cs2=0.5, b_cs1=0.5, b_cs2=0.5))
+    found = figures.settling(settled(a_cs1=0.5, a_cs2=0.5, b_cs1=0.5, b_cs2=0.5))
     assert found["error_pct"] == 0
     assert found["gain_error_pct"] == pytest.approx(-13.194, abs=1e-3)
-    doubled = figures.settling(released(a_cs1=1.152, a_cs2=0.0, b_cs1=1.152, b_cs2=0.0001))
+    doubled = figures.settling(settled(a_cs1=1.152, a_cs2=0.0, b_cs1=1.152, b_cs2=0.0001))
     assert doubled["window_diff_mv"] == pytest.approx(1152, abs=1e-6)
 
 
 def test_settling_without_a_final_value_fails():
     with pytest.raises(figures.MissingValue):
-        figures.settling(released(a_cs1=0.5, a_cs2=0.5, b_cs1=0.5))
+        figures.settling(settled(a_cs1=0.5, a_cs2=0.5, b_cs1=0.5))
     with pytest.raises(figures.MissingValue):
-        figures.settling(released(a_cs1=0.5, a_cs2=0.5, b_cs1=0.5, b_cs2=0.0))
+        figures.settling(settled(a_cs1=0.5, a_cs2=0.5, b_cs1=0.5, b_cs2=0.0))
 
 
 def test_offset_is_the_mean_of_both_windows_over_the_gain():
@@ -122,3 +126,17 @@ def test_a_release_at_another_edge_fails():
         figures.offset(log(release_edge=134.0, cs1_end=0.0, cs2_end=0.0))
     with pytest.raises(figures.MissingValue):
         figures.settling(log(a_cs1=0.5, a_cs2=0.5, b_cs1=0.5, b_cs2=0.5))
+
+
+def test_saturation_margins_of_either_polarity():
+    found = figures.settling(settled(a_cs1=0.5, a_cs2=0.5, b_cs1=0.5, b_cs2=0.5))
+    assert found["tail_margin_mv"] == pytest.approx(150.0)
+    assert found["cascode_margin_mv"] == pytest.approx(260.0)
+    short = figures.settling(released(a_cs1=0.5, a_cs2=0.5, b_cs1=0.5, b_cs2=0.5, tail_vds=0.1,
+                                      tail_vdsat=0.2, cascode_vds=0.2, cascode_vdsat=0.1))
+    assert (short["tail_margin_mv"], short["cascode_margin_mv"]) == (pytest.approx(-100.0), pytest.approx(100.0))
+
+
+def test_settling_without_the_device_probes_fails():
+    with pytest.raises(figures.MissingValue):
+        figures.settling(released(a_cs1=0.5, a_cs2=0.5, b_cs1=0.5, b_cs2=0.5))
