@@ -126,16 +126,18 @@ xcdsp_2 gp summingp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 mult=1
 xcdsn_1 gn summingn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 mult=1
 xcdsn_2 gn summingn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 mult=1
 
-* CF1 to the summing node in p2 and to the OTA input otherwise
-* The OTA keeps its feedback in the gaps, and the summing node only floats while nothing moves.
-xnintegratep feedbackp p2 summingp vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpintegratep feedbackp p2b summingp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnintegraten feedbackn p2 summingn vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpintegraten feedbackn p2b summingn vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnholdp feedbackp p2b gp vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpholdp feedbackp p2 gp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnholdn feedbackn p2b gn vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpholdn feedbackn p2 gn vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* CF1 to the OTA input in p1 and to the summing node otherwise
+* CF1 leaves g at the same edge that releases the summing node, so CCDS keeps the charge it took with
+* that node at vcm. When CF1 moved at p2 instead, switch charge shifted the floating node in the gap
+* before p2, CCDS held the shift through the integration, and the modulator read its input 1 % high.
+xnintegratep feedbackp p1b summingp vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpintegratep feedbackp p1 summingp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnintegraten feedbackn p1b summingn vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpintegraten feedbackn p1 summingn vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnholdp feedbackp p1 gp vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpholdp feedbackp p1b gp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnholdn feedbackn p1 gn vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpholdn feedbackn p1b gn vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * CF1
 * Twelve units make a1 = 1/3, which keeps V2 within the second integrator's swing at full scale.

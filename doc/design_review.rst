@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A registered active-high reset is open while Verilator's registers start at zero, and a supply ramp with RST_N high never resets the CCIA.
      - major
      - Analog resets are active low from the controller, RST_N low forces the CCIA reset through ``drivers``, and RST_N must be low while VDDA ramps.
-     - ``startup`` prints the CCIA output common mode after each ramp. The Icarus reset test is not built yet (pending).
+     - ``startup`` prints the CCIA output common mode after each supply ramp, with the reset levels that RST_N low forces held on the CCIA's pins by the bench rather than through ``drivers``. ``phases`` checks the drivers' reset outputs after RST_N rises. The Icarus reset test is not built yet (pending).
    * - R9
      - With CH2 at the folding nodes the PMOS current sources lie outside the chopper, which gives about 170 uV of offset sigma and 1.05 uV rms of flicker noise.
      - blocker

@@ -82,7 +82,7 @@ The circuit follows the plan in its blocks, pins, timing and reset sequence. Whe
 - Series switches between INP/INN and CH1 open one tick before the input short closes and close one tick after it opens, in every reset and in mode 01, so the bridge is never shorted through the input short.
 - The integrator OTAs compare their output common mode against a local copy of VCM filtered at about 0.1 MHz, because the switched-capacitor networks kick the shared VCM node by 60 to 80 mV.
 - The first integrator has a1 = CS/CF1 = 1/3 (CF1 = 18 pF) rather than 0.5, so that V2 stays within plus and minus 0.4 V a side at the gain-64 full-scale input. The noise transfer stays (1 - z^-1)^2 because the passive sum weighs V1 and V2 equally with a2 = 0.5.
-- CF1's left plate moves to the summing node T during P2 and back to the OTA input during the rest of the period. With CF1 fixed on the OTA input, the charge passed through CCDS came back out when P1 tied T to VCM.
+- CF1's left plate is on the OTA input during P1 and on the summing node T during the rest of the period, so it leaves the OTA input at the same edge that releases T. With CF1 fixed on the OTA input, the charge passed through CCDS came back out when P1 tied T to VCM. Moved only during P2, it left T floating in the gap before P2, and the switch charge that shifted T there made the modulator read its input 1% high.
 - The CCIA's loop gains (differential and common mode) are computed from its closed-loop response as T = G/(G∞ - G), because both loops lie wholly inside the `ccia` cell and no probe can be inserted there. The integrator loops use a Middlebrook double injection.
 - The controller's d_cosim wrapper has two output vectors (`controls[20:0]` and `code[23:0]`), because ngspice's `vlnggen` shim reads bits above 31 of one vector wrongly.
 - The chopper driver has two extra delay stages, so each chopper edge falls about 4 ns after the late bottom-plate switch of the closing window has opened.

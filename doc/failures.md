@@ -28,3 +28,9 @@ A first 160 us run of the whole circuit took 5.5 minutes, so a 64-cycle conversi
 
 ## Chopper edge and window end printed as equal
 The phases bench printed absolute times in ticks with six digits, so a chopper edge 4 ns after a window's end printed as the same tick. The bench now prints times in ticks from the release, which resolves 0.1 ns.
+
+## Modulator read its input 1% high
+The `conversion` bench at tt gave D = 1227 (result 276 against 273.07), and modulator runs with ideal phases gave 1226 at tt and ss_cold and 1227 at ff_hot. Short runs with the decisions held on a fixed pattern showed that each integration moved 1.0% more charge from the input than from the CDAC against their exact 2:3 ratio at tt (1.1% at ff_hot, 0.4% at ss_cold), with a leak of V1 of 0.2% a period. CF1 moved from the OTA input g to the summing node T only at the start of p2, so T floated in the gap after p1 while the OTA still held g. Switch charge from the p1 and bottom-plate edges shifted T there by 0.3 to 1 mV, in part with the input and in part with V1. CCDS stored the shift, and the integration settled T to the shifted potential instead of VCM. CF1 now leaves g at the end of p1, at the same edge that releases T, and stays on T until the next p1. The ratio error fell to 0.15% at tt, 0.22% at ff_hot and 0.00% at ss_cold, and the modulator runs with ideal phases now give D = 1225 at all three corners. About half of the 0.15% left at tt is the VCM kick of the p1 edge at the sampling instant, because 5 pF on VCM took it to 0.07%. In the gap the first integrator's loop now closes through CCDS with the bottom plates floating, and a stability run in that configuration gave at least 84 degrees at every corner.
+
+## CCIA gain error at ff_hot
+The settling bench's final value at gain 64 came out 1.085% below 64 times the +9.0 mV input at ff_hot (0.64% at tt, 0.70% at ss_cold, schematic runs of the settling bench). The project's own row holds it within 1%, so that a CCIA clipping below full scale is caught. The cause is the OTA's low-frequency loop gain of about 39 dB at 125 C, where the noise gain is about 73, and leakage in the pseudo-resistor paths lowers it further below 100 Hz. This is the first attempt, and the row stays pending. The fix is more output resistance in the folded cascode (longer cascodes, or a gain-boosted cascode), checked against the settling, noise and stability rows.
