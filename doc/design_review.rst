@@ -81,9 +81,9 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A CCIA that clips below full scale passes every row. At 0.5 V of swing, the settling bench compares the clipped output with its own clipped final value, and every other row runs at a small signal.
      - major
      - ``settling`` also prints ``gain_error_pct``, the final value against 64 times the +9.0 mV input, held within 1% by the project's row ``settling_gain``. Conversions at both full-scale ends are a make target, and the model's swing limits come with the model.
-     - ``settling`` at every corner. The full-scale conversions and the model's swing limits are pending.
+     - ``settling`` at every corner. The row is met at tt and ss_cold and missed at ff_hot (-1.085%), where it stands in ``signoff/pending``. The full-scale conversions and the model's swing limits are pending.
    * - S2
      - The input short sits in parallel with a bridge that stays connected, so mode 01 reads one sixth of the signal as offset, and each reset leaves that residue on CIN.
      - major
      - Series switches between INP/INN and CH1 open one tick before the short closes, in mode 01 and in every reset.
-     - ``offset`` runs mode 01 with a full-scale bridge signal of 9.375 mV behind the short.
+     - ``offset`` runs mode 01 with a full-scale bridge signal of 9.375 mV behind the short, over ten fixed-seed mismatch samples.

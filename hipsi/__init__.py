@@ -1,1 +1,1 @@
-"""hipsi: bridge-to-digital front end, its figures and its behavioural model."""
+"""hipsi: decoding of the conversion count and the figures of the transistor benches."""

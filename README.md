@@ -11,23 +11,56 @@ hipsi_ctrl (SystemVerilog, Verilator in ngspice) -> drivers (transistors) -> pha
 
 ## Results
 
-RESULTS_TABLE
+The table gives each row of the specification and the project's own rows from the design review, with its figure at each corner. The figures come from one run of `.ci/run` on a clean clone of commit e5039a7 with 8 cores, which took about 35 minutes, and the table was made from its `spec/values.csv` by `python3 -m hipsi.results`. The 64-cycle conversion of +10.0 mV at gain 16 gave D = 1225 and the 11-bit result 273 at all three corners. Every transistor figure comes from the schematic with estimated wire loads, and no layout is drawn yet. The run's verdict was SIGNOFF OPEN: every item that failed is a pending row, listed with its reason in `signoff/pending`.
+
+| Row | Unit | tt | ss_cold | ff_hot | Limit | Status | From |
+|---|---|---|---|---|---|---|---|
+| conversion_tt | codes | -0.0667 |  |  | -3 to 3 | met | schematic |
+| conversion | codes | -0.0667 | -0.0667 | -0.0667 | -3 to 3 | met | schematic |
+| settling | % | 0.0008 | 0.00434 | 0.03706 | at most 0.1 | met | schematic |
+| noise | nV/rtHz | 17.11 | 17.8 | 17.94 | at most 30 | met | schematic |
+| offset | uV | -13.86 to 11.14 (10 samples) |  |  | -50 to 50 | met | schematic |
+| bias_monitor | % | -0.4744 | -0.8245 | 0.2715 | -3 to 3 | met | schematic |
+| supply_current | uA | 121.5 |  |  | at most 230 | met | schematic |
+| ccia_stability | deg | 86.96 | 87.73 | 86.24 | at least 60 | met | schematic |
+| ccia_cm_stability | deg | 62.4 | 72.62 | 54.51 | at least 45 | met | schematic |
+| integrator1_stability | deg | 91.3 | 93.21 | 91 | at least 60 | met | schematic |
+| integrator2_stability | deg | 91.56 | 99.09 | 90.48 | at least 60 | met | schematic |
+| bias_startup | us | 0.2536 | 0.253 | 0.2559 | at most 20 | met | schematic |
+| resolution | bits |  |  |  | at least 14.5 | pending | model |
+| resolution_stretch | bits |  |  |  | at least 16 | stretch, gates nothing | model |
+| linearity_stretch | ppm |  |  |  | at most 20 | stretch, gates nothing | model |
+| model_agreement | codes |  |  |  | -3 to 3 | pending |  |
+| logic_bench | checks |  |  |  | at most 0 | pending |  |
+| logic_reset | outputs |  |  |  | at most 0 | pending |  |
+| logic_routing | violations |  |  |  | at most 0 | pending |  |
+| logic_setup | ns |  |  |  | at least 0 | pending |  |
+| logic_hold | ns |  |  |  | at least 0 | pending |  |
+| chop_timing | edges | 0 | 0 | 0 | at most 0 | met | schematic |
+| settling_gain | % | -0.6404 | -0.7014 | -1.085 | -1 to 1 | pending | schematic |
+| settling_ripple | mV | -0.0375 | -0.0009 | -0.4962 | -300 to 300 | met | schematic |
+| integrator1_common_mode | mV | -9.92 | -9.404 | -11.6 | -20 to 20 | met | schematic |
+| integrator2_common_mode | mV | -7.244 | -4.96 | -10.45 | -20 to 20 | met | schematic |
+
+What was not run: mismatch beyond the offset bench's ten samples at tt, the crossed corners (slow transistors with the other passives, fast and hot at low supply), conversions at the full-scale ends, the ripple run over N = 4096, and every part that `signoff/pending` lists as not built (the model, the controller's own bench, reset test and flow, and the drawn first-integrator core).
 
 ## Getting started
 
 The machine needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Python 3.11 or newer, and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off tool, which runs every bench at every corner and holds each figure to the specification. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run a 64-cycle transistor-level conversion of +10.0 mV at gain 16 at the typical corner, which prints the 11-bit result (about 20 minutes on one core):
+Run a 64-cycle transistor-level conversion of +10.0 mV at gain 16 at the typical corner, which prints the 11-bit result (about 30 minutes on one core):
 
 ```
 make sim
 ```
 
-Run the tests, which are the project's own unit tests followed by the whole sign-off (about 30 minutes on 8 cores):
+Run the tests, which are the project's own unit tests followed by the whole sign-off (about 35 minutes on 8 cores):
 
 ```
 make test
 ```
+
+`make test` first runs the unit tests of the Python code (decoding of the count, and each bench's figures from signals with known answers, in both orders where a worst is picked, and from missing or garbled data). It then runs `signoff run`, which also plants the two faults in `tests/faults/` in copies of the project and checks that each one fails its row: a bias-monitor mirror of one eighth instead of one tenth (`bias_monitor`), and a chopper that turns on one tick early, inside the CS1 window (`chop_timing`).
 
 `make test` needs pytest. `.ci/run` installs it into `build/venv` with numpy and scipy and then runs `make test` with that Python.
 
@@ -75,7 +108,7 @@ A change of GAIN, MODE or LEN, or a release of RST_N or EN, restarts the reset s
 
 ## Design notes
 
-The circuit follows the plan in its blocks, pins, timing and reset sequence. Where it differs, the reason is given here.
+The circuit follows the blocks, pins, timing and reset sequence of the document "hipsi architecture". Where it differs, the reason is given here.
 
 - The CCIA input pair is `pfet_01v8_lvt`, W/L = 800/1, with VCMI near 0.65 V. Its tail is 52.5 uA at tt rather than 45 uA, because the settling time constant at ss_cold came out at 1.75 us with the larger tail.
 - The CCIA reset shorts VOP to VON instead of tying each output to VCM. Tied to VCM, the output common-mode current flowed into the VCM divider and pulled VCM to 1.06 V.
