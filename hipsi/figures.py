@@ -6,7 +6,6 @@ import re
 
 from . import clock, decode
 
-TICK = 1 / 983.04e3
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
