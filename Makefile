@@ -16,7 +16,7 @@ rtl: $(LIBRARY)
 
 # 64-cycle transistor conversion of +10.0 mV at gain 16, typical corner
 sim: rtl
-	@echo "sim: whole circuit on transistors at tt, about 20 minutes on one core"
+	@echo "sim: whole circuit on transistors at tt, about 30 minutes on one core"
 	signoff sim signoff/hipsi.toml conversion --corner tt
 	@$(PYTHON) -m hipsi.post conversion $(RESULT)/run.log | sed -n 's/^code = /sim: 11-bit result = /p'
 
