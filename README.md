@@ -11,7 +11,7 @@ hipsi_ctrl (SystemVerilog, Verilator in ngspice) -> drivers (transistors) -> pha
 
 ## Results
 
-The table gives each row of the specification and the project's own rows from the design review, with its figure at each corner. The figures come from one run of `.ci/run` on a clean clone of commit e5039a7 with 8 cores, which took about 35 minutes, and the table was made from its `spec/values.csv` by `python3 -m hipsi.results`. The 64-cycle conversion of +10.0 mV at gain 16 gave D = 1225 and the 11-bit result 273 at all three corners. Every transistor figure comes from the schematic with estimated wire loads, and no layout is drawn yet. The run's verdict was SIGNOFF OPEN: every item that failed is a pending row, listed with its reason in `signoff/pending`.
+The table gives each row of the specification and the project's own rows from the design review, with its figure at each corner. The figures come from one run of `.ci/run` on a clean clone of commit 494cd35 with 8 cores, which took about 35 minutes, and the table was made from its `spec/values.csv` by `python3 -m hipsi.results`. The 64-cycle conversion of +10.0 mV at gain 16 gave D = 1225 and the 11-bit result 273 at all three corners. Every transistor figure comes from the schematic with estimated wire loads, and no layout is drawn yet. The run's verdict was SIGNOFF OPEN: every item that failed is a pending row, listed with its reason in `signoff/pending`.
 
 | Row | Unit | tt | ss_cold | ff_hot | Limit | Status | From |
 |---|---|---|---|---|---|---|---|
