@@ -32,9 +32,9 @@ xcontroller vdda 0 clk rst_n en gain mode1 mode0 len1 len0 cmp c_chop c_orst_n c
 + c_irst_n c_p11 c_p12 c_p21 c_p22 c_p1 c_p2 c_p31 c_p32 c_pdp c_pdn c_latch c_g64 c_byp c_mon bs
 + drdy code23 code22 code21 code20 code19 code18 code17 code16 code15 code14 code13 code12 code11
 + code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 controller
-xdrivers vdda_drivers 0 rst_n en c_chop c_orst_n c_short_n c_conn c_irst_n c_p11 c_p12 c_p21 c_p22
+xdrivers vdda_drivers 0 rst_n en c_chop c_orst_n c_short_n c_conn c_irst_n c_p11 c_p12
 + c_p1 c_p2 c_p31 c_p32 c_pdp c_pdn c_latch c_g64 c_byp c_mon chop chopb orst orstb short shortb
-+ conn connb irst irstb p11 p11b p12 p12b p21 p21b p22 p22b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb
++ conn connb irst irstb p11 p11b p12 p12b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb
 + pdn pdnb latch latchb g64 g64b byp bypb mon monb ena enab drivers
 
 * switch gate loads
@@ -54,10 +54,6 @@ xload_p11_n vcm p11 vcm 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=10 ad=58 as=58
 xload_p11_p vcm p11b vcm vdda sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=10 ad=58 as=58 pd=405.8 ps=405.8
 xload_p12_n vcm p12 vcm 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=10 ad=58 as=58 pd=405.8 ps=405.8
 xload_p12_p vcm p12b vcm vdda sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=10 ad=58 as=58 pd=405.8 ps=405.8
-xload_p21_n vcm p21 vcm 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=10 ad=58 as=58 pd=405.8 ps=405.8
-xload_p21_p vcm p21b vcm vdda sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=10 ad=58 as=58 pd=405.8 ps=405.8
-xload_p22_n vcm p22 vcm 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=10 ad=58 as=58 pd=405.8 ps=405.8
-xload_p22_p vcm p22b vcm vdda sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=10 ad=58 as=58 pd=405.8 ps=405.8
 xload_p1_n vcm p1 vcm 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=10 ad=58 as=58 pd=405.8 ps=405.8
 xload_p1_p vcm p1b vcm vdda sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=10 ad=58 as=58 pd=405.8 ps=405.8
 xload_p2_n vcm p2 vcm 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=10 ad=58 as=58 pd=405.8 ps=405.8

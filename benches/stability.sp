@@ -71,7 +71,7 @@ vinj_a_n v1n_a outn_a dc 0 ac 0.5 180
 iinj_a_p 0 v1p_a dc 0 ac 0
 iinj_a_n 0 v1n_a dc 0 ac 0 180
 xcore_a vdda 0 vip_a vin_a vcm_a vcm_a vrefp vrefn vcm_a gp_a gn_a v1p_a v1n_a
-+ hi lo lo hi lo hi lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo hi integ1_core
++ hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo hi integ1_core
 cw_gp_a gp_a 0 50f
 cw_gn_a gn_a 0 50f
 cw_v1p_a v1p_a 0 20f
@@ -94,7 +94,7 @@ vinj_b_n v1n_b outn_b dc 0 ac 0.5 180
 iinj_b_p 0 v1p_b dc 0 ac 0
 iinj_b_n 0 v1n_b dc 0 ac 0 180
 xcore_b vdda 0 vip_b vin_b vcm_b vcm_b vrefp vrefn vcm_b gp_b gn_b v1p_b v1n_b
-+ lo hi hi lo hi lo lo hi lo hi hi lo hi lo lo hi hi lo lo hi lo hi lo hi integ1_core
++ lo hi hi lo lo hi hi lo hi lo lo hi hi lo lo hi lo hi lo hi integ1_core
 cw_gp_b gp_b 0 50f
 cw_gn_b gn_b 0 50f
 cw_v1p_b v1p_b 0 20f
@@ -121,7 +121,7 @@ csense_c_n sensen_c xota_c.cms 1f
 rsense_c_p sensep_c xota_c.cms 100meg
 rsense_c_n sensen_c xota_c.cms 100meg
 xcore_c vdda 0 vip_c vin_c vcm_c vcm_c vrefp vrefn vcm_c gp_c gn_c v1p_c v1n_c
-+ hi lo lo hi lo hi lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo hi integ1_core
++ hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo hi integ1_core
 cw_gp_c gp_c 0 50f
 cw_gn_c gn_c 0 50f
 cw_v1p_c v1p_c 0 20f

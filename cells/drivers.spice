@@ -1,8 +1,8 @@
 * Phase drivers
 
-.subckt drivers vdda vssa rst_n en c_chop c_orst_n c_short_n c_conn c_irst_n c_p11 c_p12 c_p21 c_p22
+.subckt drivers vdda vssa rst_n en c_chop c_orst_n c_short_n c_conn c_irst_n c_p11 c_p12
 + c_p1 c_p2 c_p31 c_p32 c_pdp c_pdn c_latch c_g64 c_byp c_mon chop chopb orst orstb short shortb
-+ conn connb irst irstb p11 p11b p12 p12b p21 p21b p22 p22b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb
++ conn connb irst irstb p11 p11b p12 p12b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb
 + pdn pdnb latch latchb g64 g64b byp bypb mon monb ena enab
 
 .subckt pair vdda vssa in x xb
@@ -61,8 +61,6 @@ xp12_delay vdda vssa c_p12 p12_late delay
 xp12 vdda vssa p12_late p12 p12b pair
 
 * integration and comparator phases
-xp21 vdda vssa c_p21 p21 p21b pair
-xp22 vdda vssa c_p22 p22 p22b pair
 xp1 vdda vssa c_p1 p1 p1b pair
 xp2 vdda vssa c_p2 p2 p2b pair
 xp31 vdda vssa c_p31 p31 p31b pair

@@ -14,7 +14,7 @@ xccia vdda vssa inp inn vop von vcm ib_ccia atp chop chopb orst orstb short shor
 
 * modulator
 xint1 vdda vssa vop von atp atn vrefp vrefn vcm ib_int1 v1p v1n
-+ p11 p11b p12 p12b p21 p21b p22 p22b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb pdn pdnb irst irstb byp bypb integ1
++ p11 p11b p12 p12b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb pdn pdnb irst irstb byp bypb integ1
 xint2 vdda vssa v1p v1n sump sumn vcm ib_int2 p1 p1b p2 p2b irst irstb integ2
 xcmp vdda vssa sump sumn latch latchb decision decisionb comparator
 
@@ -23,8 +23,8 @@ xctrl vdda vssa clk rst_n en gain mode1 mode0 len1 len0 decision
 + c_chop c_orst_n c_short_n c_conn c_irst_n c_p11 c_p12 c_p21 c_p22 c_p1 c_p2 c_p31 c_p32 c_pdp c_pdn c_latch c_g64 c_byp c_mon
 + bs drdy code23 code22 code21 code20 code19 code18 code17 code16 code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 controller
 xdrv vdda vssa rst_n en
-+ c_chop c_orst_n c_short_n c_conn c_irst_n c_p11 c_p12 c_p21 c_p22 c_p1 c_p2 c_p31 c_p32 c_pdp c_pdn c_latch c_g64 c_byp c_mon
-+ chop chopb orst orstb short shortb conn connb irst irstb p11 p11b p12 p12b p21 p21b p22 p22b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb pdn pdnb latch latchb g64 g64b byp bypb mon monb ena enab drivers
++ c_chop c_orst_n c_short_n c_conn c_irst_n c_p11 c_p12 c_p1 c_p2 c_p31 c_p32 c_pdp c_pdn c_latch c_g64 c_byp c_mon
++ chop chopb orst orstb short shortb conn connb irst irstb p11 p11b p12 p12b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb pdn pdnb latch latchb g64 g64b byp bypb mon monb ena enab drivers
 
 * estimated wire loads
 * Block-to-block routes, about 100 um of metal 2 to 4 each, so 20 fF and 50 fF for the long analog ones.

@@ -1,11 +1,11 @@
 * First integrator
 
 .subckt integ1 vdda vssa vip vin atp atn vrefp vrefn vcm ib v1p v1n
-+ p11 p11b p12 p12b p21 p21b p22 p22b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb pdn pdnb irst irstb byp bypb
++ p11 p11b p12 p12b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb pdn pdnb irst irstb byp bypb
 
 xota vdda vssa gp gn v1p v1n vcm ib p1 p1b p2 p2b irst irstb integ1_ota
 xcore vdda vssa vip vin atp atn vrefp vrefn vcm gp gn v1p v1n
-+ p11 p11b p12 p12b p21 p21b p22 p22b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb pdn pdnb irst irstb byp bypb integ1_core
++ p11 p11b p12 p12b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb pdn pdnb irst irstb byp bypb integ1_core
 
 * estimated wire loads
 * Routes between the drawn core and the OTA. They go once the core is extracted.

@@ -113,6 +113,7 @@ The circuit follows the blocks, pins, timing and reset sequence of the document 
 - The CCIA input pair is `pfet_01v8_lvt`, W/L = 800/1, with VCMI near 0.65 V. Its tail is 52.5 uA at tt rather than 45 uA, because the settling time constant at ss_cold came out at 1.75 us with the larger tail.
 - The CCIA reset shorts VOP to VON instead of tying each output to VCM. Tied to VCM, the output common-mode current flowed into the VCM divider and pulled VCM to 1.06 V.
 - Series switches between INP/INN and CH1 open one tick before the input short closes and close one tick after it opens, in every reset and in mode 01, so the bridge is never shorted through the input short.
+- CS1 and CS2 integrate through their hold switches, on P12 and P11, and their top-plate switches, on P31 and P32, so `integ1_core` has no P21 or P22 port and `drivers` makes no pair for them. The controller still makes P21 and P22, and they end at its output bridge. Driving the hold switches from P21 and P22 instead would leave each bottom plate floating from the end of the integration to the start of the next sampling window, eight ticks.
 - The integrator OTAs compare their output common mode against a local copy of VCM filtered at about 0.1 MHz, because the switched-capacitor networks kick the shared VCM node by 60 to 80 mV.
 - The first integrator has a1 = CS/CF1 = 1/3 (CF1 = 18 pF) rather than 0.5, so that V2 stays within plus and minus 0.4 V a side at the gain-64 full-scale input. The noise transfer stays (1 - z^-1)^2 because the passive sum weighs V1 and V2 equally with a2 = 0.5.
 - CF1's left plate is on the OTA input during P1 and on the summing node T during the rest of the period, so it leaves the OTA input at the same edge that releases T. With CF1 fixed on the OTA input, the charge passed through CCDS came back out when P1 tied T to VCM. Moved only during P2, it left T floating in the gap before P2, and the switch charge that shifted T there made the modulator read its input 1% high.
