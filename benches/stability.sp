@@ -61,77 +61,8 @@ vdrive drive 0 0.9
 * whose output common mode it moves by about 11 mV at tt.
 .option rshunt = 1e15
 
-* integ1, p1 (ticks 9 to 15): CF1 on the OTA input, summing node at vcm, CS1 sampling
-xbias_a vdda 0 hi lo vrefp vrefn vcm_a ibc_a ib1_a ib2_a bias
-* the CCIA's sink, unused here
-rccia_a ibc_a vdda 100k
-xota_a vdda 0 gp_a gn_a outp_a outn_a vcm_a ib1_a hi lo lo hi lo hi integ1_ota
-vinj_a_p v1p_a outp_a dc 0 ac 0.5
-vinj_a_n v1n_a outn_a dc 0 ac 0.5 180
-iinj_a_p 0 v1p_a dc 0 ac 0
-iinj_a_n 0 v1n_a dc 0 ac 0 180
-xcore_a vdda 0 vip_a vin_a vcm_a vcm_a vrefp vrefn vcm_a gp_a gn_a v1p_a v1n_a
-+ hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo hi integ1_core
-cw_gp_a gp_a 0 50f
-cw_gn_a gn_a 0 50f
-cw_v1p_a v1p_a 0 20f
-cw_v1n_a v1n_a 0 20f
-rdc_a_p v1p_a gp_a 100meg
-rdc_a_n v1n_a gn_a 100meg
-rsense_a_p outp_a xota_a.cms 100meg
-rsense_a_n outn_a xota_a.cms 100meg
-rvip_a vip_a drive 1k
-rvin_a vin_a drive 1k
-xint2_a vdda 0 v1p_a v1n_a sump_a sumn_a vcm_a ib2_a hi lo lo hi lo hi integ2
-xcmp_a vdda 0 sump_a sumn_a lo hi q_a qb_a comparator
-
-* integ1, p2 (ticks 17 to 23): CF1 on the summing node with CS1 and the CDAC
-xbias_b vdda 0 hi lo vrefp vrefn vcm_b ibc_b ib1_b ib2_b bias
-rccia_b ibc_b vdda 100k
-xota_b vdda 0 gp_b gn_b outp_b outn_b vcm_b ib1_b lo hi hi lo lo hi integ1_ota
-vinj_b_p v1p_b outp_b dc 0 ac 0.5
-vinj_b_n v1n_b outn_b dc 0 ac 0.5 180
-iinj_b_p 0 v1p_b dc 0 ac 0
-iinj_b_n 0 v1n_b dc 0 ac 0 180
-xcore_b vdda 0 vip_b vin_b vcm_b vcm_b vrefp vrefn vcm_b gp_b gn_b v1p_b v1n_b
-+ lo hi hi lo lo hi hi lo hi lo lo hi hi lo lo hi lo hi lo hi integ1_core
-cw_gp_b gp_b 0 50f
-cw_gn_b gn_b 0 50f
-cw_v1p_b v1p_b 0 20f
-cw_v1n_b v1n_b 0 20f
-rdc_b_p v1p_b gp_b 100meg
-rdc_b_n v1n_b gn_b 100meg
-rsense_b_p outp_b xota_b.cms 100meg
-rsense_b_n outn_b xota_b.cms 100meg
-rvip_b vip_b drive 1k
-rvin_b vin_b drive 1k
-xint2_b vdda 0 v1p_b v1n_b sump_b sumn_b vcm_b ib2_b lo hi hi lo lo hi integ2
-xcmp_b vdda 0 sump_b sumn_b lo hi q_b qb_b comparator
-
-* integ1 common mode, p1, broken at the sense capacitors
-xbias_c vdda 0 hi lo vrefp vrefn vcm_c ibc_c ib1_c ib2_c bias
-rccia_c ibc_c vdda 100k
-xota_c vdda 0 gp_c gn_c v1p_c v1n_c vcm_c ib1_c hi lo lo hi lo hi integ1_ota
-vinj_c_p sensep_c v1p_c dc 0 ac 0.5
-vinj_c_n sensen_c v1n_c dc 0 ac 0.5
-iinj_c_p 0 sensep_c dc 0 ac 0
-iinj_c_n 0 sensen_c dc 0 ac 0
-csense_c_p sensep_c xota_c.cms 1f
-csense_c_n sensen_c xota_c.cms 1f
-rsense_c_p sensep_c xota_c.cms 100meg
-rsense_c_n sensen_c xota_c.cms 100meg
-xcore_c vdda 0 vip_c vin_c vcm_c vcm_c vrefp vrefn vcm_c gp_c gn_c v1p_c v1n_c
-+ hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo hi integ1_core
-cw_gp_c gp_c 0 50f
-cw_gn_c gn_c 0 50f
-cw_v1p_c v1p_c 0 20f
-cw_v1n_c v1n_c 0 20f
-rdc_c_p v1p_c gp_c 100meg
-rdc_c_n v1n_c gn_c 100meg
-rvip_c vip_c drive 1k
-rvin_c vin_c drive 1k
-xint2_c vdda 0 v1p_c v1n_c sump_c sumn_c vcm_c ib2_c hi lo lo hi lo hi integ2
-xcmp_c vdda 0 sump_c sumn_c lo hi q_c qb_c comparator
+* first-integrator copies: p1, p2, common mode and the gap
+.include integ1_loops.inc
 
 * integ2, p1: samples V1, sum formed, feedback capacitors moved out to the probe
 xbias_d vdda 0 hi lo vrefp vrefn vcm_d ibc_d ib1_d ib2_d bias
@@ -199,11 +130,11 @@ set wr_vecnames
 * CCIA outputs and inputs
 save vop von xccia.cin_p xccia.cin_n xccia.cm_sense vcm_ccia
 * both sides of each integrator probe
-save v1p_a v1n_a outp_a outn_a v1p_b v1n_b outp_b outn_b sensep_c sensen_c v1p_c v1n_c
+save v1p_a v1n_a outp_a outn_a v1p_b v1n_b outp_b outn_b sensep_c sensen_c v1p_c v1n_c v1p_g v1n_g outp_g outn_g
 save feedbackp_d feedbackn_d xint2_d.v2p xint2_d.v2n feedbackp_e feedbackn_e xint2_e.v2p xint2_e.v2n
 save sensep_f sensen_f xint2_f.v2p xint2_f.v2n
 * currents through the integrator probes
-save i(vinj_a_p) i(vinj_a_n) i(vinj_b_p) i(vinj_b_n) i(vinj_c_p) i(vinj_c_n)
+save i(vinj_a_p) i(vinj_a_n) i(vinj_b_p) i(vinj_b_n) i(vinj_c_p) i(vinj_c_n) i(vinj_g_p) i(vinj_g_n)
 save i(vinj_d_p) i(vinj_d_n) i(vinj_e_p) i(vinj_e_n) i(vinj_f_p) i(vinj_f_n)
 
 * move the broken capacitors out to the probes, at the corner's value
@@ -243,6 +174,7 @@ wrdata stability_g64.dat v(vop) v(von) v(xccia.cin_p) v(xccia.cin_n)
 wrdata stability_int_voltage.dat v(v1p_a) v(v1n_a) v(outp_a) v(outn_a) v(v1p_b) v(v1n_b) v(outp_b) v(outn_b)
 + v(sensep_c) v(sensen_c) v(v1p_c) v(v1n_c) v(feedbackp_d) v(feedbackn_d) v(xint2_d.v2p) v(xint2_d.v2n)
 + v(feedbackp_e) v(feedbackn_e) v(xint2_e.v2p) v(xint2_e.v2n) v(sensep_f) v(sensen_f) v(xint2_f.v2p) v(xint2_f.v2n)
++ v(v1p_g) v(v1n_g) v(outp_g) v(outn_g)
 
 * CCIA differential loop at gain 16, integrator loops under current injection
 let supply = @vdd[dc]
@@ -260,6 +192,8 @@ alter vinj_e_p acmag = 0
 alter vinj_e_n acmag = 0
 alter vinj_f_p acmag = 0
 alter vinj_f_n acmag = 0
+alter vinj_g_p acmag = 0
+alter vinj_g_n acmag = 0
 alter iinj_a_p acmag = 0.5
 alter iinj_a_n acmag = 0.5
 alter iinj_b_p acmag = 0.5
@@ -272,10 +206,12 @@ alter iinj_e_p acmag = 0.5
 alter iinj_e_n acmag = 0.5
 alter iinj_f_p acmag = 0.5
 alter iinj_f_n acmag = 0.5
+alter iinj_g_p acmag = 0.5
+alter iinj_g_n acmag = 0.5
 ac dec 20 100 1g
 wrdata stability_g16.dat v(vop) v(von) v(xccia.cin_p) v(xccia.cin_n)
 wrdata stability_int_current.dat i(vinj_a_p) i(vinj_a_n) i(vinj_b_p) i(vinj_b_n) i(vinj_c_p) i(vinj_c_n)
-+ i(vinj_d_p) i(vinj_d_n) i(vinj_e_p) i(vinj_e_n) i(vinj_f_p) i(vinj_f_n)
++ i(vinj_d_p) i(vinj_d_n) i(vinj_e_p) i(vinj_e_n) i(vinj_f_p) i(vinj_f_n) i(vinj_g_p) i(vinj_g_n)
 
 * CCIA common-mode loop, with the sense node as its output
 alter vdiff ac = 0

@@ -33,19 +33,35 @@ def read_values(text, names):
     return values
 
 
-def conversion(text, length=64, input_volts=10.0e-3, gain=16):
+def gain_from_pin(level, high):
+    """The CCIA gain that the GAIN pin selects: 16 when low, 64 when high."""
+    if level > 0.9 * high:
+        return 64
+    if level < 0.1 * high:
+        return 16
+    raise MissingValue(f"the GAIN pin at {level:.3g} V is neither low nor high on a {high:.3g} V supply")
+
+
+def conversion(text, length=64):
     """The 11-bit result read on CODE at DRDY against the exact one, the supply current and the integrators' common modes.
 
+    The input and the gain are those that the deck printed, not those that a run asked for.
     supply_current is ngspice's current into the supply source, negative while it delivers.
     """
     bits = [f"code{bit}" for bit in range(23, -1, -1)]
-    values = read_values(text, ["vdd", "supply_current", "int1_cm_error", "int2_cm_error"] + bits)
+    names = ["vdd", "bridge_volts", "gain_level", "supply_current", "int1_cm_error", "int2_cm_error"]
+    values = read_values(text, names + bits)
     count = decode.count_from_bits([values[name] for name in bits], values["vdd"])
     code = decode.result(count, length)
+    gain = gain_from_pin(values["gain_level"], values["vdd"])
+    ideal = decode.ideal_result(values["bridge_volts"], gain)
     return {
+        "input_mv": rounded(1e3 * values["bridge_volts"]),
+        "gain": gain,
         "count": count,
         "code": code,
-        "code_error": round(code - decode.ideal_result(input_volts, gain), 4),
+        "ideal_code": round(ideal, 4),
+        "code_error": round(code - ideal, 4),
         "supply_ua": round(-1e6 * values["supply_current"], 3),
         "int1_cm_mv": round(1e3 * values["int1_cm_error"], 3),
         "int2_cm_mv": round(1e3 * values["int2_cm_error"], 3),
@@ -328,6 +344,7 @@ INTEGRATOR_PROBES = {
     "int1_p1": ("vinj_a", ("v1p_a", "v1n_a"), ("outp_a", "outn_a"), False),
     "int1_p2": ("vinj_b", ("v1p_b", "v1n_b"), ("outp_b", "outn_b"), False),
     "int1_cm": ("vinj_c", ("sensep_c", "sensen_c"), ("v1p_c", "v1n_c"), True),
+    "int1_gap": ("vinj_g", ("v1p_g", "v1n_g"), ("outp_g", "outn_g"), False),
     "int2_p1": ("vinj_d", ("feedbackp_d", "feedbackn_d"), ("xint2_d.v2p", "xint2_d.v2n"), False),
     "int2_p2": ("vinj_e", ("feedbackp_e", "feedbackn_e"), ("xint2_e.v2p", "xint2_e.v2n"), False),
     "int2_cm": ("vinj_f", ("sensep_f", "sensen_f"), ("xint2_f.v2p", "xint2_f.v2n"), True),
@@ -339,15 +356,21 @@ def both_sides(positive, negative, common_mode):
     return [first + second if common_mode else first - second for first, second in zip(positive, negative)]
 
 
-def integrator_loops(folder):
+INTEGRATOR1_PROBES = {name: probe for name, probe in INTEGRATOR_PROBES.items() if name.startswith("int1_")}
+
+# the phase configurations whose worst margin is an integrator's figure
+CONFIGURATIONS = {"int1": ("p1", "p2", "gap"), "int2": ("p1", "p2")}
+
+
+def integrator_loops(folder, probes=INTEGRATOR_PROBES, stem="stability_int"):
     """Frequencies and loop gains of the integrator probes, from the voltage and the current injection run."""
     voltage_names = ["frequency"]
     current_names = ["frequency"]
-    for probe, load, driven, _ in INTEGRATOR_PROBES.values():
+    for probe, load, driven, _ in probes.values():
         voltage_names += [f"v({node})" for node in load + driven]
         current_names += [f"i({probe}_{side})" for side in ("p", "n")]
-    voltage = read_table(folder / "stability_int_voltage.dat", voltage_names)
-    current = read_table(folder / "stability_int_current.dat", current_names)
+    voltage = read_table(folder / f"{stem}_voltage.dat", voltage_names)
+    current = read_table(folder / f"{stem}_current.dat", current_names)
     frequency = voltage["frequency"]
     if len(frequency) != len(current["frequency"]) or not all(
             math.isclose(first, second, rel_tol=1e-9) for first, second in zip(frequency, current["frequency"])):
@@ -355,7 +378,7 @@ def integrator_loops(folder):
 
     # combine the sides, then the two injections
     loops = {}
-    for name, (probe, load, driven, common_mode) in INTEGRATOR_PROBES.items():
+    for name, (probe, load, driven, common_mode) in probes.items():
         forward = both_sides(*(voltage[f"v({node})"] for node in load), common_mode)
         returned = both_sides(*(voltage[f"v({node})"] for node in driven), common_mode)
         through = both_sides(current[f"i({probe}_p)"], current[f"i({probe}_n)"], common_mode)
@@ -397,16 +420,27 @@ def stability(log):
     figures["ccia_cm_pm_deg"] = rounded(margin)
     figures["ccia_cm_fc_khz"] = rounded(crossover / 1e3)
 
-    # take each integrator loop, then the worse phase configuration
-    frequency, loops = integrator_loops(log.parent)
+    figures.update(integrator_figures(*integrator_loops(log.parent)))
+    return figures
+
+
+def integrator_figures(frequency, loops):
+    """Margin, crossover and low-frequency gain of each integrator loop, then the worst phase configuration."""
+    figures = {}
     for name, loop in loops.items():
         margin, crossover, magnitude = loop_figures(frequency, loop)
         figures[f"{name}_pm_deg"] = rounded(margin)
         figures[f"{name}_fc_mhz"] = rounded(crossover / 1e6)
         figures[f"{name}_dc_db"] = rounded(20 * math.log10(magnitude[0]))
-    for integrator in ("int1", "int2"):
-        figures[f"{integrator}_pm_deg"] = min(figures[f"{integrator}_p1_pm_deg"], figures[f"{integrator}_p2_pm_deg"])
+    for integrator, configurations in CONFIGURATIONS.items():
+        if f"{integrator}_{configurations[0]}" in loops:
+            figures[f"{integrator}_pm_deg"] = min(figures[f"{integrator}_{name}_pm_deg"] for name in configurations)
     return figures
+
+
+def core(log):
+    """Phase margins of the first-integrator loop around the drawn core, worst of p1, p2 and the gap."""
+    return integrator_figures(*integrator_loops(log.parent, INTEGRATOR1_PROBES, "core"))
 
 
 def on_log(figures):
@@ -423,4 +457,5 @@ BENCHES = {
     "startup": startup,
     "noise": noise,
     "stability": stability,
+    "core": core,
 }

@@ -303,18 +303,18 @@ def test_middlebrook_without_a_forward_signal_fails():
         figures.middlebrook([1.0, 1.0], [-1.0], [1.0], [-1.0])
 
 
-INTEGRATOR_LOOPS = {"int1_p1": LOOP_60, "int1_p2": LOOP_45, "int1_cm": LOOP_60,
+INTEGRATOR_LOOPS = {"int1_p1": LOOP_60, "int1_p2": LOOP_45, "int1_cm": LOOP_60, "int1_gap": LOOP_60,
                     "int2_p1": LOOP_45, "int2_p2": LOOP_60, "int2_cm": LOOP_45}
 
 
-def integrator_run(folder, loops):
+def integrator_run(folder, loops, probes=figures.INTEGRATOR_PROBES, stem="stability_int"):
     """Both sides of every integrator probe under voltage and under current injection, as the deck writes them.
 
     Each probe injects 1 V or 1 A in all, so the forward side less the returned one is 1.
     """
     frequency = decades(100, 1e9)
     voltage, current = {"frequency": frequency}, {"frequency": frequency}
-    for name, (probe, load, driven, common_mode) in figures.INTEGRATOR_PROBES.items():
+    for name, (probe, load, driven, common_mode) in probes.items():
         ratios = [split_ratios(loops[name](point), 0.5 * (1 + 1j * point / 1e6)) for point in frequency]
         forward = [1 / (1 + ratio) for ratio, _ in ratios]
         through = [ratio / (1 + ratio) for _, ratio in ratios]
@@ -324,8 +324,8 @@ def integrator_run(folder, loops):
             voltage[f"v({nodes[1]})"] = [sign * value / 2 for value in values]
         current[f"i({probe}_p)"] = [value / 2 for value in through]
         current[f"i({probe}_n)"] = [sign * value / 2 for value in through]
-    write_table(folder / "stability_int_voltage.dat", voltage)
-    write_table(folder / "stability_int_current.dat", current)
+    write_table(folder / f"{stem}_voltage.dat", voltage)
+    write_table(folder / f"{stem}_current.dat", current)
 
 
 def stability_run(tmp_path, loop64, loop16, loop_cm, integrators=None):
@@ -377,15 +377,43 @@ def test_stability_takes_the_worse_gain_in_either_order(tmp_path, loops):
     assert found["ccia_cm_pm_deg"] == pytest.approx(MARGIN_60, abs=0.3)
 
 
-@pytest.mark.parametrize("integrator", ["int1", "int2"])
-@pytest.mark.parametrize("loops", [(LOOP_45, LOOP_60), (LOOP_60, LOOP_45)])
-def test_stability_takes_the_worse_integrator_configuration_in_either_order(tmp_path, integrator, loops):
-    others = {"int1_p1": LOOP_60, "int1_p2": LOOP_60, "int2_p1": LOOP_60, "int2_p2": LOOP_60}
-    others |= {f"{integrator}_p1": loops[0], f"{integrator}_p2": loops[1]}
-    found = figures.stability(stability_run(tmp_path, LOOP_60, LOOP_60, LOOP_60, others))
-    assert found[f"{integrator}_pm_deg"] == pytest.approx(MARGIN_45, abs=0.3)
+@pytest.mark.parametrize("configuration", ["int1_p1", "int1_p2", "int1_gap", "int2_p1", "int2_p2"])
+def test_stability_takes_the_worst_integrator_configuration_wherever_it_is(tmp_path, configuration):
+    loops = {"int1_p1": LOOP_60, "int1_p2": LOOP_60, "int1_gap": LOOP_60, "int2_p1": LOOP_60, "int2_p2": LOOP_60}
+    loops[configuration] = LOOP_45
+    found = figures.stability(stability_run(tmp_path, LOOP_60, LOOP_60, LOOP_60, loops))
+    integrator = configuration.split("_")[0]
     other = "int2" if integrator == "int1" else "int1"
+    assert found[f"{integrator}_pm_deg"] == pytest.approx(MARGIN_45, abs=0.3)
     assert found[f"{other}_pm_deg"] == pytest.approx(MARGIN_60, abs=0.3)
+
+
+def core_run(tmp_path, loops):
+    """The first-integrator probes alone, as the core deck writes them."""
+    integrator_run(tmp_path, loops, figures.INTEGRATOR1_PROBES, "core")
+    return tmp_path / "run.log"
+
+
+@pytest.mark.parametrize("configuration", ["int1_p1", "int1_p2", "int1_gap"])
+def test_core_takes_the_worst_of_p1_p2_and_the_gap(tmp_path, configuration):
+    loops = {"int1_p1": LOOP_60, "int1_p2": LOOP_60, "int1_gap": LOOP_60, "int1_cm": LOOP_45}
+    loops[configuration] = LOOP_45
+    found = figures.core(core_run(tmp_path, loops))
+    assert found["int1_pm_deg"] == pytest.approx(MARGIN_45, abs=0.3)
+    assert found[f"{configuration}_fc_mhz"] == pytest.approx(1.0, rel=5e-3)
+    assert found["int1_cm_pm_deg"] == pytest.approx(MARGIN_45, abs=0.3)
+    assert "int2_pm_deg" not in found
+
+
+def test_core_without_the_gap_probe_or_a_file_fails(tmp_path):
+    core_run(tmp_path, {"int1_p1": LOOP_60, "int1_p2": LOOP_60, "int1_gap": LOOP_60, "int1_cm": LOOP_60})
+    path = tmp_path / "core_voltage.dat"
+    path.write_text(path.read_text().replace("v(outn_g)", "v(outn_x)"))
+    with pytest.raises(figures.MissingValue):
+        figures.core(tmp_path / "run.log")
+    path.unlink()
+    with pytest.raises(figures.MissingValue):
+        figures.core(tmp_path / "run.log")
 
 
 def test_stability_without_a_crossover_or_a_file_fails(tmp_path):
