@@ -5,10 +5,11 @@ RTL     := rtl/hipsi_ctrl_cosim.sv rtl/hipsi_ctrl.sv
 LIBRARY := build/rtl/hipsi_ctrl.so
 
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 CORES   ?= $(shell nproc)
 RESULT  := build/signoff/hipsi.sim.conversion/spec/conversion/tt
 
-.PHONY: all rtl sim test unit signoff clean
+.PHONY: all rtl sim test unit signoff layout plot clean crossed fullscale ripple
 
 all: rtl
 
@@ -20,6 +21,19 @@ sim: rtl
 	signoff sim signoff/hipsi.toml conversion --corner tt
 	@$(PYTHON) -m hipsi.post conversion $(RESULT)/run.log | sed -n 's/^code = /sim: 11-bit result = /p'
 
+# each block's shortest bench at the crossed corners, outside CI
+crossed: rtl
+	$(PYTHON) -m hipsi.crossed -j $(CORES) $(if $(CORNERS),--corners $(CORNERS)) $(if $(BENCHES),--benches $(BENCHES)) \
+		--command "make crossed$(if $(CORNERS), CORNERS=$(CORNERS))$(if $(BENCHES), BENCHES=$(BENCHES))"
+
+# 64-cycle conversions at both full-scale ends at gains 64 and 16, typical corner, outside CI
+fullscale: rtl
+	$(PYTHON) -m hipsi.fullscale -j $(CORES) $(if $(CASES),--cases $(CASES)) --command "make fullscale$(if $(CASES), CASES=$(CASES))"
+
+# chopper ripple at the end of an N = 1024 conversion at gain 64, from two measured figures, outside CI
+ripple: rtl
+	$(PYTHON) -m hipsi.ripple -j $(CORES) $(if $(PIECES),--pieces $(PIECES)) --command "make ripple$(if $(PIECES), PIECES=$(PIECES))"
+
 # own tests, then the whole sign-off, then the open items
 test: unit signoff
 
@@ -27,11 +41,23 @@ unit:
 	@echo "unit: the project's own tests"
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	@echo "signoff: the drawn first-integrator core on its own"
+	signoff run signoff/integ1_core.toml -j $(CORES)
 	@echo "signoff: every bench at every corner, on $(CORES) cores"
 	signoff run signoff/hipsi.toml -j $(CORES)
 	@echo "signoff: open items in signoff/pending"
 	@cat signoff/pending
+
+# First-integrator core GDS; PYTHON_EXE must have the klayout module
+layout:
+	@echo "layout: drawing the first-integrator core"
+	$(PYTHON_EXE) layout/integ1_core.py build/layout/integ1_core.gds
+	@echo "layout: done"
+
+plot: layout
+	@echo "plot: picture of the core for doc/"
+	$(PYTHON_EXE) layout/plot.py build/layout/integ1_core.gds doc/integ1_core_layout.png
 
 # Rename the library, because vlnggen names it after a source ending in .v and calls a .sv build ".so".
 $(LIBRARY): $(RTL)

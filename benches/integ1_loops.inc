@@ -10,11 +10,11 @@ vinj_a_n v1n_a outn_a dc 0 ac 0.5 180
 iinj_a_p 0 v1p_a dc 0 ac 0
 iinj_a_n 0 v1n_a dc 0 ac 0 180
 xcore_a vdda 0 vip_a vin_a vcm_a vcm_a vrefp vrefn vcm_a gp_a gn_a v1p_a v1n_a
-+ hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo hi integ1_core
-cw_gp_a gp_a 0 50f
-cw_gn_a gn_a 0 50f
-cw_v1p_a v1p_a 0 20f
-cw_v1n_a v1n_a 0 20f
++ hi lo lo hi hi lo hi lo lo hi lo hi lo hi lo hi lo hi integ1_core
+cw_gp_a gp_a 0 5f
+cw_gn_a gn_a 0 5f
+cw_v1p_a v1p_a 0 5f
+cw_v1n_a v1n_a 0 5f
 rdc_a_p v1p_a gp_a 100meg
 rdc_a_n v1n_a gn_a 100meg
 rsense_a_p outp_a xota_a.cms 100meg
@@ -33,11 +33,11 @@ vinj_b_n v1n_b outn_b dc 0 ac 0.5 180
 iinj_b_p 0 v1p_b dc 0 ac 0
 iinj_b_n 0 v1n_b dc 0 ac 0 180
 xcore_b vdda 0 vip_b vin_b vcm_b vcm_b vrefp vrefn vcm_b gp_b gn_b v1p_b v1n_b
-+ lo hi hi lo lo hi hi lo hi lo lo hi hi lo lo hi lo hi lo hi integ1_core
-cw_gp_b gp_b 0 50f
-cw_gn_b gn_b 0 50f
-cw_v1p_b v1p_b 0 20f
-cw_v1n_b v1n_b 0 20f
++ lo hi hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi integ1_core
+cw_gp_b gp_b 0 5f
+cw_gn_b gn_b 0 5f
+cw_v1p_b v1p_b 0 5f
+cw_v1n_b v1n_b 0 5f
 rdc_b_p v1p_b gp_b 100meg
 rdc_b_n v1n_b gn_b 100meg
 rsense_b_p outp_b xota_b.cms 100meg
@@ -60,11 +60,11 @@ csense_c_n sensen_c xota_c.cms 1f
 rsense_c_p sensep_c xota_c.cms 100meg
 rsense_c_n sensen_c xota_c.cms 100meg
 xcore_c vdda 0 vip_c vin_c vcm_c vcm_c vrefp vrefn vcm_c gp_c gn_c v1p_c v1n_c
-+ hi lo lo hi hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo hi integ1_core
-cw_gp_c gp_c 0 50f
-cw_gn_c gn_c 0 50f
-cw_v1p_c v1p_c 0 20f
-cw_v1n_c v1n_c 0 20f
++ hi lo lo hi hi lo hi lo lo hi lo hi lo hi lo hi lo hi integ1_core
+cw_gp_c gp_c 0 5f
+cw_gn_c gn_c 0 5f
+cw_v1p_c v1p_c 0 5f
+cw_v1n_c v1n_c 0 5f
 rdc_c_p v1p_c gp_c 100meg
 rdc_c_n v1n_c gn_c 100meg
 rvip_c vip_c drive 1k
@@ -81,11 +81,11 @@ vinj_g_n v1n_g outn_g dc 0 ac 0.5 180
 iinj_g_p 0 v1p_g dc 0 ac 0
 iinj_g_n 0 v1n_g dc 0 ac 0 180
 xcore_g vdda 0 vip_g vin_g vcm_g vcm_g vrefp vrefn vcm_g gp_g gn_g v1p_g v1n_g
-+ lo hi lo hi lo hi lo hi hi lo lo hi lo hi lo hi lo hi lo hi integ1_core
-cw_gp_g gp_g 0 50f
-cw_gn_g gn_g 0 50f
-cw_v1p_g v1p_g 0 20f
-cw_v1n_g v1n_g 0 20f
++ lo hi lo hi lo hi hi lo lo hi lo hi lo hi lo hi lo hi integ1_core
+cw_gp_g gp_g 0 5f
+cw_gn_g gn_g 0 5f
+cw_v1p_g v1p_g 0 5f
+cw_v1n_g v1n_g 0 5f
 rdc_g_p v1p_g gp_g 100meg
 rdc_g_n v1n_g gn_g 100meg
 rsense_g_p outp_g xota_g.cms 100meg

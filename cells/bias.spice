@@ -58,5 +58,9 @@ xrv1 vrefp vcm_upper vssa sky130_fd_pr__res_high_po w=0.35 l=55
 xrv2 vcm_upper vcm vssa sky130_fd_pr__res_high_po w=0.35 l=55
 xrv3 vcm vcm_lower vssa sky130_fd_pr__res_high_po w=0.35 l=55
 xrv4 vcm_lower vrefn vssa sky130_fd_pr__res_high_po w=0.35 l=55
+* VCM decoupling
+* The switched capacitors kick vcm by about 55 mV at the window-end edge without it, and 20 pF holds
+* the kick near 2 mV. The divider, about 55 kOhm at vcm, recharges it within about 1 us.
+xcvcm vcm vssa sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=4
 
 .ends

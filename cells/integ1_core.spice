@@ -1,6 +1,6 @@
 * First-integrator DST core
 
-.subckt integ1_core vdda vssa vip vin atp atn vrefp vrefn vcm gp gn outp outn p11 p11b p12 p12b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb pdn pdnb irst irstb byp bypb
+.subckt integ1_core vdda vssa vip vin atp atn vrefp vrefn vcm gp gn outp outn p11 p11b p12 p12b p1 p1b p31 p31b p32 p32b pdp pdpb pdn pdnb irst irstb byp bypb
 
 * input select
 xnmuxp vip bypb inputp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -34,3 +34,15 @@ The `conversion` bench at tt gave D = 1227 (result 276 against 273.07), and modu
 
 ## CCIA gain error at ff_hot
 The settling bench's final value at gain 64 came out 1.085% below 64 times the +9.0 mV input at ff_hot (0.64% at tt, 0.70% at ss_cold, schematic runs of the settling bench). The project's own row holds it within 1%, so that a CCIA clipping below full scale is caught. The cause is the OTA's low-frequency loop gain of about 39 dB at 125 C, where the noise gain is about 73, and leakage in the pseudo-resistor paths lowers it further below 100 Hz. This is the first attempt, and the row stays pending. The fix is more output resistance in the folded cascode (longer cascodes, or a gain-boosted cascode), checked against the settling, noise and stability rows.
+
+## VCM kicked at the window-end edge
+The first-integrator ratio error of 0.15% at tt (entry "Modulator read its input 1% high") had been traced in part to VCM. A scratch run of the conversion's first 205 us at tt, with VCM sampled around the window-end edges (ticks 15 and 31), showed VCM within 10 uV of the references' midpoint half a tick before each edge, but 55 mV above it within 20 ns after the edge, while the late bottom-plate switches were still opening. The same run with 20 pF from VCM to ground (an ideal capacitor in the scratch deck) held the peak at 1.7 mV. The bias cell now decouples VCM with a 20 pF MIM capacitor.
+
+## Magic counted the top-plate metal twice
+With each MIM unit's top plate covered by a full met4 plate, Magic's extraction with the kit's technology file counted met4 over capm as met4-to-met3 overlap, about 70 fF (4.7%) a unit and 7.4 pF of wiring in the core. The top plates are now strapped by two 1 um met4 stripes, which leaves about 20 fF (1.4%) a unit, nearly equal for every group, so the capacitor ratios hold in the extracted netlist.
+
+## Unequal p and n wiring in the core
+The first drawing put every p-side track below its n-side twin, and the extraction gave 198 fF from outp to vssa against 180 fF from outn. The track order now alternates between the upper and lower rows, and the two sides agree within about 1 fF.
+
+## Layout contacts failed DRC
+The first drawing of the core's switches failed ct.4, m1.4 and Magic's licon.1, because the mcon column was sized from the diffusion height instead of the local-interconnect span and the last tap contact sat on the end of its strip. The mcons are now sized from the li span, the met1 strips extend 0.1 um past the diffusion, and the tap strips run 1 um further.
