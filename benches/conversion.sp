@@ -1,4 +1,4 @@
-Conversion of +10.0 mV at gain 16, N = 64, from reset
+Conversion of the bridge input from reset, N = 64
 
 * supply, references and bridge
 vsupply vdda 0 {vdd}
@@ -9,9 +9,12 @@ vrefn_src vrefn_s 0 0.6
 rrefn vrefn_s vrefn 100
 crefn vrefn 0 100n
 * Thevenin bridge of 2.5 kOhm a side around VDDA/2
-vbridgep bridgep 0 {vdd / 2 + 5m}
+* Runs at other inputs and gains set these with --at; the default is +10.0 mV at gain 16.
+.param bridge_input = 10m
+.param gain_pin = 0
+vbridgep bridgep 0 {vdd / 2 + bridge_input / 2}
 rbridgep bridgep inp 2.5k
-vbridgen bridgen 0 {vdd / 2 - 5m}
+vbridgen bridgen 0 {vdd / 2 - bridge_input / 2}
 rbridgen bridgen inn 2.5k
 * test pins unused in mode 00
 ratp atp bridgep 10k
@@ -25,8 +28,9 @@ vrst rst_s 0 pwl(0 0 5u 0 5.005u {vdd})
 rrst rst_s rst_n 50
 ven en_s 0 {vdd}
 ren en_s en 50
+vgain gain_s 0 {gain_pin * vdd}
+rgain gain_s gain 50
 vlow low_s 0 0
-rgain low_s gain 50
 rmode1 low_s mode1 50
 rmode0 low_s mode0 50
 rlen1 low_s len1 50
@@ -44,7 +48,7 @@ xtop vdda 0 inp inn vrefp vrefn atp atn clk rst_n en gain mode1 mode0 len1 len0 
 set num_threads=1
 * The bridges would lower trtol to 1 for the whole circuit; keep the analog default.
 set xtrtol=7
-save v(drdy) v(vdda) i(vsupply) v(xtop.irst) v(xtop.v1p) v(xtop.v1n) v(xtop.vcm) v(xtop.xint2.v2p) v(xtop.xint2.v2n)
+save v(drdy) v(vdda) v(bridgep) v(bridgen) v(gain) i(vsupply) v(xtop.irst) v(xtop.v1p) v(xtop.v1n) v(xtop.vcm) v(xtop.xint2.v2p) v(xtop.xint2.v2n)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19) v(code20) v(code21) v(code22) v(code23)
 tran 20n 1.18m 0 20n
 
@@ -78,6 +82,11 @@ meas tran code1 find v(code1) at=$&t_read
 meas tran code0 find v(code0) at=$&t_read
 meas tran vdd find v(vdda) at=$&t_read
 meas tran supply_current avg i(vsupply) from=$&t_start to=$&t_ready
+
+* input and gain pin as the circuit saw them
+let bridge = v(bridgep) - v(bridgen)
+meas tran bridge_volts find bridge at=$&t_read
+meas tran gain_level find v(gain) at=$&t_read
 
 * integrator common modes at the end of the first integration
 let t_first = t_start + 7.9 * 1.0172526u

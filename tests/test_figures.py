@@ -82,9 +82,10 @@ def test_phases_from_a_log():
     assert figures.phases(log(**values))["chop_in_window"] == 1
 
 
-def conversion_log(count, vdd=1.8, current=-1.2e-4, first=0.004, second=-0.002):
+def conversion_log(count, vdd=1.8, current=-1.2e-4, first=0.004, second=-0.002, bridge=0.01, gain_level=0.0):
     bits = {f"code{bit}": vdd * ((count >> bit) & 1) for bit in range(24)}
-    return log(vdd=vdd, supply_current=current, int1_cm_error=first, int2_cm_error=second, **bits)
+    return log(vdd=vdd, bridge_volts=bridge, gain_level=gain_level, supply_current=current,
+               int1_cm_error=first, int2_cm_error=second, **bits)
 
 
 def test_conversion_code_error():
@@ -92,6 +93,29 @@ def test_conversion_code_error():
     assert (found["count"], found["code"]) == (1225, 273)
     assert found["code_error"] == pytest.approx(-0.0667, abs=1e-4)
     assert figures.conversion(conversion_log(1227))["code_error"] == pytest.approx(2.9333, abs=1e-4)
+
+
+def test_conversion_takes_input_and_gain_from_the_log():
+    found = figures.conversion(conversion_log(1225))
+    assert (found["input_mv"], found["gain"], found["ideal_code"]) == (10.0, 16, pytest.approx(273.0667, abs=1e-4))
+    top = figures.conversion(conversion_log(1733, bridge=9.375e-3, gain_level=1.8))
+    assert (top["gain"], top["code"], top["ideal_code"]) == (64, 1024, pytest.approx(1024.0))
+    assert top["code_error"] == pytest.approx(0.0)
+    bottom = figures.conversion(conversion_log(347, bridge=-9.375e-3, gain_level=1.8))
+    assert (bottom["input_mv"], bottom["code"], bottom["code_error"]) == (-9.375, -1024, pytest.approx(0.0))
+    swapped = figures.conversion(conversion_log(1225, bridge=-0.01, gain_level=1.8))
+    assert swapped["ideal_code"] == pytest.approx(-1092.2667, abs=1e-4)
+
+
+def test_conversion_with_the_gain_pin_between_levels_fails():
+    with pytest.raises(figures.MissingValue):
+        figures.conversion(conversion_log(1225, gain_level=0.9))
+
+
+@pytest.mark.parametrize("name", ["bridge_volts", "gain_level"])
+def test_conversion_without_its_input_or_gain_fails(name):
+    with pytest.raises(figures.MissingValue):
+        figures.conversion(conversion_log(1225).replace(f"{name} =", "other ="))
 
 
 def test_conversion_supply_and_common_modes():

@@ -1,0 +1,69 @@
+CCIA input pseudo-resistor time constant
+
+* supply, references and enable
+vdd vdda 0 {vdd}
+vena ena 0 {vdd}
+venab enab 0 0
+vrp vrefp_src 0 1.2
+rrp vrefp_src vrefp 100
+vrn vrefn_src 0 0.6
+rrn vrefn_src vrefn 100
+
+* bridge at balance
+vbridge bridge 0 {vdd/2}
+rbp bridge inp 2.5k
+rbn bridge inn 2.5k
+
+* controls: gain 64, chopper held, reset released, normal mode
+* The whole-circuit benches take these from the controller and drivers.
+vchop chop 0 {vdd}
+vchopb chopb 0 0
+vorst orst 0 0
+vorstb orstb 0 {vdd}
+vshort short 0 0
+vshortb shortb 0 {vdd}
+vconn conn 0 {vdd}
+vconnb connb 0 0
+vg64 g64 0 {vdd}
+vg64b g64b 0 0
+vmon mon 0 0
+vmonb monb 0 {vdd}
+vatp atp 0 0.6
+
+* integrator bias loads
+xload1 ib_int1 ib_int1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xload2 ib_int2 ib_int2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* circuit
+xbias vdda 0 ena enab vrefp vrefn vcm ib ib_int1 ib_int2 bias
+xdut vdda 0 inp inn vop von vcm ib atp chop chopb orst orstb short shortb conn connb g64 g64b mon monb ccia
+
+* sampling capacitor and wiring of the next stage
+xcsp vop 0 sky130_fd_pr__cap_mim_m3_1 w=54.7 l=54.7 mf=1
+xcsn von 0 sky130_fd_pr__cap_mim_m3_1 w=54.7 l=54.7 mf=1
+cwp vop 0 0.5p
+cwn von 0 0.5p
+
+* Inject the same current into both OTA inputs, so that the differential loop stays out
+* and each input sees its pseudo-resistor, its leakage and its capacitance alone.
+iinj_p 0 xdut.gate_p dc 0 ac 1
+iinj_n 0 xdut.gate_n dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* operating point of the input nodes
+op
+let gate_v = (v(xdut.gate_p) + v(xdut.gate_n)) / 2
+let vcmi_v = v(xdut.vcmi)
+echo "gate_v = $&gate_v"
+echo "vcmi_v = $&vcmi_v"
+
+* impedance of the input nodes
+ac dec 20 1e-6 1e6
+let impedance = (v(xdut.gate_p) + v(xdut.gate_n)) / 2
+wrdata ripple_tau.dat impedance
+.endc
+.end

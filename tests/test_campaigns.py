@@ -1,0 +1,238 @@
+"""Runs outside CI: ripple estimate, crossed-corner and full-scale tables."""
+
+import cmath
+import math
+
+import pytest
+
+from hipsi import campaign, crossed, fullscale, ripple
+from hipsi.figures import MissingValue
+
+
+def test_ripple_starts_at_the_measured_difference_and_grows_to_the_open_loop_value():
+    assert ripple.ripple_at(0, 0.044, 0.1) == pytest.approx(0.044)
+    assert ripple.ripple_at(1e3, 0.044, 0.1) == pytest.approx(0.044 * 380 / 73)
+    after_one = 0.044 * 380 / 73 + (0.044 - 0.044 * 380 / 73) / math.e
+    assert ripple.ripple_at(0.1, 0.044, 0.1) == pytest.approx(after_one)
+    assert ripple.ripple_at(0.1, -0.044, 0.1) == pytest.approx(-after_one)
+
+
+def test_ripple_catches_a_time_constant_off_by_two():
+    right = ripple.ripple_at(ripple.CONVERSION_SECONDS, 0.03, 0.02)
+    assert right == pytest.approx(0.03 * 380 / 73 + (0.03 - 0.03 * 380 / 73) * math.exp(-16.6667e-3 / 0.02), rel=1e-4)
+    assert abs(ripple.ripple_at(ripple.CONVERSION_SECONDS, 0.03, 0.04) / right - 1) > 0.2
+    assert abs(ripple.ripple_at(ripple.CONVERSION_SECONDS, 0.03, 0.01) / right - 1) > 0.1
+
+
+@pytest.mark.parametrize("arguments", [(None, 0.01, 0.1), (0.01, math.nan, 0.1), (0.01, 0.01, None),
+                                       (0.01, 0.01, 0.0), (0.01, 0.01, -0.1), (-1.0, 0.01, 0.1), (0.01, "0.02", 0.1)])
+def test_ripple_without_a_valid_input_fails(arguments):
+    with pytest.raises(MissingValue):
+        ripple.ripple_at(*arguments)
+
+
+def test_conversion_lasts_1024_modulator_periods():
+    assert ripple.CONVERSION_SECONDS == pytest.approx(16.667e-3, rel=1e-4)
+    assert ripple.SPARE_VOLTS == pytest.approx(0.3)
+
+
+def test_worst_sample_in_either_order():
+    assert ripple.worst([0.01, -0.05, 0.04]) == (1, -0.05)
+    assert ripple.worst([0.04, -0.05, 0.01][::-1]) == (1, -0.05)
+    assert ripple.worst([0.06, -0.05]) == (0, 0.06)
+    assert ripple.worst([-0.05, 0.06]) == (1, 0.06)
+    with pytest.raises(MissingValue):
+        ripple.worst([])
+    with pytest.raises(MissingValue):
+        ripple.worst([0.01, math.nan])
+
+
+def single_pole(resistance, capacitance, start=-6, stop=6, points=20):
+    frequency = [10 ** (start + index / points) for index in range((stop - start) * points + 1)]
+    return frequency, [resistance / (1 + 2j * math.pi * value * resistance * capacitance) for value in frequency]
+
+
+def test_time_constant_of_a_single_pole():
+    found = ripple.time_constant(*single_pole(5e10, 18e-12))
+    assert found["tau_ms"] == pytest.approx(900, rel=0.01)
+    assert found["resistance_gohm"] == pytest.approx(50, rel=1e-3)
+    assert found["capacitance_pf"] == pytest.approx(18, rel=0.01)
+    doubled = ripple.time_constant(*single_pole(5e10, 36e-12))
+    assert doubled["tau_ms"] == pytest.approx(1800, rel=0.01)
+
+
+def test_time_constant_with_the_pole_below_the_sweep_fails():
+    with pytest.raises(MissingValue):
+        ripple.time_constant(*single_pole(1e18, 18e-12))
+    with pytest.raises(MissingValue):
+        ripple.time_constant([1.0, 2.0], [1 + 0j, 1 + 0j])
+
+
+def test_time_constant_from_the_data_file(tmp_path):
+    frequency, impedance = single_pole(1e11, 20e-12)
+    lines = ["frequency impedance impedance"]
+    lines += [f"{point:.9e} {value.real:.9e} {value.imag:.9e}" for point, value in zip(frequency, impedance)]
+    (tmp_path / "ripple_tau.dat").write_text("\n".join(lines) + "\n")
+    assert ripple.tau_figures(tmp_path)["tau_ms"] == pytest.approx(2000, rel=0.01)
+    (tmp_path / "ripple_tau.dat").write_text("frequency impedance impedance\n1 2\n")
+    with pytest.raises(MissingValue):
+        ripple.tau_figures(tmp_path)
+
+
+def test_window_difference_is_cs1_minus_cs2():
+    assert ripple.window_difference("release_edge = 102.0\ncs1_end = 0.03\ncs2_end = -0.01\n") == pytest.approx(0.04)
+    assert ripple.window_difference("release_edge = 102.0\ncs1_end = -0.01\ncs2_end = 0.03\n") == pytest.approx(-0.04)
+    with pytest.raises(MissingValue):
+        ripple.window_difference("release_edge = 102.0\ncs1_end = 0.03\n")
+    with pytest.raises(MissingValue):
+        ripple.window_difference("release_edge = 134.0\ncs1_end = 0.03\ncs2_end = 0.01\n")
+
+
+def test_ripple_document_marks_the_verdict(tmp_path):
+    tau = {"tau_ms": 50.0, "resistance_gohm": 2.5, "capacitance_pf": 20.0}
+    small = [(f"s{index}", 0.001 * index) for index in range(10)]
+    text, verdict = ripple.document("make ripple", tau, "", small, "")
+    assert verdict.startswith("inside") and "`make ripple`" in text.splitlines()[2]
+    large = small[:9] + [("s9", -0.15)]
+    text, verdict = ripple.document("make ripple", tau, "", large, "")
+    assert verdict.startswith("OUTSIDE") and "s9" in verdict
+    text, verdict = ripple.document("make ripple", None, "no run", small, "")
+    assert "FAILED" in verdict and "**FAILED**: no run" in text
+    text, verdict = ripple.document("make ripple", tau, "", small[:9] + [("s9", "FAILED: no value")], "")
+    assert "FAILED" in verdict
+
+
+ROW = {"name": "noise", "figure": "noise.density_nv", "max": 30, "unit": "nV/rtHz"}
+BOTH = {"name": "bias_monitor", "figure": "monitor.error_pct", "min": -3, "max": 3, "unit": "%"}
+
+
+def test_crossed_verdicts_hold_each_figure_to_its_row():
+    assert crossed.verdict(ROW, [17.9]) == "17.9"
+    assert crossed.verdict(ROW, [31.2]) == "**31.2 FAILED**"
+    assert crossed.verdict(ROW, []) == "**no figure, FAILED**"
+    assert crossed.verdict(BOTH, [-3.5]) == "**-3.5 FAILED**"
+    assert crossed.verdict(BOTH, [2.0, -3.5]) == crossed.verdict(BOTH, [-3.5, 2.0]) == "**-3.5 FAILED**"
+    assert crossed.verdict({"name": "pm", "figure": "stability.pm", "min": 60}, [59.0]) == "**59 FAILED**"
+
+
+def finished_run(tmp_path, corner, bench, values, returncode=0):
+    out = tmp_path / corner / bench
+    (out / "spec").mkdir(parents=True)
+    if values is not None:
+        lines = ["row,where,value,unit,netlist"] + [f"{row},{corner},{value},u,schematic" for row, value in values.items()]
+        (out / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    run = campaign.Run(f"{corner}/{bench}", ["true"], out)
+    run.returncode = returncode
+    run.text = "noise ff_hot_1v7: ngspice: Error: timestep too small\n" if returncode else ""
+    return run
+
+
+def test_crossed_table_marks_crashed_and_missing_runs(tmp_path):
+    runs = [finished_run(tmp_path, "ff_hot_1v7", "noise", {"noise": 18.0}),
+            finished_run(tmp_path, "ss_hot_rc_low", "noise", None, returncode=1)]
+    body, failures, sources = crossed.table([ROW], runs, ["ff_hot_1v7", "ss_hot_rc_low", "ff_hot_rc_high"])
+    line = body.splitlines()[2]
+    assert line.split("|")[5:8] == [" 18 ", " **no figure, FAILED** ", " not run "]
+    assert failures == 1 and sources == {"schematic"}
+    text, count = crossed.document(runs, "make crossed", ["ff_hot_1v7", "ss_hot_rc_low"], ["noise"], [ROW], set())
+    assert text.splitlines()[2] == "This document was written by `make crossed`."
+    assert "timestep too small" in text and count == 1
+
+
+def test_crossed_configuration_adds_the_four_corners():
+    text = crossed.configuration()
+    assert text.startswith('include = "signoff/hipsi.toml"')
+    assert text.count("[[corner]]") == 4
+    assert 'name = "ss_cold_rc_low"\nprocess = "ss"\nvdd = 1.7\ntemp = -40\nres = "low"\ncap = "low"' in text
+    assert 'name = "ff_hot_rc_high"\nprocess = "ff"\nvdd = 1.9\ntemp = 125\nres = "high"\ncap = "high"' in text
+
+
+def conversion_log(count, bridge, gain_level, vdd=1.8):
+    bits = "".join(f"code{bit} = {vdd * ((count >> bit) & 1)}\n" for bit in range(24))
+    return (f"vdd = {vdd}\nbridge_volts = {bridge}\ngain_level = {gain_level}\nsupply_current = -1.2e-4\n"
+            f"int1_cm_error = 0.001\nint2_cm_error = 0.001\n{bits}")
+
+
+def test_fullscale_rows_from_the_deck_print(tmp_path):
+    run = campaign.Run("gain64_minus", ["true"], tmp_path / "gain64_minus")
+    folder = run.out / "spec" / "conversion" / "tt_bridge_input_-9.375m_gain_pin_1.0"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(conversion_log(347, -9.375e-3, 1.8))
+    line = "| gain64_minus | -9.375 | 64 | 347 | -1024 | -1024.00 | +0.00 | met |"
+    assert fullscale.outcome(run, (-3, 3)) == (line, True)
+    (folder / "run.log").write_text(conversion_log(1225, -9.375e-3, 1.8))
+    line, held = fullscale.outcome(run, (-3, 3))
+    assert line.endswith("| **FAILED** |") and not held
+    (folder / "run.log").write_text(conversion_log(1225, -9.375e-3, 0.9))
+    line, held = fullscale.outcome(run, (-3, 3))
+    assert "**FAILED**: the GAIN pin" in line and not held
+    empty = campaign.Run("gain16_plus", ["true"], tmp_path / "gain16_plus")
+    empty.returncode = 1
+    line, held = fullscale.outcome(empty, (-3, 3))
+    assert "**FAILED**: 0 conversion logs" in line and not held
+    text, count = fullscale.document([empty, run], "make fullscale", (-3, 3))
+    assert count == 0 and text.splitlines()[2] == "This document was written by `make fullscale`."
+    assert text.index("| gain64_minus |") < text.index("| gain16_plus |")
+
+
+def test_runs_report_their_exit_and_stay_within_the_cores(tmp_path, capsys):
+    runs = [campaign.Run("good", ["true"], tmp_path / "good"), campaign.Run("bad", ["false"], tmp_path / "bad")]
+    finished = campaign.run_all(runs, 1, "test")
+    assert {run.name: run.returncode for run in finished} == {"good": 0, "bad": 1}
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == "test: 2 runs on at most 1 cores" and len(printed) == 3
+    with pytest.raises(ValueError):
+        campaign.run_all(runs, 0, "test")
+    missing = campaign.run_all([campaign.Run("gone", ["/nonexistent/signoff"], tmp_path / "gone")], 2, "test")
+    assert missing[0].returncode == 127 and "could not start" in missing[0].text
+
+
+def test_samples_in_order_with_a_broken_one_marked(tmp_path):
+    run = campaign.Run("samples", ["true"], tmp_path / "samples")
+    for index in range(1, 11):
+        folder = run.out / "spec" / "offset" / f"tt_sample_{index}"
+        folder.mkdir(parents=True)
+        text = f"release_edge = 102.0\ncs1_end = {0.001 * index}\ncs2_end = 0.0\n" if index != 7 else "ngspice crashed\n"
+        (folder / "run.log").write_text(text)
+    found = ripple.read_samples(run, 10)
+    assert [name for name, _ in found][:3] == ["tt_sample_1", "tt_sample_2", "tt_sample_3"]
+    assert found[9] == ("tt_sample_10", pytest.approx(0.010))
+    assert found[6][1].startswith("FAILED")
+    with pytest.raises(MissingValue):
+        ripple.read_samples(run, 11)
+
+
+def test_crossed_table_names_rows_of_fewer_corners(tmp_path):
+    row = {"name": "supply_current", "figure": "conversion.supply_ua", "max": 230, "unit": "uA", "corners": ["tt"]}
+    runs = [finished_run(tmp_path, "ff_hot_1v7", "conversion", {"supply_current": 240.0})]
+    body, failures, _ = crossed.table([row], runs, ["ff_hot_1v7"])
+    assert "| supply_current (tt only) |" in body and "**240 FAILED**" in body and failures == 1
+    matching = {**BOTH, "name": "bias_monitor_matching", "samples": 10}
+    runs = [finished_run(tmp_path, "ss_hot_rc_low", "monitor", {"bias_monitor": 0.5})]
+    body, failures, _ = crossed.table([BOTH, matching], runs, ["ss_hot_rc_low"])
+    assert "bias_monitor_matching" not in body and "| bias_monitor |" in body and failures == 0
+
+
+def test_time_constant_of_a_failed_run_fails(tmp_path):
+    run = campaign.Run("tau", ["true"], tmp_path / "tau")
+    folder = run.out / "spec" / "ripple_tau" / "ff_hot"
+    folder.mkdir(parents=True)
+    frequency, impedance = single_pole(1e8, 15e-12)
+    lines = ["frequency impedance impedance"]
+    lines += [f"{point:.9e} {value.real:.9e} {value.imag:.9e}" for point, value in zip(frequency, impedance)]
+    (folder / "ripple_tau.dat").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text("")
+    run.returncode = 0
+    assert ripple.read_tau(run)["tau_ms"] == pytest.approx(1.5, rel=0.01)
+    run.returncode = 1
+    with pytest.raises(MissingValue):
+        ripple.read_tau(run)
+
+
+def test_netlists_named_by_values_and_summary(tmp_path):
+    run = finished_run(tmp_path, "ff_hot_1v7", "noise", {"noise": 18.0})
+    run.text = "row noise, met\nNot a sign-off. Schematic of bias, ccia; runs in build/x/spec\n"
+    text = campaign.netlists([run])
+    assert text == 'The figures come from the schematic netlists with estimated wire loads. signoff reported "Schematic of bias, ccia".'
+    bare = campaign.Run("tau", ["true"], tmp_path / "none")
+    assert campaign.netlists([bare]) == "No run recorded which netlists it simulated."
