@@ -41,6 +41,9 @@ xload2 ib_int2 ib_int2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.
 xbias vdda 0 ena enab vrefp vrefn vcm ib ib_int1 ib_int2 bias
 vcmtest vcm vcm_ccia dc 0 ac 0
 xccia vdda 0 inp inn vop von vcm_ccia ib atp chop chopb orst orstb short shortb conn connb g64 g64b mon monb ccia
+* test currents into the references of the gain-boost loops, which each booster follows
+itest_bref_n 0 xccia.bref_n dc 0 ac 0
+itest_bref_p 0 xccia.pco_mid dc 0 ac 0
 
 * sampling capacitor and wiring of the next stage
 xcsp vop 0 sky130_fd_pr__cap_mim_m3_1 w=54.7 l=54.7 mf=1
@@ -128,7 +131,8 @@ set wr_singlescale
 set wr_vecnames
 
 * CCIA outputs and inputs
-save vop von xccia.cin_p xccia.cin_n xccia.cm_sense vcm_ccia
+save vop von xccia.cin_p xccia.cin_n xccia.cm_sense vcm_ccia xccia.gate_p xccia.gate_n
+save xccia.bref_n xccia.fold_a xccia.fold_b xccia.pco_mid xccia.pcs_n xccia.pcs_p
 * both sides of each integrator probe
 save v1p_a v1n_a outp_a outn_a v1p_b v1n_b outp_b outn_b sensep_c sensen_c v1p_c v1n_c v1p_g v1n_g outp_g outn_g
 save feedbackp_d feedbackn_d xint2_d.v2p xint2_d.v2n feedbackp_e feedbackn_e xint2_e.v2p xint2_e.v2n
@@ -218,5 +222,23 @@ alter vdiff ac = 0
 alter vcmtest ac = 1
 ac dec 20 100 1g
 wrdata stability_cm.dat v(xccia.cm_sense) v(vcm_ccia)
+
+* CCIA differential loop at gain 64 down to 10 mHz, for its DC loop gain
+let supply = @vdd[dc]
+alter vcmtest ac = 0
+alter vdiff ac = 1
+alter vg64 dc = $&supply
+alter vg64b dc = 0
+ac dec 20 0.01 1g
+wrdata stability_low.dat v(vop) v(von) v(xccia.cin_p) v(xccia.cin_n) v(xccia.gate_p) v(xccia.gate_n)
+
+* CCIA gain-boost loops, from both booster references at once
+* Run them apart from the differential signal, because a reference swings by tens of kV against its 1 A test
+* current, and the smallest common-to-differential conversion would then swamp the OTA gain.
+alter vdiff ac = 0
+alter itest_bref_n acmag = 1
+alter itest_bref_p acmag = 1
+ac dec 20 100 1g
+wrdata stability_boost.dat v(xccia.bref_n) v(xccia.fold_a) v(xccia.fold_b) v(xccia.pco_mid) v(xccia.pcs_n) v(xccia.pcs_p)
 .endc
 .end

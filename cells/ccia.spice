@@ -88,9 +88,9 @@ xm1 fold_a gate_p tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=1 ad=232 as
 xm2 fold_b gate_n tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=1 ad=232 as=232 pd=1601 ps=1601
 
 * folding sinks
-* Long channel, because their flicker noise at the chopper frequency sets the input noise.
-xm3 fold_a vbn vssa vssa sky130_fd_pr__nfet_01v8 w=67 l=12 nf=1 ad=19.43 as=19.43 pd=134.6 ps=134.6
-xm4 fold_b vbn vssa vssa sky130_fd_pr__nfet_01v8 w=67 l=12 nf=1 ad=19.43 as=19.43 pd=134.6 ps=134.6
+* Long and narrow, because their thermal noise counts in full inside the choppers and their flicker noise scales as I/L squared.
+xm3 fold_a vbn vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=20 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xm4 fold_b vbn vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=20 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * CH2n
 xch2n_1 fold_a chop ncs_n vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -99,9 +99,25 @@ xch2n_3 fold_a chopb ncs_p vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 xch2n_4 fold_b chopb ncs_n vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS cascodes
-* Long, because the fold nodes sit on the pair's output resistance and the DC gain rests on the cascode gm ro.
-xm9 von vnc ncs_n vssa sky130_fd_pr__nfet_01v8 w=60 l=5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xm10 vop vnc ncs_p vssa sky130_fd_pr__nfet_01v8 w=60 l=5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* Gain-boosted, because the fold nodes sit on the pair's output resistance. Short, so that their gates load the boosters lightly.
+xm9 von vgc_n ncs_n vssa sky130_fd_pr__nfet_01v8 w=30 l=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xm10 vop vgc_p ncs_p vssa sky130_fd_pr__nfet_01v8 w=30 l=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* NMOS cascode boosters
+* Each booster holds one fold node, and CH2g passes its output to the cascode that CH2n connects to that node.
+* This keeps the booster offsets inside the choppers. Sensed at the cascode sources, each mV of booster offset leaves about 25 uV of input offset.
+xbn_a vdda vssa fold_a bref_n boost_a ib ccia_boost_n
+xbn_b vdda vssa fold_b bref_n boost_b ib ccia_boost_n
+
+* CH2g
+xch2g_1n boost_a chop vgc_n vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch2g_1p boost_a chopb vgc_n vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xch2g_2n boost_b chop vgc_p vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch2g_2p boost_b chopb vgc_p vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xch2g_3n boost_a chopb vgc_p vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch2g_3p boost_a chop vgc_p vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xch2g_4n boost_b chopb vgc_n vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch2g_4p boost_b chop vgc_n vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS sources
 xm11 top_a pcm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=6 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -114,8 +130,13 @@ xch2p_3 top_a chop pcs_p vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as
 xch2p_4 top_b chop pcs_n vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS cascodes
-xm13 von vpco pcs_n vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm14 vop vpco pcs_p vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Gain-boosted, because at ff_hot the 1.2 V output leaves them too little voltage to saturate. Wide, so that their low source-gate voltage leaves room for the booster's NMOS pair.
+xm13 von vgp_n pcs_n vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xm14 vop vgp_p pcs_p vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+
+* PMOS cascode boosters
+xbp_n vdda vssa pcs_n pco_mid vgp_n vbn ccia_boost_p
+xbp_p vdda vssa pcs_p pco_mid vgp_p vbn ccia_boost_p
 
 * output common-mode sense
 * Capacitors sense the common mode without loading the outputs, and the pseudo-resistors set its DC.
@@ -129,14 +150,19 @@ xps_n2 cm_sense sense_mid_n sense_mid_n cm_sense sky130_fd_pr__pfet_01v8 w=0.42 
 * common-mode amplifier
 xm15 cm_load cm_sense cm_tail vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm16 pcm vcm cm_tail vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm17 cm_tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=11.2 l=12 nf=1 ad=3.248 as=3.248 pd=22.98 ps=22.98
+xm17 cm_tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=13.33 l=20 nf=1 ad=3.866 as=3.866 pd=27.24 ps=27.24
 xm18 cm_load cm_load vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm19 pcm pcm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * sink reference
 xm20 vbn ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm21 vbn vnc sink_ref vssa sky130_fd_pr__nfet_01v8 w=30 l=5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xm22 sink_ref vbn vssa vssa sky130_fd_pr__nfet_01v8 w=5.6 l=12 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xm22 sink_ref vbn vssa vssa sky130_fd_pr__nfet_01v8 w=6.67 l=20 nf=1 ad=1.934 as=1.934 pd=13.92 ps=13.92
+
+* booster reference
+* A copy of the sink reference at a fifth of its current, so that the sinks see the reference's drain voltage.
+xm32 vdda vnc bref_n vssa sky130_fd_pr__nfet_01v8 w=6 l=5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm33 bref_n vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.33 l=20 nf=1 ad=0.386 as=0.386 pd=3.24 ps=3.24
 
 * NMOS cascode gate
 xm24 vnc ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -144,14 +170,40 @@ xm25 vnc vnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.12
 
 * PMOS cascode gate
 xm26 vpc vpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm27 vpc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm27 vpc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2.38 l=20 nf=1 ad=0.69 as=0.69 pd=5.34 ps=5.34
 
-* output cascode gate
-xm30 vpco vpco vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm31 vpco vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS booster reference
+* xm34 runs in triode and xm30 at the PMOS cascodes' density, so that pco_mid tracks the cascode sources' saturation limit from ss_cold to ff_hot.
+xm34 pco_mid vpco vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.9 l=6 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xm30 vpco vpco pco_mid vdda sky130_fd_pr__pfet_01v8_lvt w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm31 vpco vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2.38 l=20 nf=1 ad=0.69 as=0.69 pd=5.34 ps=5.34
 
 * input common mode
 xm28 vcmi ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm29 vcmi vcmi vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+.ends
+
+* NMOS cascode booster
+* The pair is pfet_01v8, because its source-gate voltage must exceed the cascode's gate-source voltage to stay saturated.
+.subckt ccia_boost_n vdda vssa sense ref out ib
+xt src ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.2 l=4 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xa out sense src vdda sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xb mirror ref src vdda sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* The mirror runs in strong inversion, so that its noise and offset count little against the pair's.
+xc mirror mirror vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd out mirror vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The gate capacitor sets the loop's unity-gain frequency near 1.5 MHz, below the 3.5 MHz pole of the fold node and well above the CCIA's closed-loop bandwidth.
+xe vssa out vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends
+
+* PMOS cascode booster
+* At ss_cold the pair drops out of saturation and the loop gain falls to about 17 dB, where the cascodes keep their own margin.
+.subckt ccia_boost_p vdda vssa sense ref out vbn
+xt src vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2.67 l=20 nf=1 ad=0.774 as=0.774 pd=5.92 ps=5.92
+xa out sense src vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb mirror ref src vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc mirror mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd out mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe vdda out vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends

@@ -251,6 +251,12 @@ NOISE_SOURCES = {
     "pcascodes": [("xm13", "pfet_01v8_lvt"), ("xm14", "pfet_01v8_lvt")],
     "switches": [(f"x{name}n", "nfet_01v8_lvt") for name in ("con_p", "con_n", "ch1_1", "ch1_2")]
     + [(f"x{name}p", "pfet_01v8_lvt") for name in ("con_p", "con_n", "ch1_1", "ch1_2")],
+    "boosters": [(f"xbn_{side}.{device}", model) for side in ("a", "b")
+                 for device, model in (("xt", "pfet_01v8_lvt"), ("xa", "pfet_01v8"), ("xb", "pfet_01v8"),
+                                       ("xc", "nfet_01v8"), ("xd", "nfet_01v8"))]
+    + [(f"xbp_{side}.{device}", model) for side in ("n", "p")
+       for device, model in (("xt", "nfet_01v8"), ("xa", "nfet_01v8"), ("xb", "nfet_01v8"),
+                             ("xc", "pfet_01v8_lvt"), ("xd", "pfet_01v8_lvt"))],
 }
 BIAS_RESISTOR = "onoise_r.xbias.xrs.rbody"
 
@@ -386,11 +392,65 @@ def integrator_loops(folder, probes=INTEGRATOR_PROBES, stem="stability_int"):
     return frequency, loops
 
 
+# Each group of gain-boost loops: its reference node and the nodes that its boosters hold on both sides.
+BOOSTERS = {
+    "boost_n": ("xccia.bref_n", ("xccia.fold_a", "xccia.fold_b")),
+    "boost_p": ("xccia.pco_mid", ("xccia.pcs_n", "xccia.pcs_p")),
+}
+
+
+def ccia_low_frequency(folder, reference=1e3, flat=1.02):
+    """The CCIA's DC loop gain at gain 64, and the margin of each group of its gain-boost loops.
+
+    The OTA gain A, from the amplifier inputs to the output, is taken at the lowest frequency of the 10 mHz run,
+    where it must be flat within the factor flat over the first decade. The feedback factor is T/A at the reference frequency, with
+    T = G / (64 - G) from the closed-loop gain. Each booster follows its reference node, so its loop gain is
+    G / (1 - G) with G the common mode of the sensed nodes over the reference, from a run of its own.
+    """
+    names = ["frequency", "v(vop)", "v(von)", "v(xccia.cin_p)", "v(xccia.cin_n)", "v(xccia.gate_p)", "v(xccia.gate_n)"]
+    table = read_table(folder / "stability_low.dat", names)
+    frequency = table["frequency"]
+
+    # take the OTA gain and the feedback factor
+    outputs = [positive - negative for positive, negative in zip(table["v(vop)"], table["v(von)"])]
+    inputs = both_sides(table["v(xccia.cin_p)"], table["v(xccia.cin_n)"], False)
+    gates = both_sides(table["v(xccia.gate_p)"], table["v(xccia.gate_n)"], False)
+    if 0 in inputs or 0 in gates:
+        raise MissingValue("the amplifier input at gain 64 is exactly 0 at a point of the low-frequency run")
+    gain = [abs(output / gate) for output, gate in zip(outputs, gates)]
+    loop = [abs(value) for value in return_ratio([output / drive for output, drive in zip(outputs, inputs)], 64)]
+    if frequency[0] * 10 > frequency[-1] or gain[0] > flat * value_at(frequency, gain, 10 * frequency[0]):
+        raise MissingValue("the OTA gain is not flat over the first decade of the low-frequency run")
+    feedback = value_at(frequency, loop, reference) / value_at(frequency, gain, reference)
+    figures = {"ccia_loop64_dc_db": rounded(20 * math.log10(gain[0] * feedback))}
+
+    # take each booster loop from its reference
+    names = ["frequency"]
+    for node, sensed in BOOSTERS.values():
+        names += [f"v({node})"] + [f"v({name})" for name in sensed]
+    table = read_table(folder / "stability_boost.dat", names)
+    frequency = table["frequency"]
+    margins = []
+    for name, (node, sensed) in BOOSTERS.items():
+        if 0 in table[f"v({node})"]:
+            raise MissingValue(f"the reference {node} of the {name} loops is exactly 0 at a point")
+        common = both_sides(*(table[f"v({side})"] for side in sensed), True)
+        closed = [value / 2 / source for value, source in zip(common, table[f"v({node})"])]
+        margin, crossover, magnitude = loop_figures(frequency, return_ratio(closed, 1))
+        margins.append(margin)
+        figures[f"ccia_{name}_pm_deg"] = rounded(margin)
+        figures[f"ccia_{name}_fc_mhz"] = rounded(crossover / 1e6)
+        figures[f"ccia_{name}_dc_db"] = rounded(20 * math.log10(magnitude[0]))
+    figures["ccia_boost_pm_deg"] = rounded(min(margins))
+    return figures
+
+
 def stability(log):
     """Phase margins and crossovers of the CCIA's and the integrators' loops.
 
     The CCIA's differential loop is taken at gains 64 and 16, each integrator's in its p1 and p2
-    configurations, and each amplifier's common-mode loop once.
+    configurations, and each amplifier's common-mode loop once. The CCIA's DC loop gain comes from a
+    run at gain 64 down to 10 mHz, and its gain-boost loops from a run of their own.
     """
     figures, margins = {}, []
 
@@ -419,6 +479,7 @@ def stability(log):
     margin, crossover, _ = loop_figures(table["frequency"], return_ratio(closed, 1))
     figures["ccia_cm_pm_deg"] = rounded(margin)
     figures["ccia_cm_fc_khz"] = rounded(crossover / 1e3)
+    figures.update(ccia_low_frequency(log.parent))
 
     figures.update(integrator_figures(*integrator_loops(log.parent)))
     return figures

@@ -202,7 +202,7 @@ def noise_run(tmp_path, sources, gain=64.0):
 
 def test_noise_known_answer(tmp_path):
     found = figures.noise(noise_run(tmp_path, {"xm1": 3e-9, "xm2": 4e-9, "xm1.1overf": 1e-9, "xm4": 2e-9,
-                                               "xch1_2p": 12e-9, "xcon_nn": 5e-9}))
+                                               "xch1_2p": 12e-9, "xcon_nn": 5e-9, "xbn_b.xc": 6e-9, "xbp_n.xa": 8e-9}))
     assert found["gain_30khz"] == pytest.approx(64.0)
     assert found["density_nv"] == pytest.approx(17.0)
     assert found["pair_nv"] == pytest.approx(5.0)
@@ -210,6 +210,7 @@ def test_noise_known_answer(tmp_path):
     assert found["sinks_nv"] == pytest.approx(2.0)
     assert found["switches_nv"] == pytest.approx(13.0)
     assert found["ncascodes_nv"] == 0
+    assert found["boosters_nv"] == pytest.approx(10.0)
     assert found["bias_resistor_nv"] == pytest.approx(1.0)
     assert found["vcm_noise_nv"] == pytest.approx(30.0)
 
@@ -218,6 +219,10 @@ def test_noise_with_a_device_missing_fails(tmp_path):
     noise_run(tmp_path, {})
     text = (tmp_path / "noise.dat").read_text()
     (tmp_path / "noise.dat").write_text(text.replace("xdut.xm13.", "xdut.xm15."))
+    with pytest.raises(figures.MissingValue):
+        figures.noise(tmp_path / "run.log")
+    noise_run(tmp_path, {})
+    (tmp_path / "noise.dat").write_text(text.replace("xdut.xbp_p.xd.", "xdut.xbp_p.xe."))
     with pytest.raises(figures.MissingValue):
         figures.noise(tmp_path / "run.log")
     noise_run(tmp_path, {})
@@ -328,6 +333,35 @@ def integrator_run(folder, loops, probes=figures.INTEGRATOR_PROBES, stem="stabil
     write_table(folder / f"{stem}_current.dat", current)
 
 
+OTA_GAIN = 1e6
+FEEDBACK = 1 / 75
+
+
+def low_frequency_run(folder, pole=10.0, boost_n=LOOP_60, boost_p=LOOP_45):
+    """The CCIA at gain 64 from 10 mHz with an OTA gain of one pole, and the run with each booster following its reference.
+
+    The sensed nodes carry a differential part as well, which the booster figures must ignore.
+    """
+    frequency = decades(0.01, 1e9)
+    gain = [OTA_GAIN / (1 + 1j * point / pole) for point in frequency]
+    closed = [64 * value * FEEDBACK / (1 + value * FEEDBACK) for value in gain]
+    columns = {"frequency": frequency, "v(vop)": [value / 2 for value in gain], "v(von)": [-value / 2 for value in gain]}
+    columns["v(xccia.cin_p)"] = [value / closed_value / 2 for value, closed_value in zip(gain, closed)]
+    columns["v(xccia.cin_n)"] = [-value for value in columns["v(xccia.cin_p)"]]
+    columns["v(xccia.gate_p)"] = [0.5 + 0j] * len(frequency)
+    columns["v(xccia.gate_n)"] = [-0.5 + 0j] * len(frequency)
+    write_table(folder / "stability_low.dat", columns)
+    frequency = decades(100, 1e9)
+    columns = {"frequency": frequency}
+    for (node, sensed), loop in zip(figures.BOOSTERS.values(), (boost_n, boost_p)):
+        reference = [0.3 - 0.1j] * len(frequency)
+        follower = [source * loop(point) / (1 + loop(point)) for source, point in zip(reference, frequency)]
+        columns[f"v({node})"] = reference
+        columns[f"v({sensed[0]})"] = [value + 0.2 for value in follower]
+        columns[f"v({sensed[1]})"] = [value - 0.2 for value in follower]
+    write_table(folder / "stability_boost.dat", columns)
+
+
 def stability_run(tmp_path, loop64, loop16, loop_cm, integrators=None):
     """Closed-loop responses G = Ginf T / (1 + T) for the CCIA's loop gains T, and the integrator probes' data."""
     frequency = decades(10, 1e9)
@@ -340,6 +374,7 @@ def stability_run(tmp_path, loop64, loop16, loop_cm, integrators=None):
     write_table(tmp_path / "stability_cm.dat",
                 {"frequency": frequency, "v(xccia.cm_sense)": sense, "v(vcm_ccia)": [-1 + 0j] * len(frequency)})
     integrator_run(tmp_path, INTEGRATOR_LOOPS | (integrators or {}))
+    low_frequency_run(tmp_path)
     return tmp_path / "run.log"
 
 
@@ -351,6 +386,46 @@ def test_stability_known_answer(tmp_path):
     assert found["ccia_fc16_khz"] == pytest.approx(1e3, rel=5e-3)
     assert found["ccia_cm_pm_deg"] == pytest.approx(MARGIN_45, abs=0.3)
     assert found["ccia_loop64_1khz_db"] == pytest.approx(20 * math.log10(abs(LOOP_60(1e3))), abs=0.01)
+
+
+def test_stability_dc_loop_gain_and_boosters_known_answer(tmp_path):
+    found = figures.stability(stability_run(tmp_path, LOOP_60, LOOP_45, LOOP_45))
+    assert found["ccia_loop64_dc_db"] == pytest.approx(20 * math.log10(OTA_GAIN * FEEDBACK), abs=0.01)
+    assert found["ccia_boost_n_pm_deg"] == pytest.approx(MARGIN_60, abs=0.3)
+    assert found["ccia_boost_n_fc_mhz"] == pytest.approx(CROSSOVER_60 / 1e6, rel=5e-3)
+    assert found["ccia_boost_n_dc_db"] == pytest.approx(20 * math.log10(abs(LOOP_60(100))), abs=0.01)
+    assert found["ccia_boost_p_pm_deg"] == pytest.approx(MARGIN_45, abs=0.3)
+    assert found["ccia_boost_p_fc_mhz"] == pytest.approx(1.0, rel=5e-3)
+
+
+@pytest.mark.parametrize("loops", [(LOOP_45, LOOP_60), (LOOP_60, LOOP_45)])
+def test_stability_takes_the_worse_booster_in_either_order(tmp_path, loops):
+    stability_run(tmp_path, LOOP_60, LOOP_60, LOOP_60)
+    low_frequency_run(tmp_path, boost_n=loops[0], boost_p=loops[1])
+    assert figures.stability(tmp_path / "run.log")["ccia_boost_pm_deg"] == pytest.approx(MARGIN_45, abs=0.3)
+
+
+def test_stability_booster_of_the_wrong_sign_loses_180_degrees(tmp_path):
+    stability_run(tmp_path, LOOP_60, LOOP_60, LOOP_60)
+    low_frequency_run(tmp_path, boost_n=lambda frequency: -LOOP_60(frequency))
+    found = figures.stability(tmp_path / "run.log")
+    assert found["ccia_boost_n_pm_deg"] == pytest.approx(MARGIN_60 - 180, abs=0.3)
+
+
+def test_stability_with_a_sloping_garbled_or_missing_low_frequency_run_fails(tmp_path):
+    stability_run(tmp_path, LOOP_60, LOOP_60, LOOP_60)
+    low_frequency_run(tmp_path, pole=0.05)
+    with pytest.raises(figures.MissingValue):
+        figures.stability(tmp_path / "run.log")
+    low_frequency_run(tmp_path)
+    path = tmp_path / "stability_boost.dat"
+    path.write_text(path.read_text().replace("v(xccia.pcs_p)", "v(xccia.pcs_x)"))
+    with pytest.raises(figures.MissingValue):
+        figures.stability(tmp_path / "run.log")
+    low_frequency_run(tmp_path)
+    (tmp_path / "stability_low.dat").unlink()
+    with pytest.raises(figures.MissingValue):
+        figures.stability(tmp_path / "run.log")
 
 
 def test_stability_integrator_known_answer(tmp_path):
