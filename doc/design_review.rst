@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. A second reading of the plan added S1 and S2. Each row gives the case that failed, its severity, the fix, and the test or run that now covers it. Where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. A second reading of the plan added S1 and S2. The first landing was then read as a designer would, which gave C1 to C6, and a last reading of the remaining work gave W1 to W5. W1 and W2 concern the model, which is not built yet. Each row gives the case that failed, its severity, the fix, and the test or run that now covers it. Where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,48 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - major
      - Series switches between INP/INN and CH1 open one tick before the short closes, in mode 01 and in every reset.
      - ``offset`` runs mode 01 with a full-scale bridge signal of 9.375 mV behind the short, over ten fixed-seed mismatch samples.
+   * - C1
+     - The CCIA's loop gain at gain 64 was about 40 dB against a noise gain of 73, so the gain error was 0.64, 0.70 and 1.09% at tt, ss_cold and ff_hot, and it moved by 0.45% over temperature, which a one-point calibration cannot remove.
+     - major
+     - Gain-boosted NMOS and PMOS cascodes. The NMOS boosters each hold a fold node inside the chopper and reach their cascode through a gate chopper (CH2g), so that their offset stays chopped.
+     - ``settling`` prints ``gain_error_pct``, held within 0.1% by ``settling_gain`` at every corner. ``stability`` prints ``ccia_loop64_dc_db``.
+   * - C2
+     - The folding sinks gave 14.1 of the 17.1 nV/rtHz at tt, more than the input pair (8.9), although they sit inside the choppers and count at full weight.
+     - minor
+     - Sinks 80/20 in place of 67/12, for a lower gm/Id at the same current.
+     - ``noise`` prints each group's share, the boosters' among them, at every corner.
+   * - C3
+     - ``integ1_core`` had ports p21, p21b, p22 and p22b, and later p2 and p2b, that reached no device. CS1 and CS2 integrate through their hold switches on P12 and P11 and their top-plate switches on P31 and P32.
+     - minor
+     - The dead ports were taken off the core before it was drawn, and ``drivers`` makes no pair for P21 and P22. The controller still makes all six phases. The README's design notes give the reason.
+     - LVS of the drawn core against its schematic in ``signoff/integ1_core.toml``.
+   * - C4
+     - The stability bench took the first integrator's margin from p1 and p2 only. In the gaps its loop closes through CF1 and CCDS with the bottom plates floating, at a much higher crossover.
+     - minor
+     - A fourth copy holds the gap configuration, and ``int1_pm_deg`` is the worst of p1, p2 and the gap.
+     - ``stability`` prints ``int1_gap_pm_deg`` at every corner, and ``core`` does the same around the extracted core.
+   * - C5
+     - VCM, a divider of about 55 kOhm, was kicked by the switched capacitors. A scratch run of the conversion's first 205 us at tt showed 55 mV at the window-end edges, while the late switches were still opening.
+     - minor
+     - 20 pF of MIM decoupling on VCM in ``bias``. The same scratch run then showed 1.7 mV.
+     - ``conversion`` at every corner. The scratch run is in the design-failure notes.
+   * - C6
+     - ``make sim`` stopped before it printed the result, because ``signoff sim`` exits non-zero while ``model_agreement`` has no figure.
+     - major
+     - ``make sim`` judges the conversion from its own log and fails only when the log holds no code.
+     - ``make sim`` on a clean clone.
+   * - W3
+     - Layout, CCIA rework and crossed corners done together would test an output branch that the rework replaces, and the core's ports had to be fixed before drawing.
+     - major
+     - The core's ports were fixed first, the layout was drawn beside the rework, and the crossed corners, mismatch and full-scale runs followed the rework. The ripple comes from two measured figures instead of an hour-long run.
+     - ``make crossed``, ``make fullscale`` and ``make ripple``, each recorded under ``doc/``.
+   * - W4
+     - Gain-boosted cascodes add loops whose stability no row showed, and the CCIA's own margin, taken from its closed-loop response, cannot see a booster that rings.
+     - minor
+     - Each booster loop is measured on its own in the stability bench.
+     - ``stability`` prints ``ccia_boost_n_pm_deg`` and ``ccia_boost_p_pm_deg``, and the project's row ``ccia_booster_stability`` holds the worse of them at 60 degrees or more.
+   * - W5
+     - Replacing the estimated loads of the core-to-OTA routes with the core's extraction would leave those routes unloaded, because they lie in the level above the core.
+     - minor
+     - Only the wiring inside the core comes from its extraction. The route estimates stay in ``levels/integ1.spice``, resized to 5 fF for the 30 um from the core's top edge to the OTA.
+     - Every bench of ``signoff/hipsi.toml``, which simulates the extracted core inside ``integ1``.

@@ -5,6 +5,7 @@ import re
 import shlex
 import subprocess
 import time
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -85,8 +86,17 @@ def header(title, command, facts):
     return [f"# {title}", "", f"This document was written by `{command}`.", "", " ".join(facts), ""]
 
 
-def netlists(runs):
-    """Where a set of runs' figures came from, as signoff's values.csv and its summary line name it."""
+def drawn_cells(config="signoff/hipsi.toml"):
+    """The cells that the configuration simulates from their layout's extraction."""
+    return sorted(cell["name"] for cell in tomllib.loads(Path(config).read_text()).get("cell", []) if cell.get("layout"))
+
+
+def netlists(runs, drawn=None):
+    """Where a set of runs' figures came from, as signoff's values.csv and its summary line name it.
+
+    signoff's values.csv calls a run's netlist schematic while any cell in it is, so the drawn cells are named apart.
+    """
+    drawn = drawn_cells() if drawn is None else drawn
     kinds, summaries = set(), []
     for run in runs:
         path = run.out / "spec" / "values.csv"
@@ -99,6 +109,8 @@ def netlists(runs):
     words = []
     if kinds:
         words.append(f"The figures come from the {' and '.join(sorted(kinds))} netlists with estimated wire loads.")
+        if drawn and "schematic" in kinds:
+            words.append(f"The drawn {', '.join(drawn)} is simulated from its capacitance extraction in every run.")
     if summaries:
         words.append("signoff reported " + " and ".join(f'"{summary}"' for summary in summaries) + ".")
     return " ".join(words) or "No run recorded which netlists it simulated."

@@ -232,7 +232,16 @@ def test_time_constant_of_a_failed_run_fails(tmp_path):
 def test_netlists_named_by_values_and_summary(tmp_path):
     run = finished_run(tmp_path, "ff_hot_1v7", "noise", {"noise": 18.0})
     run.text = "row noise, met\nNot a sign-off. Schematic of bias, ccia; runs in build/x/spec\n"
-    text = campaign.netlists([run])
+    text = campaign.netlists([run], drawn=[])
     assert text == 'The figures come from the schematic netlists with estimated wire loads. signoff reported "Schematic of bias, ccia".'
+    text = campaign.netlists([run], drawn=["integ1_core"])
+    assert "The drawn integ1_core is simulated from its capacitance extraction in every run." in text
     bare = campaign.Run("tau", ["true"], tmp_path / "none")
-    assert campaign.netlists([bare]) == "No run recorded which netlists it simulated."
+    assert campaign.netlists([bare], drawn=[]) == "No run recorded which netlists it simulated."
+
+
+def test_drawn_cells_read_from_the_configuration(tmp_path):
+    config = tmp_path / "design.toml"
+    config.write_text('[[cell]]\nname = "integ1_core"\nlayout = "build/core.gds"\n[[cell]]\nname = "bias"\n')
+    assert campaign.drawn_cells(config) == ["integ1_core"]
+    assert "integ1_core" in campaign.drawn_cells()

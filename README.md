@@ -46,9 +46,9 @@ What was not run: mismatch beyond the offset bench's ten samples at tt, the cros
 
 ## Getting started
 
-The machine needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Python 3.11 or newer, and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off tool, which runs every bench at every corner and holds each figure to the specification. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The machine needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Python 3.11 or newer, the SKY130 kit under `$PDK_ROOT`, and a Python with the `klayout` module for the core's layout script (`$PYTHON_EXE`, or `python3` when it is not set). It also needs `signoff`, the project's sign-off tool, which runs every bench at every corner and holds each figure to the specification. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run a 64-cycle transistor-level conversion of +10.0 mV at gain 16 at the typical corner, which prints the 11-bit result (about 30 minutes on one core):
+Run a 64-cycle transistor-level conversion of +10.0 mV at gain 16 at the typical corner, with the drawn first-integrator core extracted, which prints the 11-bit result (about 15 minutes on one core):
 
 ```
 make sim
@@ -60,22 +60,31 @@ Run the tests, which are the project's own unit tests followed by the whole sign
 make test
 ```
 
-`make test` first runs the unit tests of the Python code (decoding of the count, and each bench's figures from signals with known answers, in both orders where a worst is picked, and from missing or garbled data). It then runs `signoff run`, which also plants the two faults in `tests/faults/` in copies of the project and checks that each one fails its row: a bias-monitor mirror of one eighth instead of one tenth (`bias_monitor`), and a chopper that turns on one tick early, inside the CS1 window (`chop_timing`).
+`make test` first runs the unit tests of the Python code (decoding of the count, and each bench's figures from signals with known answers, in both orders where a worst is picked, and from missing or garbled data). It then draws the first-integrator core and runs `signoff run` on both configurations: `signoff/integ1_core.toml`, the drawn core on its own (DRC, LVS, extraction and its loop's phase margin), and `signoff/hipsi.toml`, every bench of the whole design. Each plants its faults from `tests/faults/` in a copy of the project and checks that each one fails: one CS1 unit of the core wired into CS2 (LVS), a bias-monitor mirror of one eighth instead of one tenth (`bias_monitor`), and a chopper that turns on one tick early, inside the CS1 window (`chop_timing`).
 
-`make test` needs pytest. `.ci/run` installs it into `build/venv` with numpy and scipy and then runs `make test` with that Python.
+`make test` needs pytest and the `klayout` module. `.ci/run` installs them into `build/venv` with numpy and scipy and then runs `make test` with that Python.
+
+Three longer runs are make targets outside CI, and each writes its record under `doc/`, with the command that made it:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make crossed` | Each block's shortest bench at four crossings of the specification's ranges (slow transistors with low passives, cold and hot, at 1.7 V; fast and hot at 1.7 V; fast with high passives) | Crossed corners |
+| `make fullscale` | 64-cycle conversions at both full-scale ends at gain 64 and gain 16, typical corner | Full-scale conversions |
+| `make ripple` | The CCIA chopper ripple at the end of an N = 1,024 conversion at gain 64, from the pseudo-resistors' time constant at ff_hot and the window-end difference over ten mismatch samples | Chopper ripple at N = 1024 |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a leaf block: `bias`, `ccia`, `integ1_ota`, `integ1_core`, `integ2`, `comparator`, `drivers` |
+| `layout/` | The `klayout.db` script that draws `integ1_core` (`make layout` writes `build/layout/integ1_core.gds`) and the script of its picture |
 | `levels/` | The levels above the leaves: `integ1`, `controller` (the d_cosim instance and its bridges), `hipsi_top` |
 | `rtl/` | The controller in SystemVerilog and its wrapper for d_cosim |
 | `benches/` | Plain ngspice decks, one a bench |
-| `hipsi/` | Python: decoding of the count, the benches' figures from their raw values, the settling bench's clock |
-| `signoff/` | The sign-off configuration, the locked rows and the list of open items |
+| `hipsi/` | Python: decoding of the count, the benches' figures from their raw values, the settling bench's clock, the runs outside CI |
+| `signoff/` | The sign-off configurations (`hipsi`, `integ1_core`), the locked rows and the list of open items |
 | `tests/` | Unit tests, planted faults (`tests/faults/`) and test inputs |
-| `doc/` | Design review, design failures |
+| `doc/` | Design review, design failures, the records of the runs outside CI, the core's layout picture |
 
 ## Pins
 
@@ -113,11 +122,14 @@ The circuit follows the blocks, pins, timing and reset sequence of the document 
 - The CCIA input pair is `pfet_01v8_lvt`, W/L = 800/1, with VCMI near 0.65 V. Its tail is 52.5 uA at tt rather than 45 uA, because the settling time constant at ss_cold came out at 1.75 us with the larger tail.
 - The CCIA reset shorts VOP to VON instead of tying each output to VCM. Tied to VCM, the output common-mode current flowed into the VCM divider and pulled VCM to 1.06 V.
 - Series switches between INP/INN and CH1 open one tick before the input short closes and close one tick after it opens, in every reset and in mode 01, so the bridge is never shorted through the input short.
-- CS1 and CS2 integrate through their hold switches, on P12 and P11, and their top-plate switches, on P31 and P32, so `integ1_core` has no P21 or P22 port and `drivers` makes no pair for them. The controller still makes P21 and P22, and they end at its output bridge. Driving the hold switches from P21 and P22 instead would leave each bottom plate floating from the end of the integration to the start of the next sampling window, eight ticks.
+- The CCIA's cascodes are gain-boosted on both sides, because a plain folded cascode gave about 77 dB and a gain error of 0.64 to 1.09% at gain 64. Each NMOS booster holds one fold node against a copy of the sink bias, inside the chopper, and a gate chopper (CH2g) switched with CH2n passes its output to the cascode that CH2n connects to that node. Boosters that sensed the cascode sources outside the chopper turned their mismatch into about 150 uV of input offset.
+- CS1 and CS2 integrate through their hold switches, on P12 and P11, and their top-plate switches, on P31 and P32, and the CDAC's timing comes from P1, P11, P12, PDP and PDN. So `integ1_core` has no P21, P22 or P2 port, and `drivers` makes no pair for P21 and P22. The controller still makes P21 and P22, and they end at its output bridge. Driving the hold switches from P21 and P22 instead would leave each bottom plate floating from the end of the integration to the start of the next sampling window, eight ticks.
+- VCM is decoupled by 20 pF in `bias`. Without it the switched capacitors kicked VCM by about 55 mV at the window-end edges, while the late bottom-plate switches were still opening.
 - The integrator OTAs compare their output common mode against a local copy of VCM filtered at about 0.1 MHz, because the switched-capacitor networks kick the shared VCM node by 60 to 80 mV.
 - The first integrator has a1 = CS/CF1 = 1/3 (CF1 = 18 pF) rather than 0.5, so that V2 stays within plus and minus 0.4 V a side at the gain-64 full-scale input. The noise transfer stays (1 - z^-1)^2 because the passive sum weighs V1 and V2 equally with a2 = 0.5.
 - CF1's left plate is on the OTA input during P1 and on the summing node T during the rest of the period, so it leaves the OTA input at the same edge that releases T. With CF1 fixed on the OTA input, the charge passed through CCDS came back out when P1 tied T to VCM. Moved only during P2, it left T floating in the gap before P2, and the switch charge that shifted T there made the modulator read its input 1% high.
-- The CCIA's loop gains (differential and common mode) are computed from its closed-loop response as T = G/(G∞ - G), because both loops lie wholly inside the `ccia` cell and no probe can be inserted there. The integrator loops use a Middlebrook double injection.
+- The CCIA's loop gains (differential and common mode) are computed from its closed-loop response as T = G/(G∞ - G), because both loops lie wholly inside the `ccia` cell and no probe can be inserted there. The DC loop gain is the OTA's gain at 10 mHz times the feedback factor, and each booster loop is taken in an analysis of its own from a test current into its reference. The integrator loops use a Middlebrook double injection, and the first integrator's margin is the worst of P1, P2 and the gap between them, where its loop closes through CF1 and CCDS.
+- The first-integrator core is drawn by `layout/integ1_core.py` from a common-centroid grid at the top of the script. Its 56 MIM units lie in a 6 by 10 array with a ring of dummies and four more dummies at the inner corners, because an array of 7 by 8 cannot centre every group and mirror the p and n halves at once. Each top plate is strapped by two met4 stripes rather than covered, because Magic counts met4 over the top plate as coupling to the bottom plate. The ports gp, gn, outp and outn leave the top edge towards the OTA, and the 30 um routes to it are estimated at 5 fF each in `levels/integ1.spice`.
 - The controller's d_cosim wrapper has two output vectors (`controls[20:0]` and `code[23:0]`), because ngspice's `vlnggen` shim reads bits above 31 of one vector wrongly.
 - The chopper driver has two extra delay stages, so each chopper edge falls about 4 ns after the late bottom-plate switch of the closing window has opened.
 - Every simulation uses Gear integration. The transient decks with the controller use KLU and keep trtol at 7 (`set xtrtol=7`), because the XSPICE bridges would otherwise lower it to 1 for the whole circuit.

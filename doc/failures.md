@@ -33,7 +33,7 @@ The phases bench printed absolute times in ticks with six digits, so a chopper e
 The `conversion` bench at tt gave D = 1227 (result 276 against 273.07), and modulator runs with ideal phases gave 1226 at tt and ss_cold and 1227 at ff_hot. Short runs with the decisions held on a fixed pattern showed that each integration moved 1.0% more charge from the input than from the CDAC against their exact 2:3 ratio at tt (1.1% at ff_hot, 0.4% at ss_cold), with a leak of V1 of 0.2% a period. CF1 moved from the OTA input g to the summing node T only at the start of p2, so T floated in the gap after p1 while the OTA still held g. Switch charge from the p1 and bottom-plate edges shifted T there by 0.3 to 1 mV, in part with the input and in part with V1. CCDS stored the shift, and the integration settled T to the shifted potential instead of VCM. CF1 now leaves g at the end of p1, at the same edge that releases T, and stays on T until the next p1. The ratio error fell to 0.15% at tt, 0.22% at ff_hot and 0.00% at ss_cold, and the modulator runs with ideal phases now give D = 1225 at all three corners. About half of the 0.15% left at tt is the VCM kick of the p1 edge at the sampling instant, because 5 pF on VCM took it to 0.07%. In the gap the first integrator's loop now closes through CCDS with the bottom plates floating, and a stability run in that configuration gave at least 84 degrees at every corner.
 
 ## CCIA gain error at ff_hot
-The settling bench's final value at gain 64 came out 1.085% below 64 times the +9.0 mV input at ff_hot (0.64% at tt, 0.70% at ss_cold, schematic runs of the settling bench). The project's own row holds it within 1%, so that a CCIA clipping below full scale is caught. The cause is the OTA's low-frequency loop gain of about 39 dB at 125 C, where the noise gain is about 73, and leakage in the pseudo-resistor paths lowers it further below 100 Hz. This is the first attempt, and the row stays pending. The fix is more output resistance in the folded cascode (longer cascodes, or a gain-boosted cascode), checked against the settling, noise and stability rows.
+The settling bench's final value at gain 64 came out 1.085% below 64 times the +9.0 mV input at ff_hot (0.64% at tt, 0.70% at ss_cold, schematic runs of the settling bench). The project's own row holds it within 1%, so that a CCIA clipping below full scale is caught. The cause is the OTA's low-frequency loop gain of about 39 dB at 125 C, where the noise gain is about 73, and leakage in the pseudo-resistor paths lowers it further below 100 Hz. This is the first attempt, and the row stays pending. The fix is more output resistance in the folded cascode (longer cascodes, or a gain-boosted cascode), checked against the settling, noise and stability rows. The second attempt, gain-boosted cascodes on both sides, met it (next entries).
 
 ## VCM kicked at the window-end edge
 The first-integrator ratio error of 0.15% at tt (entry "Modulator read its input 1% high") had been traced in part to VCM. A scratch run of the conversion's first 205 us at tt, with VCM sampled around the window-end edges (ticks 15 and 31), showed VCM within 10 uV of the references' midpoint half a tick before each edge, but 55 mV above it within 20 ns after the edge, while the late bottom-plate switches were still opening. The same run with 20 pF from VCM to ground (an ideal capacitor in the scratch deck) held the peak at 1.7 mV. The bias cell now decouples VCM with a 20 pF MIM capacitor.
@@ -46,3 +46,24 @@ The first drawing put every p-side track below its n-side twin, and the extracti
 
 ## Layout contacts failed DRC
 The first drawing of the core's switches failed ct.4, m1.4 and Magic's licon.1, because the mcon column was sized from the diffusion height instead of the local-interconnect span and the last tap contact sat on the end of its strip. The mcons are now sized from the li span, the met1 strips extend 0.1 um past the diffusion, and the tap strips run 1 um further.
+
+## Gain error of 0.21% with only the NMOS cascodes boosted
+With boosters on the NMOS cascodes alone, the settling bench at ff_hot still read 0.21% low. The lvt PMOS cascode needs 0.25 V to saturate at 125 C, so at the 1.2 V output it fell into triode, its gm/gds fell to about 4 and the OTA gain near full scale fell to 78 dB. A wide-swing bias alone reached 83 dB. The PMOS cascodes are now boosted too, which gives 112 dB at that swing and a gain error of 0.038%.
+
+## Booster loops rang
+The first NMOS boosters had 21 to 27 degrees of margin and crossed over at 6 to 10 MHz in a scratch loop deck at every corner, above the fold node's pole near 3.5 MHz (the 800 um pair's drain and the booster's input gate). A 10/10 gate capacitor on each booster output moved the crossover to 1.1 to 1.5 MHz and the margin to 78 degrees.
+
+## Booster mirror made noise
+A weak-inversion 4/4 NMOS mirror in the booster had more gm than the booster's input pair, and the boosters added about 5 nV/rtHz at tt in the noise bench. The mirror is now 1/8 in strong inversion, which also raised the booster's gain to 48 dB.
+
+## PMOS booster pair in triode at ss_cold
+The nfet_01v8 pair of the PMOS boosters has a gate-source voltage barely above the lvt cascode's source-gate voltage, so at ss_cold only 0.08 V was left across the pair and the booster loop gain was 18 dB. Wider cascodes (80/4) recover it at tt and ff_hot. At ss_cold the shortfall stays, because the cascodes keep 0.19 V of margin at the 1.2 V output and the gain error there is 0.022%.
+
+## Booster offset became input offset
+Boosters that sensed the cascode sources outside CH2n put their mismatch (about 2.4 mV sigma between the two sides) outside the choppers, about 25 uV of input offset per mV. One offset sample gave -144 uV. Each NMOS booster now holds its own fold node inside the chopper, and a gate chopper (CH2g) passes its output to the cascode that CH2n connects to that node. The offset bench then gave -4.8 to 6.6 uV over 10 samples.
+
+## Stability bench read the DC loop gain 14 dB low
+With the booster test currents in the same analysis as the differential signal, the DC loop gain at tt read 72.5 dB instead of 86.5 dB. Each booster reference swings by tens of kV under its 1 A test current, and the smallest common-mode to differential conversion swamped the OTA gain. The booster loops now have an analysis of their own.
+
+## Folding sinks in triode at ff_hot
+Sinks drawn 60/20 for a lower gm/Id had a saturation voltage of 0.41 V against 0.45 V across them at ff_hot. They are now 80/20.
