@@ -88,9 +88,9 @@ xm1 fold_a gate_p tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=1 ad=232 as
 xm2 fold_b gate_n tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=1 ad=232 as=232 pd=1601 ps=1601
 
 * folding sinks
-* Long and narrow, because their thermal noise counts in full inside the choppers and their flicker noise scales as I/L squared.
-xm3 fold_a vbn vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=20 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xm4 fold_b vbn vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=20 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* Long, because their flicker noise scales as I/L squared. W of 160 um holds their saturation voltage to 0.27 V at ss and 125 C, where the bias current nearly doubles, so that the NMOS cascodes stay saturated at the 0.61 V output.
+xm3 fold_a vbn vssa vssa sky130_fd_pr__nfet_01v8 w=160 l=20 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xm4 fold_b vbn vssa vssa sky130_fd_pr__nfet_01v8 w=160 l=20 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * CH2n
 xch2n_1 fold_a chop ncs_n vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -120,8 +120,9 @@ xch2g_4n boost_b chopb vgc_n vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad
 xch2g_4p boost_b chop vgc_n vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS sources
-xm11 top_a pcm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=6 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm12 top_b pcm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=6 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* W/L of 16 holds their saturation voltage to 0.18 V at 125 C, so that the PMOS cascodes keep about 70 mV of margin at the 1.19 V output on a 1.7 V supply.
+xm11 top_a pcm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=3 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm12 top_b pcm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=3 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * CH2p
 xch2p_1 top_a chopb pcs_n vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -148,35 +149,40 @@ xps_n1 von sense_mid_n sense_mid_n von sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 a
 xps_n2 cm_sense sense_mid_n sense_mid_n cm_sense sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * common-mode amplifier
+* xm18 and xm19 have the PMOS sources' length and half their width, which sets the sources' current.
 xm15 cm_load cm_sense cm_tail vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm16 pcm vcm cm_tail vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm17 cm_tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=13.33 l=20 nf=1 ad=3.866 as=3.866 pd=27.24 ps=27.24
-xm18 cm_load cm_load vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm19 pcm pcm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm17 cm_tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=26.67 l=20 nf=1 ad=7.7343 as=7.7343 pd=53.92 ps=53.92
+xm18 cm_load cm_load vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm19 pcm pcm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * sink reference
+* Every device on vbn is widened with the sinks, so that its current holds.
 xm20 vbn ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm21 vbn vnc sink_ref vssa sky130_fd_pr__nfet_01v8 w=30 l=5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xm22 sink_ref vbn vssa vssa sky130_fd_pr__nfet_01v8 w=6.67 l=20 nf=1 ad=1.934 as=1.934 pd=13.92 ps=13.92
+xm22 sink_ref vbn vssa vssa sky130_fd_pr__nfet_01v8 w=13.33 l=20 nf=1 ad=3.8657 as=3.8657 pd=27.24 ps=27.24
 
 * booster reference
 * A copy of the sink reference at a fifth of its current, so that the sinks see the reference's drain voltage.
 xm32 vdda vnc bref_n vssa sky130_fd_pr__nfet_01v8 w=6 l=5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm33 bref_n vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.33 l=20 nf=1 ad=0.386 as=0.386 pd=3.24 ps=3.24
+xm33 bref_n vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2.67 l=20 nf=1 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
 
 * NMOS cascode gate
+* xm25 places the fold nodes 60 to 95 mV above the sinks' saturation voltage at every corner.
 xm24 vnc ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm25 vnc vnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm25 vnc vnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.8 l=6 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * PMOS cascode gate
-xm26 vpc vpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm27 vpc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2.38 l=20 nf=1 ad=0.69 as=0.69 pd=5.34 ps=5.34
+* xm26 keeps the tail cascode saturated at ss, 125 C and 1.7 V, and leaves xm5 its margin at ss_cold.
+xm26 vpc vpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.65 l=4 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xm27 vpc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4.76 l=20 nf=1 ad=1.3804 as=1.3804 pd=10.1 ps=10.1
 
 * PMOS booster reference
 * xm34 runs in triode and xm30 at the PMOS cascodes' density, so that pco_mid tracks the cascode sources' saturation limit from ss_cold to ff_hot.
-xm34 pco_mid vpco vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.9 l=6 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+* xm34 is sized so that the sources keep 60 to 90 mV of margin and leave the rest to the cascodes.
+xm34 pco_mid vpco vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=6 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm30 vpco vpco pco_mid vdda sky130_fd_pr__pfet_01v8_lvt w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm31 vpco vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2.38 l=20 nf=1 ad=0.69 as=0.69 pd=5.34 ps=5.34
+xm31 vpco vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4.76 l=20 nf=1 ad=1.3804 as=1.3804 pd=10.1 ps=10.1
 
 * input common mode
 xm28 vcmi ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -198,9 +204,9 @@ xe vssa out vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20
 .ends
 
 * PMOS cascode booster
-* At ss_cold the pair drops out of saturation and the loop gain falls to about 17 dB, where the cascodes keep their own margin.
+* At ss_cold the pair drops out of saturation and the loop gain falls to about 2 dB, where the cascodes keep their own margin.
 .subckt ccia_boost_p vdda vssa sense ref out vbn
-xt src vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2.67 l=20 nf=1 ad=0.774 as=0.774 pd=5.92 ps=5.92
+xt src vbn vssa vssa sky130_fd_pr__nfet_01v8 w=5.33 l=20 nf=1 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
 xa out sense src vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb mirror ref src vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc mirror mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
