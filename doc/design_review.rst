@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Once the pseudo-resistors drift, the chopper ripple grows to gm Vos/(4 fch CL), about 380 Vos, which is beyond the modulator's full scale at gain 64 for a 0.3 mV offset.
      - major
      - The CCIA is reset before every conversion, the offset sigma is held under 0.2 mV, and the ripple-reduction loop is later work.
-     - Ripple run at ff_hot over N = 4096 with mismatch (make target, not built yet) and the model's ripple term (model not built yet). Both are pending.
+     - ``make ripple`` estimates the ripple at the end of an N = 1,024 conversion from the pseudo-resistors' time constant at ff_hot and the window-end difference of ten mismatch samples at tt. The worst sample ends outside the 300 mV spare range, because the input pair's mismatch alone is about 0.4 mV sigma, so the item stands in ``signoff/pending``. The model's ripple term is not built yet.
    * - R3
      - The first integration used a sample from the reset frame and a decision taken with both integrators at zero. The result was 9 codes low, or 40 to 94 codes off without that decision.
      - major
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A CCIA that clips below full scale passes every row. At 0.5 V of swing, the settling bench compares the clipped output with its own clipped final value, and every other row runs at a small signal.
      - major
      - ``settling`` also prints ``gain_error_pct``, the final value against 64 times the +9.0 mV input, held within 1% by the project's row ``settling_gain``. Conversions at both full-scale ends are a make target, and the model's swing limits come with the model.
-     - ``settling`` at every corner. The row is met at tt and ss_cold and missed at ff_hot (-1.085%), where it stands in ``signoff/pending``. The full-scale conversions and the model's swing limits are pending.
+     - ``settling`` at every corner, where ``settling_gain`` now holds the gain error within 0.1% (see C1). ``make fullscale`` records conversions at both full-scale ends at both gains. The model's swing limits are not built yet (pending).
    * - S2
      - The input short sits in parallel with a bridge that stays connected, so mode 01 reads one sixth of the signal as offset, and each reset leaves that residue on CIN.
      - major
@@ -90,8 +90,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - C1
      - The CCIA's loop gain at gain 64 was about 40 dB against a noise gain of 73, so the gain error was 0.64, 0.70 and 1.09% at tt, ss_cold and ff_hot, and it moved by 0.45% over temperature, which a one-point calibration cannot remove.
      - major
-     - Gain-boosted NMOS and PMOS cascodes. The NMOS boosters each hold a fold node inside the chopper and reach their cascode through a gate chopper (CH2g), so that their offset stays chopped.
-     - ``settling`` prints ``gain_error_pct``, held within 0.1% by ``settling_gain`` at every corner. ``stability`` prints ``ccia_loop64_dc_db``.
+     - Gain-boosted NMOS and PMOS cascodes. The NMOS boosters each hold a fold node inside the chopper and reach their cascode through a gate chopper (CH2g), so that their offset stays chopped. Wider sinks and PMOS sources keep the output branch saturated at 125 C and 1.7 V, where the crossed corners first showed 0.19 and 0.36%.
+     - ``settling`` prints ``gain_error_pct``, held within 0.1% by ``settling_gain`` at every corner, and ``make crossed`` runs it at the four crossings. ``stability`` prints ``ccia_loop64_dc_db``.
    * - C2
      - The folding sinks gave 14.1 of the 17.1 nV/rtHz at tt, more than the input pair (8.9), although they sit inside the choppers and count at full weight.
      - minor

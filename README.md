@@ -42,13 +42,13 @@ The table gives each row of the specification and the project's own rows from th
 | integrator1_common_mode | mV | -9.92 | -9.404 | -11.6 | -20 to 20 | met | schematic |
 | integrator2_common_mode | mV | -7.244 | -4.96 | -10.45 | -20 to 20 | met | schematic |
 
-What was not run: mismatch beyond the offset bench's ten samples at tt, the crossed corners (slow transistors with the other passives, fast and hot at low supply), conversions at the full-scale ends, the ripple run over N = 4096, and every part that `signoff/pending` lists as not built (the model, the controller's own bench, reset test and flow, and the drawn first-integrator core).
+What was not run in CI: the crossed corners, the full-scale conversions and the ripple estimate, which are make targets with records of their own (see Getting started), mismatch beyond the ten fixed-seed samples of the offset and bias-monitor rows at tt, and every part that `signoff/pending` lists as not built (the model, the controller's own bench, reset test and flow, and the datasheet).
 
 ## Getting started
 
 The machine needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Python 3.11 or newer, the SKY130 kit under `$PDK_ROOT`, and a Python with the `klayout` module for the core's layout script (`$PYTHON_EXE`, or `python3` when it is not set). It also needs `signoff`, the project's sign-off tool, which runs every bench at every corner and holds each figure to the specification. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run a 64-cycle transistor-level conversion of +10.0 mV at gain 16 at the typical corner, with the drawn first-integrator core extracted, which prints the 11-bit result (about 15 minutes on one core):
+Run a 64-cycle transistor-level conversion of +10.0 mV at gain 16 at the typical corner, with the drawn first-integrator core extracted, which prints the 11-bit result (16.5 minutes on one core on a clean clone, with other runs sharing the machine):
 
 ```
 make sim
@@ -122,7 +122,7 @@ The circuit follows the blocks, pins, timing and reset sequence of the document 
 - The CCIA input pair is `pfet_01v8_lvt`, W/L = 800/1, with VCMI near 0.65 V. Its tail is 52.5 uA at tt rather than 45 uA, because the settling time constant at ss_cold came out at 1.75 us with the larger tail.
 - The CCIA reset shorts VOP to VON instead of tying each output to VCM. Tied to VCM, the output common-mode current flowed into the VCM divider and pulled VCM to 1.06 V.
 - Series switches between INP/INN and CH1 open one tick before the input short closes and close one tick after it opens, in every reset and in mode 01, so the bridge is never shorted through the input short.
-- The CCIA's cascodes are gain-boosted on both sides, because a plain folded cascode gave about 77 dB and a gain error of 0.64 to 1.09% at gain 64. Each NMOS booster holds one fold node against a copy of the sink bias, inside the chopper, and a gate chopper (CH2g) switched with CH2n passes its output to the cascode that CH2n connects to that node. Boosters that sensed the cascode sources outside the chopper turned their mismatch into about 150 uV of input offset.
+- The CCIA's cascodes are gain-boosted on both sides, because a plain folded cascode gave about 77 dB and a gain error of 0.64 to 1.09% at gain 64. The sinks (160/20) and PMOS sources (48/3) are sized for their saturation voltage at ss and 125 C, where the bias current is nearly twice its tt value, so that the output branch stays saturated at 0.9 V plus and minus 0.3 V on a 1.7 V supply. Each NMOS booster holds one fold node against a copy of the sink bias, inside the chopper, and a gate chopper (CH2g) switched with CH2n passes its output to the cascode that CH2n connects to that node. Boosters that sensed the cascode sources outside the chopper turned their mismatch into about 150 uV of input offset.
 - CS1 and CS2 integrate through their hold switches, on P12 and P11, and their top-plate switches, on P31 and P32, and the CDAC's timing comes from P1, P11, P12, PDP and PDN. So `integ1_core` has no P21, P22 or P2 port, and `drivers` makes no pair for P21 and P22. The controller still makes P21 and P22, and they end at its output bridge. Driving the hold switches from P21 and P22 instead would leave each bottom plate floating from the end of the integration to the start of the next sampling window, eight ticks.
 - VCM is decoupled by 20 pF in `bias`. Without it the switched capacitors kicked VCM by about 55 mV at the window-end edges, while the late bottom-plate switches were still opening.
 - The integrator OTAs compare their output common mode against a local copy of VCM filtered at about 0.1 MHz, because the switched-capacitor networks kick the shared VCM node by 60 to 80 mV.

@@ -67,3 +67,12 @@ With the booster test currents in the same analysis as the differential signal, 
 
 ## Folding sinks in triode at ff_hot
 Sinks drawn 60/20 for a lower gm/Id had a saturation voltage of 0.41 V against 0.45 V across them at ff_hot. They are now 80/20.
+
+## Output branch dropped out at 125 C and 1.7 V
+`make crossed` gave a CCIA gain error of -0.188% at ff, 125 C, 1.7 V and -0.36% at ss, 125 C, 1.7 V with low passives, against the project's 0.1%. Scratch operating points with the outputs held at 0.9 V plus and minus 0.29 V showed why. At ss and 125 C the bias current is nearly twice its tt value, so the 80/20 sinks needed 0.38 V and the 24/6 PMOS sources 0.30 V, while neither cascode reference tracked them. The NMOS cascodes then had -112 mV and the PMOS cascodes -167 to -221 mV of saturation margin, the booster pairs fell into triode, and the open-loop gain at full swing fell to 57 dB (ss) and 72 dB (ff). Four sizings of the references were tried in scratch decks before the one kept: sinks 160/20, PMOS sources 48/3, and the fold-node and PMOS-cascode references (xm25, xm34) and the tail cascode's (xm26) resized with them. The gain error is now -0.036% and -0.012% at those crossings and within 0.054% at the other five corners. The wider PMOS sources pass more of the PMOS boosters' offset, which lies outside CH2p, to the output, so the offset over ten samples at tt grew from -4.8 to 6.6 uV to -29 to 41 uV, still within 50 uV.
+
+## Chopper ripple set by the input pair
+`make ripple` put the worst of ten samples at 552 mV against the 300 mV spare range. Each offset sample was rerun as a short operating point to read its device thresholds. The CS1-to-CS2 window-end difference followed the input pair's threshold mismatch at 0.144 mV a microvolt (twice the noise gain), with a correlation of -0.98 and 10 mV sigma left over. The pair's mismatch has about 0.4 mV sigma over these samples (0.55 mV over 30 in a scratch deck), which alone breaks the 0.2 mV budget of the architecture. Four times the pair's area would halve it at the cost of input capacitance and noise gain; the ripple-reduction loop removes it. Neither is done, and the item stays open.
+
+## PMOS boosters at the crossed corners
+After the output branch was resized, `make crossed` gave no stability figure at ss, -40 C, 1.7 V with low passives, because the PMOS boosters' loop gain never reached unity there and the bench has no crossover to take a margin from. At ff, 125 C, 1.9 V with high passives the booster margin came out at 59.97 degrees against the project's 60. Both come from the PMOS booster's NMOS input pair, which sits near triode at cold (entry "PMOS booster pair in triode at ss_cold"). The item is open in the list of pending items.
