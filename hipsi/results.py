@@ -1,4 +1,4 @@
-"""Results table for the README from a sign-off run: python3 -m hipsi.results build/signoff/hipsi/spec/values.csv."""
+"""Results table for the README from a sign-off run: python3 -m hipsi.results HIPSI_VALUES [CORE_VALUES]."""
 
 import csv
 import sys
@@ -30,7 +30,38 @@ def pending_keys(path):
     return keys
 
 
-def table(values_path, configs=("signoff/hipsi.limits.toml", "signoff/hipsi.toml"), pending="signoff/pending"):
+def deck_text(deck, seen=None):
+    """A deck's text with the text of every file that it includes, followed from one file to the next."""
+    seen = set() if seen is None else seen
+    deck = Path(deck).resolve()
+    if deck in seen:
+        return ""
+    seen.add(deck)
+    text = deck.read_text()
+    parts = [text]
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            parts.append(deck_text(deck.parent / words[1].strip("'\""), seen))
+    return "\n".join(parts)
+
+
+def extracted_benches(config="signoff/hipsi.toml"):
+    """Each bench of the configuration that holds a drawn cell, with the drawn cells that it holds."""
+    settings = tomllib.loads(Path(config).read_text())
+    drawn = [cell["name"] for cell in settings.get("cell", []) if cell.get("layout")]
+    benches = {}
+    for bench in settings.get("bench", []):
+        if "deck" in bench:
+            words = set(deck_text(bench["deck"]).split())
+            held = [name for name in drawn if name in words]
+            if held:
+                benches[bench["name"]] = held
+    return benches
+
+
+def table(values_path, configs=("signoff/hipsi.limits.toml", "signoff/hipsi.toml"), pending="signoff/pending",
+          extracted=None, label=""):
     # collect each row's figure at each corner
     found = {}
     with open(values_path, newline="") as values:
@@ -63,9 +94,23 @@ def table(values_path, configs=("signoff/hipsi.limits.toml", "signoff/hipsi.toml
             inside = all(row.get("min", -float("inf")) <= value <= row.get("max", float("inf")) for value in numbers)
             status = "met" if inside else "missed"
         source = "model" if row["figure"].startswith("model.") else ", ".join(sorted(sources)) or ""
-        lines.append(f"| {row['name']} | {row.get('unit', '')} | {' | '.join(cells)} | {limit_text(row)} | {status} | {source} |")
+        held = (extracted or {}).get(row["figure"].split(".")[0], [])
+        if held and source == "schematic":
+            source = f"schematic, {', '.join(held)} extracted"
+        elif source == "layout":
+            source = "extracted layout"
+        lines.append(f"| {row['name']}{label} | {row.get('unit', '')} | {' | '.join(cells)} | {limit_text(row)} | {status} | {source} |")
     return "\n".join(lines) + "\n"
 
 
+def main(arguments):
+    """The whole design's table, then the drawn core's own rows when its values are given too."""
+    text = table(arguments[0], extracted=extracted_benches())
+    if len(arguments) > 1:
+        core = table(arguments[1], configs=("signoff/integ1_core.limits.toml",), label=" (drawn core alone)")
+        text += "".join(core.splitlines(keepends=True)[2:])
+    return text
+
+
 if __name__ == "__main__":
-    sys.stdout.write(table(sys.argv[1]))
+    sys.stdout.write(main(sys.argv[1:]))

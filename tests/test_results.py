@@ -1,0 +1,63 @@
+"""Results table"""
+
+from hipsi import results
+
+
+def write_values(path, rows):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},u,{netlist}\n"
+                                                             for row, where, value, netlist in rows))
+    return path
+
+
+def write_limits(path):
+    path.write_text('[[spec]]\nname = "gain"\nfigure = "settling.gain_pct"\nmin = -1\nmax = 1\n'
+                    '[[spec]]\nname = "noise"\nfigure = "noise.density_nv"\nmax = 30\n')
+    return path
+
+
+def test_deck_text_follows_includes_from_file_to_file(tmp_path):
+    (tmp_path / "levels").mkdir()
+    (tmp_path / "levels" / "top.spice").write_text(".include inner.spice\nxtop a b top\n")
+    (tmp_path / "levels" / "inner.spice").write_text("xcore a b integ1_core\n")
+    deck = tmp_path / "bench.sp"
+    deck.write_text("Title\n.include levels/top.spice\n.include levels/top.spice\n")
+    text = results.deck_text(deck)
+    assert "integ1_core" in text
+    assert text.count("xtop a b top") == 1
+
+
+def test_deck_text_of_a_missing_include_fails(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("Title\n.include nowhere.spice\n")
+    try:
+        results.deck_text(deck)
+    except OSError:
+        return
+    raise AssertionError("a missing include was read as empty")
+
+
+def test_extracted_benches_of_the_project():
+    benches = results.extracted_benches()
+    assert benches["conversion"] == ["integ1_core"]
+    assert benches["stability"] == ["integ1_core"]
+    assert "noise" not in benches and "monitor" not in benches
+
+
+def test_table_names_the_extracted_core_and_the_status(tmp_path):
+    values = write_values(tmp_path / "values.csv", [("gain", "tt", "0.5", "schematic"), ("gain", "ss_cold", "-2", "schematic"),
+                                                    ("noise", "tt", "12", "schematic")])
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    text = results.table(values, configs=(write_limits(tmp_path / "limits.toml"),), pending=pending,
+                         extracted={"settling": ["integ1_core"]})
+    lines = text.splitlines()
+    assert lines[2] == "| gain |  | 0.5 | -2 |  | -1 to 1 | missed | schematic, integ1_core extracted |"
+    assert lines[3] == "| noise |  | 12 |  |  | at most 30 | met | schematic |"
+
+
+def test_table_of_a_layout_run_says_extracted(tmp_path):
+    values = write_values(tmp_path / "values.csv", [("noise", "tt", "12", "layout")])
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    text = results.table(values, configs=(write_limits(tmp_path / "limits.toml"),), pending=pending, label=" (alone)")
+    assert "| noise (alone) |  | 12 |  |  | at most 30 | met | extracted layout |" in text

@@ -3,30 +3,30 @@
 hipsi is a bridge-to-digital front end for a pressure-sensor chip on SKY130 at 1.8 V. It converts the differential DC output of a Wheatstone bridge into an incremental delta-sigma code. A chopped capacitively-coupled instrumentation amplifier (CCIA) with a gain of 16 or 64 drives a second-order CIFF incremental modulator. The modulator's first integrator uses doubled sampling time (DST): two sampling capacitors take turns, so each one samples the CCIA for a whole modulator period and the CCIA needs only half the bandwidth.
 
 ```
-INP/INN -> series switches -> CH1 -> CIN -> [CH2n, CH2p folded-cascode OTA] -> VOP/VON -> CH3 -> CFB
+INP/INN -> series switches -> CH1 -> CIN -> [CH2n, CH2p, CH2g gain-boosted folded-cascode OTA] -> VOP/VON -> CH3 -> CFB
 VOP/VON or ATP/ATN -> CS1 | CS2 -> CCDS -> integ1 (CF1, CDAC) -> integ2 + passive sum -> StrongARM + SR -> decision
-bias (beta multiplier, VCM divider) -> currents to ccia, integ1, integ2
+bias (beta multiplier, decoupled VCM divider) -> currents to ccia, integ1, integ2
 hipsi_ctrl (SystemVerilog, Verilator in ngspice) -> drivers (transistors) -> phases;  decision -> hipsi_ctrl -> BS, CODE, DRDY
 ```
 
 ## Results
 
-The table gives each row of the specification and the project's own rows from the design review, with its figure at each corner. The figures come from one run of `.ci/run` on a clean clone of commit 494cd35 with 8 cores, which took about 35 minutes, and the table was made from its `spec/values.csv` by `python3 -m hipsi.results`. The 64-cycle conversion of +10.0 mV at gain 16 gave D = 1225 and the 11-bit result 273 at all three corners. Every transistor figure comes from the schematic with estimated wire loads, and no layout is drawn yet. The run's verdict was SIGNOFF OPEN: every item that failed is a pending row, listed with its reason in `signoff/pending`.
+The table gives each row of the specification and the project's own rows from the design review, with its figure at each corner. The figures come from one run of `.ci/run` on a clean clone of commit 2dbaca6 with 8 cores and an empty HOME, which took 23 minutes, and the table was made from the two configurations' `spec/values.csv` by `python3 -m hipsi.results`. The first-integrator core is drawn, and every bench that holds it simulates its capacitance extraction inside the whole circuit. The other blocks are schematics with estimated wire loads. The 64-cycle conversion of +10.0 mV at gain 16 gave D = 1225 and the 11-bit result 273 at all three corners. The drawn core's own configuration ended SIGNOFF PASS (DRC, LVS, extraction and its loop's margin), and the whole design ended SIGNOFF OPEN, with every item that failed listed with its reason in `signoff/pending`.
 
 | Row | Unit | tt | ss_cold | ff_hot | Limit | Status | From |
 |---|---|---|---|---|---|---|---|
-| conversion_tt | codes | -0.0667 |  |  | -3 to 3 | met | schematic |
-| conversion | codes | -0.0667 | -0.0667 | -0.0667 | -3 to 3 | met | schematic |
-| settling | % | 0.0008 | 0.00434 | 0.03706 | at most 0.1 | met | schematic |
-| noise | nV/rtHz | 17.11 | 17.8 | 17.94 | at most 30 | met | schematic |
-| offset | uV | -13.86 to 11.14 (10 samples) |  |  | -50 to 50 | met | schematic |
-| bias_monitor | % | -0.4744 | -0.8245 | 0.2715 | -3 to 3 | met | schematic |
-| supply_current | uA | 121.5 |  |  | at most 230 | met | schematic |
-| ccia_stability | deg | 86.96 | 87.73 | 86.24 | at least 60 | met | schematic |
-| ccia_cm_stability | deg | 62.4 | 72.62 | 54.51 | at least 45 | met | schematic |
-| integrator1_stability | deg | 91.3 | 93.21 | 91 | at least 60 | met | schematic |
-| integrator2_stability | deg | 91.56 | 99.09 | 90.48 | at least 60 | met | schematic |
-| bias_startup | us | 0.2536 | 0.253 | 0.2559 | at most 20 | met | schematic |
+| conversion_tt | codes | -0.0667 |  |  | -3 to 3 | met | schematic, integ1_core extracted |
+| conversion | codes | -0.0667 | -0.0667 | -0.0667 | -3 to 3 | met | schematic, integ1_core extracted |
+| settling | % | 0.00066 | 0.00479 | 0.0001 | at most 0.1 | met | schematic, integ1_core extracted |
+| noise | nV/rtHz | 17.33 | 17.33 | 18.67 | at most 30 | met | schematic |
+| offset | uV | -29.16 to 40.96 (10 samples) |  |  | -50 to 50 | met | schematic, integ1_core extracted |
+| bias_monitor | % | -0.4621 | -0.704 | 0.3725 | -3 to 3 | met | schematic |
+| supply_current | uA | 124.9 |  |  | at most 230 | met | schematic, integ1_core extracted |
+| ccia_stability | deg | 85.02 | 86.55 | 83 | at least 60 | met | schematic, integ1_core extracted |
+| ccia_cm_stability | deg | 72.81 | 80.59 | 64.61 | at least 45 | met | schematic, integ1_core extracted |
+| integrator1_stability | deg | 88.92 | 88.61 | 89.01 | at least 60 | met | schematic, integ1_core extracted |
+| integrator2_stability | deg | 91.56 | 99.09 | 90.48 | at least 60 | met | schematic, integ1_core extracted |
+| bias_startup | us | 0.2563 | 0.2656 | 0.2581 | at most 20 | met | schematic |
 | resolution | bits |  |  |  | at least 14.5 | pending | model |
 | resolution_stretch | bits |  |  |  | at least 16 | stretch, gates nothing | model |
 | linearity_stretch | ppm |  |  |  | at most 20 | stretch, gates nothing | model |
@@ -36,11 +36,14 @@ The table gives each row of the specification and the project's own rows from th
 | logic_routing | violations |  |  |  | at most 0 | pending |  |
 | logic_setup | ns |  |  |  | at least 0 | pending |  |
 | logic_hold | ns |  |  |  | at least 0 | pending |  |
+| ccia_booster_stability | deg | 69.24 | 76.76 | 65.79 | at least 60 | met | schematic, integ1_core extracted |
 | chop_timing | edges | 0 | 0 | 0 | at most 0 | met | schematic |
-| settling_gain | % | -0.6404 | -0.7014 | -1.085 | -1 to 1 | pending | schematic |
-| settling_ripple | mV | -0.0375 | -0.0009 | -0.4962 | -300 to 300 | met | schematic |
-| integrator1_common_mode | mV | -9.92 | -9.404 | -11.6 | -20 to 20 | met | schematic |
-| integrator2_common_mode | mV | -7.244 | -4.96 | -10.45 | -20 to 20 | met | schematic |
+| bias_monitor_matching | % | -1.935 to 1.244 (10 samples) |  |  | -3 to 3 | met | schematic |
+| settling_gain | % | -0.0076 | -0.0254 | -0.0352 | -0.1 to 0.1 | met | schematic, integ1_core extracted |
+| settling_ripple | mV | -0.0018 | 0.0044 | -0.5353 | -300 to 300 | met | schematic, integ1_core extracted |
+| integrator1_common_mode | mV | -9.606 | -9.264 | -10.99 | -20 to 20 | met | schematic, integ1_core extracted |
+| integrator2_common_mode | mV | -6.901 | -4.723 | -9.806 | -20 to 20 | met | schematic, integ1_core extracted |
+| integrator1_stability (drawn core alone) | deg | 88.92 | 88.61 | 89.01 | at least 60 | met | extracted layout |
 
 What was not run in CI: the crossed corners, the full-scale conversions and the ripple estimate, which are make targets with records of their own (see Getting started), mismatch beyond the ten fixed-seed samples of the offset and bias-monitor rows at tt, and every part that `signoff/pending` lists as not built (the model, the controller's own bench, reset test and flow, and the datasheet).
 
@@ -54,7 +57,7 @@ Run a 64-cycle transistor-level conversion of +10.0 mV at gain 16 at the typical
 make sim
 ```
 
-Run the tests, which are the project's own unit tests followed by the whole sign-off (about 35 minutes on 8 cores):
+Run the tests, which are the project's own unit tests followed by the whole sign-off (23 minutes on 8 cores in the run above):
 
 ```
 make test
