@@ -229,7 +229,7 @@ alter vcmtest ac = 0
 alter vdiff ac = 1
 alter vg64 dc = $&supply
 alter vg64b dc = 0
-ac dec 20 0.01 1g
+ac dec 20 0.01 10k
 wrdata stability_low.dat v(vop) v(von) v(xccia.cin_p) v(xccia.cin_n) v(xccia.gate_p) v(xccia.gate_n)
 
 * CCIA gain-boost loops, from both booster references at once

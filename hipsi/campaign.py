@@ -1,14 +1,13 @@
 """Runs outside CI"""
 
-import csv
 import re
 import shlex
 import subprocess
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import results
 from .results import rows_of
 
 CONFIGS = ("signoff/hipsi.limits.toml", "signoff/hipsi.toml")
@@ -86,31 +85,29 @@ def header(title, command, facts):
     return [f"# {title}", "", f"This document was written by `{command}`.", "", " ".join(facts), ""]
 
 
-def drawn_cells(config="signoff/hipsi.toml"):
-    """The cells that the configuration simulates from their layout's extraction."""
-    return sorted(cell["name"] for cell in tomllib.loads(Path(config).read_text()).get("cell", []) if cell.get("layout"))
-
-
-def netlists(runs, drawn=None):
+def netlists(runs, extracted=None):
     """Where a set of runs' figures came from, as signoff's values.csv and its summary line name it.
 
-    signoff's values.csv calls a run's netlist schematic while any cell in it is, so the drawn cells are named apart.
+    signoff's values.csv calls a run's netlist schematic while any cell in it is, so the benches that hold a
+    drawn cell, and so simulate its extraction, are named apart.
     """
-    drawn = drawn_cells() if drawn is None else drawn
-    kinds, summaries = set(), []
+    extracted = results.extracted_benches() if extracted is None else extracted
+    kinds, summaries, held = set(), [], {}
     for run in runs:
         path = run.out / "spec" / "values.csv"
         if path.exists():
-            with path.open(newline="") as values:
-                kinds.update(record["netlist"] for record in csv.DictReader(values) if record.get("netlist"))
+            kinds.update(netlist for figures in results.read_values(path).values() for _, _, netlist in figures)
+        for folder in sorted((run.out / "spec").glob("*/")):
+            for cell in extracted.get(folder.name, []):
+                held.setdefault(cell, set()).add(folder.name)
         summary = re.search(r"Not a sign-off\. ([^;]+);", run.text)
         if summary and summary[1] not in summaries:
             summaries.append(summary[1])
     words = []
     if kinds:
         words.append(f"The figures come from the {' and '.join(sorted(kinds))} netlists with estimated wire loads.")
-        if drawn and "schematic" in kinds:
-            words.append(f"The drawn {', '.join(drawn)} is simulated from its capacitance extraction in every run.")
+    for cell, benches in sorted(held.items()):
+        words.append(f"The drawn {cell} is simulated from its capacitance extraction in the {', '.join(sorted(benches))} runs.")
     if summaries:
         words.append("signoff reported " + " and ".join(f'"{summary}"' for summary in summaries) + ".")
     return " ".join(words) or "No run recorded which netlists it simulated."

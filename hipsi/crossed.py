@@ -1,12 +1,12 @@
 """Crossed corners"""
 
 import argparse
-import csv
 import math
 import sys
 from pathlib import Path
 
 from . import campaign
+from . import results
 from .results import limit_text, pending_keys
 
 # name: process, temperature, supply, resistors and capacitors
@@ -41,20 +41,15 @@ def configuration():
 
 
 def read_values(folder):
-    """Each row's figures from a run's spec/values.csv, with the netlist they came from."""
-    found = {}
+    """Each row's figures from a run's spec/values.csv; a run that wrote none has none."""
     path = folder / "spec" / "values.csv"
     if not path.exists():
-        return found
-    with path.open(newline="") as values:
-        for record in csv.DictReader(values):
-            try:
-                number = float(record["value"])
-            except (TypeError, ValueError):
-                continue
-            if math.isfinite(number):
-                found.setdefault(record["row"], []).append((number, record["netlist"]))
-    return found
+        return {}
+    try:
+        found = results.read_values(path)
+    except ValueError:
+        return {}
+    return {name: [value for _, value, _ in figures] for name, figures in found.items()}
 
 
 def verdict(row, numbers):
@@ -82,7 +77,7 @@ def table(rows, finished, corners, pending=frozenset()):
     runs = {tuple(run.name.split("/")): run for run in finished}
     values = {key: read_values(run.out) for key, run in runs.items()}
     lines = [f"| Bench | Row | Figure | Limit | {' | '.join(corners)} |", "|---|---|---|---|" + "---|" * len(corners)]
-    failures, sources = 0, set()
+    failures = 0
     for bench in BENCHES:
         if not any(key[1] == bench for key in runs):
             continue
@@ -95,9 +90,7 @@ def table(rows, finished, corners, pending=frozenset()):
                 if run is None:
                     cells.append("not run")
                     continue
-                found = values[(corner, bench)].get(row["name"], [])
-                sources.update(netlist for _, netlist in found)
-                cells.append(verdict(row, [number for number, _ in found]))
+                cells.append(verdict(row, values[(corner, bench)].get(row["name"], [])))
                 failures += "FAILED" in cells[-1]
             name = row["name"]
             if row.get("corners"):
@@ -106,11 +99,11 @@ def table(rows, finished, corners, pending=frozenset()):
                 name += " (pending)"
             lines.append(f"| {bench} | {name} | `{row['figure']}` | {limit_text(row)} {row.get('unit', '')} | "
                          + " | ".join(cells) + " |")
-    return "\n".join(lines) + "\n", failures, sources
+    return "\n".join(lines) + "\n", failures
 
 
 def document(finished, command, corners, benches, rows, pending):
-    body, failures, _ = table(rows, finished, corners, pending)
+    body, failures = table(rows, finished, corners, pending)
     facts = [
         "Each bench was run by `signoff sim` at the crossed corners below, which the specification's ranges allow",
         "and the sign-off's own corners (tt, ss_cold, ff_hot) leave out. The configuration is `signoff/hipsi.toml`",

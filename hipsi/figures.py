@@ -504,6 +504,26 @@ def core(log):
     return integrator_figures(*integrator_loops(log.parent, INTEGRATOR1_PROBES, "core"))
 
 
+def time_constant(frequency, impedance):
+    """R, C and R C of a node from its impedance, falling from R as a single pole."""
+    magnitude = [abs(value) for value in impedance]
+    if len(magnitude) < 3 or magnitude[0] == 0:
+        raise MissingValue("the impedance has too few points, or none at the lowest frequency")
+    if abs(magnitude[1] / magnitude[0] - 1) > 0.01:
+        raise MissingValue("the impedance is not flat at the lowest frequency, so the pole lies below the sweep")
+    resistance = magnitude[0]
+    corner = crossing(frequency, magnitude, resistance / math.sqrt(2), rising=False)
+    tau = 1 / (2 * math.pi * corner)
+    return {"tau_ms": 1e3 * tau, "resistance_gohm": resistance / 1e9, "capacitance_pf": 1e12 * tau / resistance}
+
+
+def tau_figures(folder):
+    """The pseudo-resistors' R, C and time constant from the ripple_tau deck's data file."""
+    table = read_table(folder / "ripple_tau.dat", ["frequency", "impedance"])
+    impedance = [value if isinstance(value, complex) else complex(value) for value in table["impedance"]]
+    return {name: float(f"{value:.6g}") for name, value in time_constant(table["frequency"], impedance).items()}
+
+
 def on_log(figures):
     """A bench function of the log path, for a deck that prints every raw value in its log."""
     return lambda log: figures(log.read_text())
@@ -519,4 +539,5 @@ BENCHES = {
     "noise": noise,
     "stability": stability,
     "core": core,
+    "ripple_tau": lambda log: tau_figures(log.parent),
 }

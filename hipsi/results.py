@@ -22,6 +22,19 @@ def rows_of(paths):
     return rows
 
 
+def read_values(path):
+    """Each row's figures in a sign-off run's values.csv as (corner, value, netlist); a value that is no number fails."""
+    found = {}
+    with open(path, newline="") as values:
+        for record in csv.DictReader(values):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise ValueError(f"{path}: {record['row']} has the value {record['value']!r}, not a number") from None
+            found.setdefault(record["row"], []).append((record["where"].split()[0], value, record["netlist"]))
+    return found
+
+
 def pending_keys(path):
     keys = set()
     for line in Path(path).read_text().splitlines():
@@ -46,10 +59,15 @@ def deck_text(deck, seen=None):
     return "\n".join(parts)
 
 
+def drawn_cells(config="signoff/hipsi.toml"):
+    """The cells that the configuration simulates from their layout's extraction."""
+    return sorted(cell["name"] for cell in tomllib.loads(Path(config).read_text()).get("cell", []) if cell.get("layout"))
+
+
 def extracted_benches(config="signoff/hipsi.toml"):
     """Each bench of the configuration that holds a drawn cell, with the drawn cells that it holds."""
     settings = tomllib.loads(Path(config).read_text())
-    drawn = [cell["name"] for cell in settings.get("cell", []) if cell.get("layout")]
+    drawn = drawn_cells(config)
     benches = {}
     for bench in settings.get("bench", []):
         if "deck" in bench:
@@ -64,10 +82,9 @@ def table(values_path, configs=("signoff/hipsi.limits.toml", "signoff/hipsi.toml
           extracted=None, label=""):
     # collect each row's figure at each corner
     found = {}
-    with open(values_path, newline="") as values:
-        for record in csv.DictReader(values):
-            corner = record["where"].split()[0]
-            found.setdefault(record["row"], {}).setdefault(corner, []).append((float(record["value"]), record["netlist"]))
+    for name, runs in read_values(values_path).items():
+        for corner, value, netlist in runs:
+            found.setdefault(name, {}).setdefault(corner, []).append((value, netlist))
     open_rows = pending_keys(pending)
 
     lines = ["| Row | Unit | tt | ss_cold | ff_hot | Limit | Status | From |", "|---|---|---|---|---|---|---|---|"]

@@ -2,13 +2,12 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 from . import campaign, clock
-from .figures import MissingValue, check_release, crossing, read_table, read_values
+from .figures import MissingValue, check_release, read_values, tau_figures
 
 # CCIA at gain 64: noise gain (CIN + CFB + CP)/CFB and open-loop ripple gain gm/(4 fch CL)
 NOISE_GAIN = 73
@@ -48,26 +47,6 @@ def worst(values):
     return index, values[index]
 
 
-def time_constant(frequency, impedance):
-    """R, C and R C of a node from its impedance, falling from R as a single pole."""
-    magnitude = [abs(value) for value in impedance]
-    if len(magnitude) < 3 or magnitude[0] == 0:
-        raise MissingValue("the impedance has too few points, or none at the lowest frequency")
-    if abs(magnitude[1] / magnitude[0] - 1) > 0.01:
-        raise MissingValue("the impedance is not flat at the lowest frequency, so the pole lies below the sweep")
-    resistance = magnitude[0]
-    corner = crossing(frequency, magnitude, resistance / math.sqrt(2), rising=False)
-    tau = 1 / (2 * math.pi * corner)
-    return {"tau_ms": 1e3 * tau, "resistance_gohm": resistance / 1e9, "capacitance_pf": 1e12 * tau / resistance}
-
-
-def tau_figures(folder):
-    """Figures of the ripple_tau deck from its data file."""
-    table = read_table(folder / "ripple_tau.dat", ["frequency", "impedance"])
-    impedance = [value if isinstance(value, complex) else complex(value) for value in table["impedance"]]
-    return {name: float(f"{value:.6g}") for name, value in time_constant(table["frequency"], impedance).items()}
-
-
 def window_difference(text):
     """CS1 window end minus CS2 window end, in volts, from an offset run's log."""
     values = read_values(text, ["release_edge", "cs1_end", "cs2_end"])
@@ -78,7 +57,7 @@ def window_difference(text):
 def config_text():
     return "\n".join([
         'include = "signoff/hipsi.toml"', "", "[[bench]]", 'name = "ripple_tau"', 'deck = "benches/ripple_tau.sp"',
-        'post = "python3 -m hipsi.ripple post"', ""])
+        'post = "python3 -m hipsi.post ripple_tau"', ""])
 
 
 def read_tau(run):
@@ -159,21 +138,7 @@ def document(command, tau, tau_error, samples, samples_error, runs=()):
     return "\n".join(lines) + "\n", verdict
 
 
-def post(arguments):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = tau_figures(folder)
-    except (OSError, ValueError) as error:
-        print(f"ripple_tau: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
-
-
 def main(arguments):
-    if arguments[:1] == ["post"]:
-        return post(arguments[1:])
     parser = argparse.ArgumentParser(prog="python3 -m hipsi.ripple")
     parser.add_argument("-j", "--cores", type=int, default=1)
     parser.add_argument("--pieces", default="tau,samples")

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from hipsi import campaign, crossed, fullscale, ripple
+from hipsi import campaign, crossed, figures, fullscale, post, ripple
 from hipsi.figures import MissingValue
 
 
@@ -53,19 +53,19 @@ def single_pole(resistance, capacitance, start=-6, stop=6, points=20):
 
 
 def test_time_constant_of_a_single_pole():
-    found = ripple.time_constant(*single_pole(5e10, 18e-12))
+    found = figures.time_constant(*single_pole(5e10, 18e-12))
     assert found["tau_ms"] == pytest.approx(900, rel=0.01)
     assert found["resistance_gohm"] == pytest.approx(50, rel=1e-3)
     assert found["capacitance_pf"] == pytest.approx(18, rel=0.01)
-    doubled = ripple.time_constant(*single_pole(5e10, 36e-12))
+    doubled = figures.time_constant(*single_pole(5e10, 36e-12))
     assert doubled["tau_ms"] == pytest.approx(1800, rel=0.01)
 
 
 def test_time_constant_with_the_pole_below_the_sweep_fails():
     with pytest.raises(MissingValue):
-        ripple.time_constant(*single_pole(1e18, 18e-12))
+        figures.time_constant(*single_pole(1e18, 18e-12))
     with pytest.raises(MissingValue):
-        ripple.time_constant([1.0, 2.0], [1 + 0j, 1 + 0j])
+        figures.time_constant([1.0, 2.0], [1 + 0j, 1 + 0j])
 
 
 def test_time_constant_from_the_data_file(tmp_path):
@@ -73,10 +73,12 @@ def test_time_constant_from_the_data_file(tmp_path):
     lines = ["frequency impedance impedance"]
     lines += [f"{point:.9e} {value.real:.9e} {value.imag:.9e}" for point, value in zip(frequency, impedance)]
     (tmp_path / "ripple_tau.dat").write_text("\n".join(lines) + "\n")
-    assert ripple.tau_figures(tmp_path)["tau_ms"] == pytest.approx(2000, rel=0.01)
+    assert figures.tau_figures(tmp_path)["tau_ms"] == pytest.approx(2000, rel=0.01)
+    assert post.main(["ripple_tau", str(tmp_path / "run.log")]) == 0
     (tmp_path / "ripple_tau.dat").write_text("frequency impedance impedance\n1 2\n")
+    assert post.main(["ripple_tau", str(tmp_path / "run.log")]) == 1
     with pytest.raises(MissingValue):
-        ripple.tau_figures(tmp_path)
+        figures.tau_figures(tmp_path)
 
 
 def test_window_difference_is_cs1_minus_cs2():
@@ -130,10 +132,10 @@ def finished_run(tmp_path, corner, bench, values, returncode=0):
 def test_crossed_table_marks_crashed_and_missing_runs(tmp_path):
     runs = [finished_run(tmp_path, "ff_hot_1v7", "noise", {"noise": 18.0}),
             finished_run(tmp_path, "ss_hot_rc_low", "noise", None, returncode=1)]
-    body, failures, sources = crossed.table([ROW], runs, ["ff_hot_1v7", "ss_hot_rc_low", "ff_hot_rc_high"])
+    body, failures = crossed.table([ROW], runs, ["ff_hot_1v7", "ss_hot_rc_low", "ff_hot_rc_high"])
     line = body.splitlines()[2]
     assert line.split("|")[5:8] == [" 18 ", " **no figure, FAILED** ", " not run "]
-    assert failures == 1 and sources == {"schematic"}
+    assert failures == 1
     text, count = crossed.document(runs, "make crossed", ["ff_hot_1v7", "ss_hot_rc_low"], ["noise"], [ROW], set())
     assert text.splitlines()[2] == "This document was written by `make crossed`."
     assert "timestep too small" in text and count == 1
@@ -205,11 +207,11 @@ def test_samples_in_order_with_a_broken_one_marked(tmp_path):
 def test_crossed_table_names_rows_of_fewer_corners(tmp_path):
     row = {"name": "supply_current", "figure": "conversion.supply_ua", "max": 230, "unit": "uA", "corners": ["tt"]}
     runs = [finished_run(tmp_path, "ff_hot_1v7", "conversion", {"supply_current": 240.0})]
-    body, failures, _ = crossed.table([row], runs, ["ff_hot_1v7"])
+    body, failures = crossed.table([row], runs, ["ff_hot_1v7"])
     assert "| supply_current (tt only) |" in body and "**240 FAILED**" in body and failures == 1
     matching = {**BOTH, "name": "bias_monitor_matching", "samples": 10}
     runs = [finished_run(tmp_path, "ss_hot_rc_low", "monitor", {"bias_monitor": 0.5})]
-    body, failures, _ = crossed.table([BOTH, matching], runs, ["ss_hot_rc_low"])
+    body, failures = crossed.table([BOTH, matching], runs, ["ss_hot_rc_low"])
     assert "bias_monitor_matching" not in body and "| bias_monitor |" in body and failures == 0
 
 
@@ -232,16 +234,19 @@ def test_time_constant_of_a_failed_run_fails(tmp_path):
 def test_netlists_named_by_values_and_summary(tmp_path):
     run = finished_run(tmp_path, "ff_hot_1v7", "noise", {"noise": 18.0})
     run.text = "row noise, met\nNot a sign-off. Schematic of bias, ccia; runs in build/x/spec\n"
-    text = campaign.netlists([run], drawn=[])
+    text = campaign.netlists([run], extracted={})
     assert text == 'The figures come from the schematic netlists with estimated wire loads. signoff reported "Schematic of bias, ccia".'
-    text = campaign.netlists([run], drawn=["integ1_core"])
-    assert "The drawn integ1_core is simulated from its capacitance extraction in every run." in text
     bare = campaign.Run("tau", ["true"], tmp_path / "none")
-    assert campaign.netlists([bare], drawn=[]) == "No run recorded which netlists it simulated."
+    assert campaign.netlists([bare], extracted={}) == "No run recorded which netlists it simulated."
 
 
-def test_drawn_cells_read_from_the_configuration(tmp_path):
-    config = tmp_path / "design.toml"
-    config.write_text('[[cell]]\nname = "integ1_core"\nlayout = "build/core.gds"\n[[cell]]\nname = "bias"\n')
-    assert campaign.drawn_cells(config) == ["integ1_core"]
-    assert "integ1_core" in campaign.drawn_cells()
+def test_netlists_name_only_the_runs_that_hold_the_drawn_core(tmp_path):
+    noise = finished_run(tmp_path, "ff_hot_1v7", "noise", {"noise": 18.0})
+    settling = finished_run(tmp_path, "ff_hot_1v7", "settling", {"settling": 0.01})
+    for run, bench in ((noise, "noise"), (settling, "settling")):
+        (run.out / "spec" / bench / "ff_hot_1v7").mkdir(parents=True)
+    extracted = {"settling": ["integ1_core"], "conversion": ["integ1_core"]}
+    text = campaign.netlists([noise, settling], extracted=extracted)
+    assert "The drawn integ1_core is simulated from its capacitance extraction in the settling runs." in text
+    assert "noise runs" not in text
+    assert "integ1_core" not in campaign.netlists([noise], extracted=extracted)

@@ -61,3 +61,19 @@ def test_table_of_a_layout_run_says_extracted(tmp_path):
     pending.write_text("")
     text = results.table(values, configs=(write_limits(tmp_path / "limits.toml"),), pending=pending, label=" (alone)")
     assert "| noise (alone) |  | 12 |  |  | at most 30 | met | extracted layout |" in text
+
+
+def test_read_values_with_a_garbled_value_fails(tmp_path):
+    values = write_values(tmp_path / "values.csv", [("gain", "tt", "0.5", "schematic"), ("gain", "ss_cold", "n/a", "schematic")])
+    try:
+        results.read_values(values)
+    except ValueError:
+        return
+    raise AssertionError("a value that is no number was read")
+
+
+def test_drawn_cells_read_from_the_configuration(tmp_path):
+    config = tmp_path / "design.toml"
+    config.write_text('[[cell]]\nname = "integ1_core"\nlayout = "build/core.gds"\n[[cell]]\nname = "bias"\n')
+    assert results.drawn_cells(config) == ["integ1_core"]
+    assert results.drawn_cells() == ["integ1_core"]

@@ -2,7 +2,7 @@
 
 This document was written by `make crossed CORES=4`.
 
-Each bench was run by `signoff sim` at the crossed corners below, which the specification's ranges allow and the sign-off's own corners (tt, ss_cold, ff_hot) leave out. The configuration is `signoff/hipsi.toml` with these corners added. The figures come from the schematic netlists with estimated wire loads. The drawn integ1_core is simulated from its capacitance extraction in every run. signoff reported "Schematic of bias, ccia, integ2, comparator, drivers and 1 more" and "Schematic of bias, ccia, integ1_ota, integ2, comparator" and "Schematic of bias, ccia" and "Schematic of drivers". A figure is held against its row's limit at every corner, and a run that crashed or printed no figure fails. Mismatch is left out (`--samples 0`), so rows held over mismatch samples are not in the table.
+Each bench was run by `signoff sim` at the crossed corners below, which the specification's ranges allow and the sign-off's own corners (tt, ss_cold, ff_hot) leave out. The configuration is `signoff/hipsi.toml` with these corners added. The figures come from the schematic netlists with estimated wire loads. The drawn integ1_core is simulated from its capacitance extraction in the conversion, settling, stability runs. signoff reported "Schematic of bias, ccia, integ2, comparator, drivers and 1 more" and "Schematic of bias, ccia" and "Schematic of drivers" and "Schematic of bias, ccia, integ1_ota, integ2, comparator". A figure is held against its row's limit at every corner, and a run that crashed or printed no figure fails. Mismatch is left out (`--samples 0`), so rows held over mismatch samples are not in the table.
 
 | Corner | Process | Temperature (C) | VDDA (V) | Resistors and capacitors |
 |---|---|---|---|---|

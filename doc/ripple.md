@@ -2,7 +2,7 @@
 
 This document was written by `make ripple CORES=3`.
 
-The estimate is the CCIA's chopper ripple at the end of a conversion of N = 1024 at gain 64, 16.67 ms after the reset, from two measured figures. The pseudo-resistors' time constant comes from the `ripple_tau` bench at ff_hot, which drives both OTA inputs with the same small-signal current and takes R C from the pole of their impedance. The window-end difference (CS1 minus CS2) comes from the `offset` bench at tt with 10 fixed-seed mismatch samples, two frames after the reset release. The figures come from the schematic netlists with estimated wire loads. The drawn integ1_core is simulated from its capacitance extraction in every run. signoff reported "Schematic of bias, ccia" and "Schematic of bias, ccia, integ2, comparator, drivers and 1 more".
+The estimate is the CCIA's chopper ripple at the end of a conversion of N = 1024 at gain 64, 16.67 ms after the reset, from two measured figures. The pseudo-resistors' time constant comes from the `ripple_tau` bench at ff_hot, which drives both OTA inputs with the same small-signal current and takes R C from the pole of their impedance. The window-end difference (CS1 minus CS2) comes from the `offset` bench at tt with 10 fixed-seed mismatch samples, two frames after the reset release. The figures come from the schematic netlists with estimated wire loads. The drawn integ1_core is simulated from its capacitance extraction in the offset runs. signoff reported "Schematic of bias, ccia" and "Schematic of bias, ccia, integ2, comparator, drivers and 1 more".
 
 Right after the reset the window-end difference is the noise gain times the OTA offset. It then grows towards the open-loop value gm Vos/(4 fch CL) with the time constant R C, so that after a time t it is
 
