@@ -11,7 +11,7 @@ hipsi_ctrl (SystemVerilog, Verilator in ngspice) -> drivers (transistors) -> pha
 
 ## Results
 
-The table gives each row of the specification and the project's own rows from the design review, with its figure at each corner. The figures come from one run of `.ci/run` on a clean clone of commit 2dbaca6 with 8 cores and an empty HOME, which took 23 minutes, and the table was made from the two configurations' `spec/values.csv` by `python3 -m hipsi.results`. The first-integrator core is drawn, and every bench that holds it simulates its capacitance extraction inside the whole circuit. The other blocks are schematics with estimated wire loads. The 64-cycle conversion of +10.0 mV at gain 16 gave D = 1225 and the 11-bit result 273 at all three corners. The drawn core's own configuration ended SIGNOFF PASS (DRC, LVS, extraction and its loop's margin), and the whole design ended SIGNOFF OPEN, with every item that failed listed with its reason in `signoff/pending`.
+The table gives each row of the specification and the project's own rows from the design review, with its figure at each corner. The figures come from one run of `.ci/run` on a clean clone of commit 2cb5be7 with 8 cores and an empty HOME, which took 20 minutes, and the table was made from the two configurations' `spec/values.csv` by `python3 -m hipsi.results`. The first-integrator core is drawn, and every bench that holds it simulates its capacitance extraction inside the whole circuit. The other blocks are schematics with estimated wire loads. The 64-cycle conversion of +10.0 mV at gain 16 gave D = 1225 and the 11-bit result 273 at all three corners. The drawn core's own configuration ended SIGNOFF PASS (DRC, LVS, extraction and its loop's margin), and the whole design ended SIGNOFF OPEN, with every item that failed listed with its reason in `signoff/pending`.
 
 | Row | Unit | tt | ss_cold | ff_hot | Limit | Status | From |
 |---|---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ Run a 64-cycle transistor-level conversion of +10.0 mV at gain 16 at the typical
 make sim
 ```
 
-Run the tests, which are the project's own unit tests followed by the whole sign-off (23 minutes on 8 cores in the run above):
+Run the tests, which are the project's own unit tests followed by the whole sign-off (20 minutes on 8 cores in the run above):
 
 ```
 make test
