@@ -1,0 +1,61 @@
+CCIA input-referred noise density from 10 Hz to 10 MHz
+
+* supply, references and enable
+vdd vdda 0 {vdd}
+vena ena 0 {vdd}
+venab enab 0 0
+vrp vrefp_src 0 dc 1.2 ac 1
+rrp vrefp_src vrefp 100
+vrn vrefn_src 0 0.6
+rrn vrefn_src vrefn 100
+
+* bridge, noiseless so that the figure is the amplifier's own
+vbridge bridge 0 {vdd/2}
+vdiff bridge_p bridge dc 0 ac 1
+rbp bridge_p inp 2.5k noisy=0
+rbn bridge inn 2.5k noisy=0
+
+* controls: gain 64, chopper held, normal mode
+* The whole-circuit benches take these from the controller and drivers.
+vchop chop 0 {vdd}
+vchopb chopb 0 0
+vorst orst 0 0
+vorstb orstb 0 {vdd}
+vshort short 0 0
+vshortb shortb 0 {vdd}
+vconn conn 0 {vdd}
+vconnb connb 0 0
+vg64 g64 0 {vdd}
+vg64b g64b 0 0
+vmon mon 0 0
+vmonb monb 0 {vdd}
+vatp atp 0 0.6
+
+* integrator bias loads
+xload1 ib_int1 ib_int1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xload2 ib_int2 ib_int2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* circuit
+xbias vdda 0 ena enab vrefp vrefn vcm ib ib_int1 ib_int2 bias
+xdut vdda 0 inp inn vop von vcm ib atp chop chopb orst orstb short shortb conn connb g64 g64b mon monb ccia
+
+* sampling capacitor and wiring of the next stage
+xcsp vop 0 sky130_fd_pr__cap_mim_m3_1 w=54.7 l=54.7 mf=1
+xcsn von 0 sky130_fd_pr__cap_mim_m3_1 w=54.7 l=54.7 mf=1
+cwp vop 0 0.5p
+cwn von 0 0.5p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* closed-loop gain at 1 kHz, then the input-referred density
+ac lin 1 1k 1k
+let gain = abs(v(vop) - v(von))
+echo "noise_gain = $&gain"
+noise v(vop,von) vdiff dec 10 10 10meg
+setplot noise1
+wrdata ccia_noise.dat inoise_spectrum onoise_spectrum
+.endc
+.end
