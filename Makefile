@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 CORES   ?= $(shell nproc)
 RESULT  := build/signoff/hipsi.sim.conversion/spec/conversion/tt
 
-.PHONY: all rtl sim test unit signoff layout plot clean crossed fullscale ripple
+.PHONY: all rtl sim test unit signoff layout plot plots logic flow clean crossed fullscale ripple
 
 all: rtl
 
@@ -61,6 +61,20 @@ layout:
 plot: layout
 	@echo "plot: picture of the core for doc/"
 	$(PYTHON_EXE) layout/plot.py build/layout/integ1_core.gds doc/integ1_core_layout.png
+
+# datasheet curves from one model bench run at tt; PYTHON must have numpy, scipy and matplotlib
+plots: rtl layout
+	@echo "plots: model bench at tt for the datasheet"
+	signoff sim signoff/hipsi.toml model --corner tt --out build/plots
+	$(PYTHON) -m hipsi.plots build/plots/spec/model/tt doc
+
+# controller bench and reset test in Icarus
+logic:
+	python3 -m hipsi.logic
+
+# controller through the stock OpenROAD flow on sky130hd, about 6 minutes on 2 cores
+flow:
+	python3 -m hipsi.flow
 
 # Rename the library, because vlnggen names it after a source ending in .v and calls a .sv build ".so".
 $(LIBRARY): $(RTL)

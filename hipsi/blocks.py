@@ -64,6 +64,14 @@ def run(deck, header, netlist, folder):
     return log
 
 
+def read_log(folder):
+    """The log of a block run that has already run in folder."""
+    try:
+        return (Path(folder) / "run.log").read_text()
+    except OSError as error:
+        raise BlockRunError(f"no log of a block run in {folder}: {error.strerror}") from error
+
+
 def echoed(log, name, count):
     """The numbers of an echo line 'name = a b c', exactly count of them."""
     found = [line for line in log.splitlines() if re.match(rf"\s*{re.escape(name)}\s*=", line)]

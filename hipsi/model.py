@@ -14,7 +14,6 @@ PERIOD = 16 * TICK
 WINDOW = 14 * TICK
 CHOPPER = 1 / (32 * TICK)
 REFERENCE = decode.REFERENCE
-SPAN_GAIN64 = 2 * REFERENCE / 64
 
 # The first integration comes one frame after the CCIA's reset is released, and each later one a period apart.
 FIRST_INTEGRATION = 32 * TICK
@@ -172,13 +171,17 @@ def input_estimate(count, length, gain):
     return np.array([decode.normalised_input(int(value), length) for value in np.atleast_1d(count)]) * REFERENCE / gain
 
 
-def effective_resolution(parameters, inputs=7, repeats=24, length=1024, seed=1):
-    """log2 of the 18.75 mV span over the rms of repeated conversions at gain 64, the worst over inputs across the span."""
+def effective_resolution(parameters, inputs=7, repeats=24, length=1024, seed=1, gain=64):
+    """log2 of the input span over the rms of repeated conversions, the worst over inputs across 90 % of the span.
+
+    The span is 18.75 mV at gain 64 and 75 mV at gain 16.
+    """
+    span = 2 * REFERENCE / gain
     worst = math.inf
-    for index, bridge_volts in enumerate(np.linspace(-0.45, 0.45, inputs) * SPAN_GAIN64):
-        estimate = input_estimate(convert(parameters, bridge_volts, 64, length, repeats, seed + index), length, 64)
+    for index, bridge_volts in enumerate(np.linspace(-0.45, 0.45, inputs) * span):
+        estimate = input_estimate(convert(parameters, bridge_volts, gain, length, repeats, seed + index), length, gain)
         spread = np.std(estimate, ddof=1)
-        bits = math.inf if spread == 0 else math.log2(SPAN_GAIN64 / spread)
+        bits = math.inf if spread == 0 else math.log2(span / spread)
         worst = min(worst, bits)
     return worst
 

@@ -41,16 +41,17 @@ CHANNEL_NOISE_FACTOR = 1.0
 def amplifier_runs(log):
     """Gain, time constant, ripple, offset and swing of the CCIA from its step deck.
 
-    Each run prints the window-end and final outputs at +9 mV, the final at -9 mV, the times at which the
-    window's error falls through 10 % and 1 %, and at gain 64 the outputs at +-30 mV. Runs 1 and 2 are gain 64
-    with the chopper high and low, run 3 gain 16 with the chopper high. CS2 samples with the chopper high.
+    Each run prints the window-end and final outputs at +9 mV, the final at -9 mV, and the times at which the
+    window's error falls through 10 % and 1 %. Runs 1 and 2 are gain 64 with the chopper high and low, run 3
+    gain 16 with the chopper high, and run 1 also prints the outputs at +-30 mV. CS2 samples with the chopper high.
     """
-    high = blocks.echoed(log, "run_1", 7)
-    low = blocks.echoed(log, "run_2", 7)
+    high = blocks.echoed(log, "run_1", 5)
+    low = blocks.echoed(log, "run_2", 5)
     gain16 = blocks.echoed(log, "run_3", 5)
+    clipped = blocks.echoed(log, "swing", 2)
 
     def gain_and_tau(values, step):
-        _, final, negative, tenth, hundredth = values[:5]
+        _, final, negative, tenth, hundredth = values
         if not hundredth > tenth:
             raise MissingValue(f"the window error falls through 1 % at {hundredth} s, not after 10 % at {tenth} s")
         return (final - negative) / (2 * step), (hundredth - tenth) / math.log(10), (final + negative) / 2
@@ -66,7 +67,7 @@ def amplifier_runs(log):
         64: Amplifier(gain64, max(tau_high, tau_low), ripple64),
         16: Amplifier(gain_16, tau16, ripple64 * (gain_16 + 1) / (gain64 + 1)),
     }
-    swing = min(abs(value) for value in (high[5], high[6], low[5], low[6]))
+    swing = min(abs(value) for value in clipped)
     offset = (middle_high + middle_low) / 2 / gain64
     if not 0.5 < gain64 / 64 < 1.5 or not 0.5 < gain_16 / 16 < 1.5:
         raise MissingValue(f"the CCIA gains of {gain64:.4g} and {gain_16:.4g} are not near 64 and 16")
@@ -218,6 +219,15 @@ def capacitors(netlist, seed):
     return core, second["sampling"] / second["feedback"], (second["weight1"], second["weight2"])
 
 
+def corner_of(header):
+    """Temperature in kelvin and supply in volts that a run's header sets."""
+    temperature = re.search(r"(?im)^\.temp\s+(\S+)", header)
+    supply = re.search(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", header)
+    if not temperature or not supply:
+        raise MissingValue("the run's header sets no .temp or no vdd")
+    return float(temperature.group(1)) + 273.15, float(supply.group(1))
+
+
 def header_text(folder):
     """The run's header: $SIGNOFF_HEADER, or in a deck bench's run the part of its deck ahead of the cells."""
     header = os.environ.get("SIGNOFF_HEADER", "")
@@ -232,28 +242,39 @@ def header_text(folder):
     raise MissingValue("the run has neither a header file nor a deck whose cells follow a header")
 
 
-def measure(header, netlist_path, folder, temperature, seed, high):
-    """Runs every block deck at the run's corner and sample and returns the model's parameters."""
-    netlist_path = Path(netlist_path).resolve()
-    folder = Path(folder)
+# block decks in the order that they run, each in a folder of its own name
+DECKS = (
+    blocks.DECKS / "ccia_step.sp",
+    blocks.DECKS / "ccia_noise.sp",
+    blocks.ROOT / "benches" / "ripple_tau.sp",
+    blocks.DECKS / "integrators.sp",
+    blocks.DECKS / "comparator.sp",
+)
 
-    log = blocks.run(blocks.DECKS / "ccia_step.sp", header, netlist_path, folder)
-    amplifiers, swing, offset = amplifier_runs(log)
-    blocks.run(blocks.DECKS / "ccia_noise.sp", header, netlist_path, folder)
+
+def read(folder, netlist, temperature, seed, high):
+    """The model's parameters from the logs and data files that the block decks left in folder."""
+    folder = Path(folder)
+    amplifiers, swing, offset = amplifier_runs(blocks.read_log(folder / "ccia_step"))
     frequency, density = noise_density(folder / "ccia_noise")
-    blocks.run(blocks.ROOT / "benches" / "ripple_tau.sp", header, netlist_path, folder)
     pseudo_tau = 1e-3 * tau_figures(folder / "ripple_tau")["tau_ms"]
-    log = blocks.run(blocks.DECKS / "integrators.sp", header, netlist_path, folder)
-    integrator_gain, integrator_swing = integrator_runs(log, folder / "integrators")
-    blocks.run(blocks.DECKS / "comparator.sp", header, netlist_path, folder)
+    integrator_gain, integrator_swing = integrator_runs(blocks.read_log(folder / "integrators"), folder / "integrators")
     comparator_offset, comparator_noise = comparator_runs(folder / "comparator", temperature, high)
-    core, ratio, weights = capacitors(netlist_path.read_text(), seed)
+    core, ratio, weights = capacitors(netlist, seed)
 
     return Parameters(amplifiers=amplifiers, swing=swing, offset=offset, noise_frequency=frequency,
                       noise_density=density, pseudo_tau=pseudo_tau, cs1=core["cs1"], cs2=core["cs2"],
                       cdac=core["cdac"], cf1=core["cf1"], integrator2_ratio=ratio, sum_weights=weights,
                       integrator_gain=integrator_gain, integrator_swing=integrator_swing,
                       comparator_offset=comparator_offset, comparator_noise=comparator_noise, temperature=temperature)
+
+
+def measure(header, netlist_path, folder, temperature, seed, high):
+    """Runs every block deck at the run's corner and sample and returns the model's parameters."""
+    netlist_path = Path(netlist_path).resolve()
+    for deck in DECKS:
+        blocks.run(deck, header, netlist_path, folder)
+    return read(folder, netlist_path.read_text(), temperature, seed, high)
 
 
 def from_environment(folder):

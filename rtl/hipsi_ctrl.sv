@@ -111,11 +111,12 @@ module hipsi_ctrl (
     next_short_hold  = short_hold;
 
     case (state)
+      // Start at a frame boundary, because a start in ticks 17 to 31 would raise CHOP with P12.
       IDLE:
-        if (enabled) begin
+        if (enabled && next_tick == 5'd0) begin
           next_state       = HOLD;
           next_settings    = settings;
-          next_frames_left = 2'd2 + {1'b0, next_tick != 5'd0};
+          next_frames_left = 2'd2;
         end
 
       ENTER:

@@ -178,7 +178,7 @@ module hipsi_ctrl_tb;
 
     // follow the sequence
     if (step == OFF) begin
-      if (seen[5]) begin
+      if (seen[5] && tick == 0) begin
         latched      = seen[4:0];
         after_result = 1'b0;
         begin_hold(2);

@@ -81,17 +81,11 @@ def test_leakage_of_an_infinite_gain_is_none():
 
 
 # block-run readers
-AMPLIFIER_LOG = """
-run_1 = 0.575 0.576 -0.576 5.5e-05 5.5e-05 1.5 -1.6
-run_2 = 0.585 0.586 -0.566 5.0e-05 5.5e-05 1.55 -1.52
-run_3 = 0.575 0.576 -0.576 5.3e-05 5.4e-05
-"""
-
-
 def amplifier_log(tau64, tau16):
     tenth = 53e-6
-    return (f"run_1 = 0.575 0.576 -0.576 {tenth} {tenth + tau64 * math.log(10)} 1.5 -1.6\n"
-            f"run_2 = 0.585 0.586 -0.566 {tenth} {tenth + tau64 * math.log(10)} 1.55 -1.52\n"
+    return (f"run_1 = 0.575 0.576 -0.576 {tenth} {tenth + tau64 * math.log(10)}\n"
+            f"swing = 1.5 -1.6\n"
+            f"run_2 = 0.585 0.586 -0.566 {tenth} {tenth + tau64 * math.log(10)}\n"
             f"run_3 = 0.575 0.576 -0.576 {tenth} {tenth + tau16 * math.log(10)}\n")
 
 
@@ -113,7 +107,7 @@ def test_amplifier_runs_fail_on_a_missing_or_garbled_run():
     with pytest.raises(blocks.BlockRunError):
         parameters.amplifier_runs(amplifier_log(1.2e-6, 0.4e-6).replace("0.586", "nan-ish"))
     with pytest.raises(blocks.BlockRunError):
-        parameters.amplifier_runs(amplifier_log(1.2e-6, 0.4e-6).replace(" 1.5 -1.6", " 1.5"))
+        parameters.amplifier_runs(amplifier_log(1.2e-6, 0.4e-6).replace("swing = 1.5 -1.6", "swing = 1.5"))
 
 
 def test_amplifier_runs_fail_when_the_window_errors_come_in_the_wrong_order():
@@ -235,3 +229,9 @@ def test_turning_point_takes_the_fewest_disagreements_in_either_order():
     assert parameters.turning_point(ramps, decisions) == pytest.approx(2e-3, abs=0.15e-3)
     assert parameters.turning_point(ramps[::-1], decisions[::-1]) == pytest.approx(2e-3, abs=0.15e-3)
     assert parameters.turning_point(ramps, ramps > -4e-3) == pytest.approx(-4e-3, abs=0.15e-3)
+
+
+def test_corner_is_read_from_the_header():
+    assert parameters.corner_of(".temp -40\n.param vdd=1.7\n") == (pytest.approx(233.15), 1.7)
+    with pytest.raises(MissingValue):
+        parameters.corner_of(".param vdd=1.7\n")

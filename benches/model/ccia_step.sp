@@ -19,10 +19,10 @@ crn vrefn 0 100n
 .param step_c = {30m * scale}
 .param step_d = {-30m * scale}
 vbridge bridge 0 {vdd / 2}
-vdiffp bridgep bridge pwl(0 {step_a / 2} 113u {step_a / 2} 113.1u {step_b / 2} 157u {step_b / 2} 157.1u {step_c / 2}
-+ 201u {step_c / 2} 201.1u {step_d / 2})
-vdiffn bridge bridgen pwl(0 {step_a / 2} 113u {step_a / 2} 113.1u {step_b / 2} 157u {step_b / 2} 157.1u {step_c / 2}
-+ 201u {step_c / 2} 201.1u {step_d / 2})
+vdiffp bridgep bridge pwl(0 {step_a / 2} 73u {step_a / 2} 73.1u {step_b / 2} 117u {step_b / 2} 117.1u {step_c / 2}
++ 161u {step_c / 2} 161.1u {step_d / 2})
+vdiffn bridge bridgen pwl(0 {step_a / 2} 73u {step_a / 2} 73.1u {step_b / 2} 117u {step_b / 2} 117.1u {step_c / 2}
++ 161u {step_c / 2} 161.1u {step_d / 2})
 rbp bridgep inp 2.5k
 rbn bridgen inn 2.5k
 
@@ -43,15 +43,13 @@ vmon mon 0 0
 vmonb monb 0 {vdd}
 vatp atp 0 0.6
 
-* sampling windows of 14 ticks, then four stretched to 42 us for the final values
-vp11 p11 0 pwl(0 0 20u 0 20.005u {vdd} 34.24u {vdd} 34.245u 0 52.6u 0 52.605u {vdd} 66.84u {vdd} 66.845u 0
-+ 70u 0 70.005u {vdd} 112u {vdd} 112.005u 0 158u 0 158.005u {vdd} 200u {vdd} 200.005u 0)
-vp11b p11b 0 pwl(0 {vdd} 20u {vdd} 20.005u 0 34.24u 0 34.245u {vdd} 52.6u {vdd} 52.605u 0 66.84u 0 66.845u {vdd}
-+ 70u {vdd} 70.005u 0 112u 0 112.005u {vdd} 158u {vdd} 158.005u 0 200u 0 200.005u {vdd})
-vp12 p12 0 pwl(0 0 36.3u 0 36.305u {vdd} 50.54u {vdd} 50.545u 0 114u 0 114.005u {vdd} 156u {vdd} 156.005u 0
-+ 202u 0 202.005u {vdd} 244u {vdd} 244.005u 0)
-vp12b p12b 0 pwl(0 {vdd} 36.3u {vdd} 36.305u 0 50.54u 0 50.545u {vdd} 114u {vdd} 114.005u 0 156u 0 156.005u {vdd}
-+ 202u {vdd} 202.005u 0 244u 0 244.005u {vdd})
+* one sampling window of 14 ticks into CS1 after the release, then four stretched to 42 us for the final values
+vp11 p11 0 pwl(0 0 14u 0 14.005u {vdd} 28.24u {vdd} 28.245u 0 74u 0 74.005u {vdd} 116u {vdd} 116.005u 0
++ 162u 0 162.005u {vdd} 204u {vdd} 204.005u 0)
+vp11b p11b 0 pwl(0 {vdd} 14u {vdd} 14.005u 0 28.24u 0 28.245u {vdd} 74u {vdd} 74.005u 0 116u 0 116.005u {vdd}
++ 162u {vdd} 162.005u 0 204u 0 204.005u {vdd})
+vp12 p12 0 pwl(0 0 30.3u 0 30.305u {vdd} 72.3u {vdd} 72.305u 0 118u 0 118.005u {vdd} 160u {vdd} 160.005u 0)
+vp12b p12b 0 pwl(0 {vdd} 30.3u {vdd} 30.305u 0 72.3u 0 72.305u {vdd} 118u {vdd} 118.005u 0 160u 0 160.005u {vdd})
 vlow low 0 0
 vhigh high 0 {vdd}
 
@@ -72,14 +70,16 @@ cw_von von 0 50f
 
 .control
 set num_threads=1
-let t_start = 52.6u
-let t_end = 66.84u
-let t_final = 111.9u
-let t_negative = 155.9u
-let t_positive_clip = 199.9u
-let t_negative_clip = 243.9u
+set wr_singlescale
+set wr_vecnames
+let t_start = 14u
+let t_end = 28.24u
+let t_final = 72.2u
+let t_negative = 115.9u
+let t_positive_clip = 159.9u
+let t_negative_clip = 203.9u
 
-* gain 64 in both chopper states, then gain 16 without the swing steps
+* gain 64 in both chopper states, then gain 16; only the first run takes the swing steps
 foreach setting 1 2 3
   if $setting = 2
     alterparam chop_state = 0
@@ -92,25 +92,27 @@ foreach setting 1 2 3
     reset
   end
   save v(vop) v(von)
-  if $setting < 3
-    tran 10n 245u 0 20n
+  if $setting = 1
+    tran 10n 205u 0 20n
   else
-    tran 10n 157u 0 20n
+    tran 10n 117u 0 20n
   end
   let output = v(vop) - v(von)
+  if $setting = 1
+    wrdata ccia_window.dat output
+  end
   meas tran window_end find output at=$&t_end
   meas tran final find output at=$&t_final
   meas tran negative find output at=$&t_negative
   let error = abs(output / final - 1)
   meas tran t_tenth when error=0.1 fall=last from=$&t_start to=$&t_end
   meas tran t_hundredth when error=0.01 fall=last from=$&t_start to=$&t_end
-  if $setting < 3
+  if $setting = 1
     meas tran positive_clip find output at=$&t_positive_clip
     meas tran negative_clip find output at=$&t_negative_clip
-    echo "run_$setting = $&window_end $&final $&negative $&t_tenth $&t_hundredth $&positive_clip $&negative_clip"
-  else
-    echo "run_$setting = $&window_end $&final $&negative $&t_tenth $&t_hundredth"
+    echo "swing = $&positive_clip $&negative_clip"
   end
+  echo "run_$setting = $&window_end $&final $&negative $&t_tenth $&t_hundredth"
   destroy all
 end
 .endc

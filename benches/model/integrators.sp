@@ -18,28 +18,27 @@ edriven srcn vcm drive 0 -0.5
 
 * bias, with the CCIA's branch loaded
 xbias vdda 0 hi lo vrefp vrefn vcm ibc ib1 ib2 bias
-rccia ibc vdda 10G
+rccia ibc vdda 100k
 
 * first-integrator OTA in its p2 state
-* The resistors set the DC loop and the output common mode, which the switched-capacitor CMFB
-* cannot hold without its clocks. They are large, because the folded cascode's own output
-* resistance lies in the gigaohms.
+* The resistors close the DC loop. They load the outputs by 1 GOhm against the OTA's output
+* resistance of tens of megaohms, and keep the junction leakage at 125 C to millivolts.
+* The switched-capacitor CMFB cannot sense the outputs without its clocks, so a behavioural
+* source puts their mean on its sense node.
 xota1 vdda 0 g1p g1n out1p out1n vcm ib1 lo hi hi lo lo hi integ1_ota
-rin1p srcp g1p 10G
-rin1n srcn g1n 10G
-rfb1p out1p g1p 100G
-rfb1n out1n g1n 100G
-rsense1p out1p xota1.cms 1T
-rsense1n out1n xota1.cms 1T
+rin1p srcp g1p 100meg
+rin1n srcn g1n 100meg
+rfb1p out1p g1p 1G
+rfb1n out1n g1n 1G
+bsense1 xota1.cms 0 v=(v(out1p) + v(out1n)) / 2
 
 * second integrator in its p2 state, with the loop on its OTA's own nodes
 xint2 vdda 0 vcm vcm sump sumn vcm ib2 lo hi hi lo lo hi integ2
-rin2p srcp xint2.g2p 10G
-rin2n srcn xint2.g2n 10G
-rfb2p xint2.v2p xint2.g2p 100G
-rfb2n xint2.v2n xint2.g2n 100G
-rsense2p xint2.v2p xint2.cms 1T
-rsense2n xint2.v2n xint2.cms 1T
+rin2p srcp xint2.g2p 100meg
+rin2n srcn xint2.g2n 100meg
+rfb2p xint2.v2p xint2.g2p 1G
+rfb2n xint2.v2n xint2.g2n 1G
+bsense2 xint2.cms 0 v=(v(xint2.v2p) + v(xint2.v2n)) / 2
 
 .control
 set num_threads=1

@@ -76,3 +76,12 @@ Sinks drawn 60/20 for a lower gm/Id had a saturation voltage of 0.41 V against 0
 
 ## PMOS boosters at the crossed corners
 After the output branch was resized, `make crossed` gave no stability figure at ss, -40 C, 1.7 V with low passives, because the PMOS boosters' loop gain never reached unity there and the bench has no crossover to take a margin from. At ff, 125 C, 1.9 V with high passives the booster margin came out at 59.97 degrees against the project's 60. Both come from the PMOS booster's NMOS input pair, which sits near triode at cold (entry "PMOS booster pair in triode at ss_cold"). The item is open in the list of pending items.
+
+## Chopper edge inside P12 after a start in the second half of a frame
+The controller's bench (`make logic`) failed one check on its first run: with EN raised at tick 21, the phases started in the middle of the frame, so CHOP rose on the same clock edge as P12, and the chopper driver's delay of about 4 ns placed its edge inside the CS2 window. It happened only during the reset hold, so no conversion result moved. The controller now leaves IDLE only at a frame boundary, and the release still falls at clock edge 102 in the whole-circuit benches.
+
+## Sinks drawn short could not be the model's planted fault
+The planted circuit fault must cost more than 2 bits in the model. Folding sinks drawn short, with W scaled to keep W/L, were tried in scratch block runs at tt before planting. At L = 4 um the density at 30.72 kHz rose from 17.3 to 26.1 nV/rtHz, and with every device on the sink bias at L = 2.5 um to 43.1 nV/rtHz, about 1.3 bits. Below that the mirror no longer held its current and the CCIA's gain fell to 8.8, so the model's block runs stop instead of giving a figure. The sampled thermal noise of the CCIA does not depend on its gm, so no slip of its bias moves the resolution by 2 bits either. The planted fault is a feedforward weight of V1 drawn with a tenth of its side, which the model reads from the netlist and which costs about 5 bits (15.7 to 10.8 at tt).
+
+## Integrator block run failed at 125 C
+The first integrator block run closed the OTAs' DC loop with 10 GOhm and 100 GOhm resistors and sensed the output common mode through 1 TOhm, to keep the outputs unloaded. At ff_hot the junction leakage of the switches on those nodes moved them by volts, the second OTA's output followed its input at 0.075, and the swing search failed. The loop now uses 100 MOhm and 1 GOhm, and a behavioural source puts the outputs' mean on the CMFB sense node, which the switched-capacitor CMFB cannot hold without its clocks.
