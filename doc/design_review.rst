@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. A second reading of the plan added S1 and S2. The first landing was then read as a designer would, which gave C1 to C6, and a last reading of the remaining work gave W1 to W5. W1 and W2 concern the model, which is not built yet. Each row gives the case that failed, its severity, the fix, and the test or run that now covers it. Where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. A second reading of the plan added S1 and S2. The first landing was then read as a designer would, which gave C1 to C6, and a last reading of the remaining work gave W1 to W5. Each row gives the case that failed, its severity, the fix, and the test or run that now covers it. Where a figure is still unmet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Once the pseudo-resistors drift, the chopper ripple grows to gm Vos/(4 fch CL), about 380 Vos, which is beyond the modulator's full scale at gain 64 for a 0.3 mV offset.
      - major
      - The CCIA is reset before every conversion, the offset sigma is held under 0.2 mV, and the ripple-reduction loop is later work.
-     - ``make ripple`` estimates the ripple at the end of an N = 1,024 conversion from the pseudo-resistors' time constant at ff_hot and the window-end difference of ten mismatch samples at tt. The worst sample ends outside the 300 mV spare range, because the input pair's mismatch alone is about 0.4 mV sigma, so the item stands in ``signoff/pending``. The model's ripple term is not built yet.
+     - ``make ripple`` estimates the ripple at the end of an N = 1,024 conversion from the pseudo-resistors' time constant at ff_hot and the window-end difference of ten mismatch samples at tt. The worst sample ends outside the 300 mV spare range, because the input pair's mismatch alone is about 0.4 mV sigma, so the item stands in ``signoff/pending``. The model's ripple term, from each sample's own block runs, is held within 300 mV at tt over ten fixed-seed samples by the project's row ``model_ripple``, where the pseudo-resistors' time constant is 1.8 s and the ripple barely grows in a conversion.
    * - R3
      - The first integration used a sample from the reset frame and a decision taken with both integrators at zero. The result was 9 codes low, or 40 to 94 codes off without that decision.
      - major
      - Release at tick 0 of a frame, incremental reset at ticks 25 to 31 of the same frame, and the CoI counts the N decisions that the CDAC applied.
-     - ``conversion`` on transistors. The logic bench case on the sequence and on D is not built yet (pending).
+     - ``conversion`` on transistors. ``logic`` checks the release at tick 0, the input short at tick 1, the incremental reset at ticks 25 to 31 and the first CS2 integration against a reference model, and D against closed-form counts for all-zero and all-one decisions and against the model for alternating and pseudo-random ones, at every length.
    * - R4
      - Both switched-capacitor CMFB nodes start anywhere, and 41% of the error is left after the reset frames.
      - minor
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A change of LEN during a conversion ended it at once or ran the counter past its wrap.
      - major
      - LEN is latched at the start of a conversion, and a change restarts the sequence like GAIN and MODE.
-     - Logic bench cases that change LEN both ways during a conversion (logic bench not built yet, pending).
+     - ``logic`` changes LEN, GAIN and MODE both ways during a conversion, in the reset hold and in the release frame, and checks that no DRDY comes from the abandoned conversion and that the next result has the new length.
    * - R6
      - At ss_cold a ``pfet_01v8`` input pair needs 1.14 V of source-gate voltage, which leaves 0.16 V for the tail and its cascode, so the monitor ratio fails.
      - blocker
@@ -46,12 +46,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The settling budget took gm/Id as 1/(n UT). The kit gives 15 to 22 per volt, so tau came to 2.33 us and the error to 0.23% at ss_cold.
      - major
      - gm sized from the kit's gm/Id at ss_cold, tail about 45 uA.
-     - ``settling`` at every corner. The model's gm from block runs is not built yet (pending).
+     - ``settling`` at every corner. The model takes the CCIA's time constant from its own step run at each corner (``model`` prints ``ccia_tau64_us``).
    * - R8
      - A registered active-high reset is open while Verilator's registers start at zero, and a supply ramp with RST_N high never resets the CCIA.
      - major
      - Analog resets are active low from the controller, RST_N low forces the CCIA reset through ``drivers``, and RST_N must be low while VDDA ramps.
-     - ``startup`` prints the CCIA output common mode after each supply ramp, with the reset levels that RST_N low forces held on the CCIA's pins by the bench rather than through ``drivers``. ``phases`` checks the drivers' reset outputs after RST_N rises. The Icarus reset test is not built yet (pending).
+     - ``startup`` prints the CCIA output common mode after each supply ramp, with the reset levels that RST_N low forces held on the CCIA's pins by the bench rather than through ``drivers``. ``phases`` checks the drivers' reset outputs after RST_N rises. The Icarus reset test in ``logic`` holds RST_N low from time zero with every input held and counts the controller's outputs that are ever unknown (``unknown_outputs``).
    * - R9
      - With CH2 at the folding nodes the PMOS current sources lie outside the chopper, which gives about 170 uV of offset sigma and 1.05 uV rms of flicker noise.
      - blocker
@@ -76,12 +76,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Aliasing folds the CCIA noise 5 to 6 times, not twice, so the resolution budget was about 1 bit high.
      - minor
      - The model takes the fold factor from the time constant measured at each corner.
-     - ``model`` (not built yet, pending).
+     - ``model`` folds the CCIA's ``.noise`` density through a first-order response of the time constant from its own step run, at every corner and in every mismatch sample.
    * - S1
      - A CCIA that clips below full scale passes every row. At 0.5 V of swing, the settling bench compares the clipped output with its own clipped final value, and every other row runs at a small signal.
      - major
      - ``settling`` also prints ``gain_error_pct``, the final value against 64 times the +9.0 mV input, held within 1% by the project's row ``settling_gain``. Conversions at both full-scale ends are a make target, and the model's swing limits come with the model.
-     - ``settling`` at every corner, where ``settling_gain`` now holds the gain error within 0.1% (see C1). ``make fullscale`` records conversions at both full-scale ends at both gains. The model's swing limits are not built yet (pending).
+     - ``settling`` at every corner, where ``settling_gain`` now holds the gain error within 0.1% (see C1). ``make fullscale`` records conversions at both full-scale ends at both gains. The model clips the CCIA and both integrators at the swings of their own block runs.
    * - S2
      - The input short sits in parallel with a bridge that stays connected, so mode 01 reads one sixth of the signal as offset, and each reset leaves that residue on CIN.
      - major
@@ -117,6 +117,16 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - major
      - ``make sim`` judges the conversion from its own log and fails only when the log holds no code.
      - ``make sim`` on a clean clone.
+   * - W1
+     - A circuit fault aimed at the model, such as a CCIA tail halved, costs the model about 0.4 bit, so ``resolution`` still passes, and ``model_agreement`` cannot see it because the model takes its parameters from the same faulty circuit.
+     - major
+     - The planted fault must cost more than 2 bits in the model and is aimed at ``resolution`` alone. Folding sinks drawn short were checked first in scratch block runs and gave at most 1.3 bits before the sink mirror lost its current (design failures, "Sinks drawn short could not be the model's planted fault"). The fault planted is the V1 feedforward weight drawn with a tenth of its side, 15.7 to 10.8 bits in the model at tt.
+     - ``tests/faults/feedforward_weight.patch``, which ``signoff run`` plants and whose ``resolution`` must fail.
+   * - W2
+     - A model run once a corner at nominal sees only the systematic offset, so its ripple term stays near 4 mV while the transistors show 29 mV sigma at the window ends.
+     - major
+     - The model bench runs with fixed-seed mismatch as well, and each sample's block runs carry their own CCIA, comparator and capacitor mismatch.
+     - The project's rows ``model_resolution_matching`` (at least 14.5 bits) and ``model_ripple`` (within 300 mV), each over ten samples at tt.
    * - W3
      - Layout, CCIA rework and crossed corners done together would test an output branch that the rework replaces, and the core's ports had to be fixed before drawing.
      - major

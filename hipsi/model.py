@@ -186,7 +186,7 @@ def effective_resolution(parameters, inputs=7, repeats=24, length=1024, seed=1, 
     return worst
 
 
-def integral_nonlinearity(parameters, inputs=17, length=1024):
+def integral_nonlinearity(parameters, inputs=21, length=1024):
     """Worst deviation from the end-point line at gain 16 over the span, in ppm of the full-scale range."""
     span = REFERENCE / 16
     volts = np.linspace(-span, span, inputs)

@@ -237,7 +237,7 @@ def header_text(folder):
     if deck.is_file():
         lines = deck.read_text().splitlines()
         for index, line in enumerate(lines):
-            if re.match(r"(?i)\.include\s+\S*cells\.spice\s*$", line.strip()):
+            if re.match(r"(?i)\.include\s+(?:\S*/)?cells\.spice\s*$", line.strip()):
                 return "\n".join(lines[1:index]) + "\n"
     raise MissingValue("the run has neither a header file nor a deck whose cells follow a header")
 

@@ -37,7 +37,7 @@ def settling_plot(blocks, output):
     table = read_table(blocks / "ccia_step" / "ccia_window.dat", ["time", "output"])
     time, value = np.array(table["time"]), np.array(table["output"])
     final = np.interp(72.2e-6, time, value)
-    inside = (time >= 14e-6) & (time <= 28.24e-6)
+    inside = (time > 14.01e-6) & (time <= 28.24e-6)
     window = 1e6 * (time[inside] - 14e-6)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], 1.4 * SIZE[1]), sharex=True)
     upper.plot(window, 1e3 * value[inside])

@@ -72,9 +72,11 @@ def extracted_benches(config="signoff/hipsi.toml"):
     for bench in settings.get("bench", []):
         if "deck" in bench:
             words = set(deck_text(bench["deck"]).split())
-            held = [name for name in drawn if name in words]
-            if held:
-                benches[bench["name"]] = held
+        else:
+            words = set(bench.get("cell", []))
+        held = [name for name in drawn if name in words]
+        if held:
+            benches[bench["name"]] = held
     return benches
 
 
@@ -110,12 +112,16 @@ def table(values_path, configs=("signoff/hipsi.limits.toml", "signoff/hipsi.toml
             numbers = [value for runs in figures.values() for value, _ in runs]
             inside = all(row.get("min", -float("inf")) <= value <= row.get("max", float("inf")) for value in numbers)
             status = "met" if inside else "missed"
-        source = "model" if row["figure"].startswith("model.") else ", ".join(sorted(sources)) or ""
+        source = ", ".join(sorted(sources)) or ""
         held = (extracted or {}).get(row["figure"].split(".")[0], [])
         if held and source == "schematic":
             source = f"schematic, {', '.join(held)} extracted"
         elif source == "layout":
             source = "extracted layout"
+        if row["figure"].startswith("model."):
+            source = f"model, block runs on {source}" if source else "model"
+        elif row["figure"] == "conversion.agreement_codes" and source:
+            source = f"model against {source}"
         lines.append(f"| {row['name']}{label} | {row.get('unit', '')} | {' | '.join(cells)} | {limit_text(row)} | {status} | {source} |")
     return "\n".join(lines) + "\n"
 

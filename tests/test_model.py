@@ -205,8 +205,9 @@ def test_capacitor_groups_with_unequal_sides_fail():
 
 def test_header_comes_from_a_deck_when_no_header_file_is_set(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    (tmp_path / "run.sp").write_text("Title\n.param vdd=1.8\n.temp 27\n.include cells.spice\nvsupply vdda 0 1.8\n")
-    assert parameters.header_text(tmp_path) == ".param vdd=1.8\n.temp 27\n"
+    (tmp_path / "run.sp").write_text("Title\n.include /kit/tt/specialized_cells.spice\n.param vdd=1.8\n.temp 27\n"
+                                     ".include cells.spice\nvsupply vdda 0 1.8\n")
+    assert parameters.header_text(tmp_path) == ".include /kit/tt/specialized_cells.spice\n.param vdd=1.8\n.temp 27\n"
     (tmp_path / "run.sp").write_text("Title\n.param vdd=1.8\n")
     with pytest.raises(MissingValue):
         parameters.header_text(tmp_path)

@@ -40,7 +40,8 @@ def test_extracted_benches_of_the_project():
     benches = results.extracted_benches()
     assert benches["conversion"] == ["integ1_core"]
     assert benches["stability"] == ["integ1_core"]
-    assert "noise" not in benches and "monitor" not in benches
+    assert benches["model"] == ["integ1_core"]
+    assert "noise" not in benches and "monitor" not in benches and "logic" not in benches
 
 
 def test_table_names_the_extracted_core_and_the_status(tmp_path):
@@ -77,3 +78,17 @@ def test_drawn_cells_read_from_the_configuration(tmp_path):
     config.write_text('[[cell]]\nname = "integ1_core"\nlayout = "build/core.gds"\n[[cell]]\nname = "bias"\n')
     assert results.drawn_cells(config) == ["integ1_core"]
     assert results.drawn_cells() == ["integ1_core"]
+
+
+def test_table_names_model_rows_and_their_block_runs(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "resolution"\nfigure = "model.er_bits"\nmin = 14.5\n'
+                      '[[spec]]\nname = "model_agreement"\nfigure = "conversion.agreement_codes"\nmin = -3\nmax = 3\n')
+    values = write_values(tmp_path / "values.csv", [("resolution", "tt", "15.7", "schematic"),
+                                                    ("model_agreement", "tt", "0", "schematic")])
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    lines = results.table(values, configs=(limits,), pending=pending,
+                          extracted={"model": ["integ1_core"], "conversion": ["integ1_core"]}).splitlines()
+    assert lines[2].endswith("| met | model, block runs on schematic, integ1_core extracted |")
+    assert lines[3].endswith("| met | model against schematic, integ1_core extracted |")

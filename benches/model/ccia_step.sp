@@ -80,6 +80,8 @@ let t_positive_clip = 159.9u
 let t_negative_clip = 203.9u
 
 * gain 64 in both chopper states, then gain 16; only the first run takes the swing steps
+* The settling times are taken against the window's own end, because the pseudo-resistors move
+* the final value by about 2 % over the stretched windows at 125 C with mismatch.
 foreach setting 1 2 3
   if $setting = 2
     alterparam chop_state = 0
@@ -104,7 +106,7 @@ foreach setting 1 2 3
   meas tran window_end find output at=$&t_end
   meas tran final find output at=$&t_final
   meas tran negative find output at=$&t_negative
-  let error = abs(output / final - 1)
+  let error = abs(output / window_end - 1)
   meas tran t_tenth when error=0.1 fall=last from=$&t_start to=$&t_end
   meas tran t_hundredth when error=0.01 fall=last from=$&t_start to=$&t_end
   if $setting = 1

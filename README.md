@@ -49,7 +49,7 @@ What was not run in CI: the crossed corners, the full-scale conversions and the 
 
 ## Getting started
 
-The machine needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Python 3.11 or newer, the SKY130 kit under `$PDK_ROOT`, and a Python with the `klayout` module for the core's layout script (`$PYTHON_EXE`, or `python3` when it is not set). It also needs `signoff`, the project's sign-off tool, which runs every bench at every corner and holds each figure to the specification. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The machine needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog 12 or newer, Yosys with `read_slang`, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (`/opt/orfs/flow` when it is not set), Python 3.11 or newer, the SKY130 kit under `$PDK_ROOT`, and a Python with the `klayout` module for the core's layout script (`$PYTHON_EXE`, or `python3` when it is not set). It also needs `signoff`, the project's sign-off tool, which runs every bench at every corner and holds each figure to the specification. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Run a 64-cycle transistor-level conversion of +10.0 mV at gain 16 at the typical corner, with the drawn first-integrator core extracted, which prints the 11-bit result (16.5 minutes on one core on a clean clone, with other runs sharing the machine):
 
@@ -63,9 +63,9 @@ Run the tests, which are the project's own unit tests followed by the whole sign
 make test
 ```
 
-`make test` first runs the unit tests of the Python code (decoding of the count, and each bench's figures from signals with known answers, in both orders where a worst is picked, and from missing or garbled data). It then draws the first-integrator core and runs `signoff run` on both configurations: `signoff/integ1_core.toml`, the drawn core on its own (DRC, LVS, extraction and its loop's phase margin), and `signoff/hipsi.toml`, every bench of the whole design. Each plants its faults from `tests/faults/` in a copy of the project and checks that each one fails: one CS1 unit of the core wired into CS2 (LVS), a bias-monitor mirror of one eighth instead of one tenth (`bias_monitor`), and a chopper that turns on one tick early, inside the CS1 window (`chop_timing`).
+`make test` first runs the unit tests of the Python code (decoding of the count, each bench's figures, the model and the readers of its block runs, the controller bench's and the flow's reports, each from inputs with known answers, in both orders where a worst is picked, and from missing or garbled data). It then draws the first-integrator core and runs `signoff run` on both configurations: `signoff/integ1_core.toml`, the drawn core on its own (DRC, LVS, extraction and its loop's phase margin), and `signoff/hipsi.toml`, every bench of the whole design, the model, the controller's Icarus bench and reset test, and its OpenROAD flow. Each plants its faults from `tests/faults/` in a copy of the project and checks that each one fails: one CS1 unit of the core wired into CS2 (LVS), a bias-monitor mirror of one eighth instead of one tenth (`bias_monitor`), a chopper that turns on one tick early, inside the CS1 window (`chop_timing`), and the V1 feedforward weight of the passive sum drawn with a tenth of its side (`resolution`, from the model).
 
-`make test` needs pytest and the `klayout` module. `.ci/run` installs them into `build/venv` with numpy and scipy and then runs `make test` with that Python.
+`make test` needs pytest, numpy, scipy and the `klayout` module. `.ci/run` installs them into `build/venv` with matplotlib and then runs `make test` with that Python. The model bench and the conversion bench's agreement run under `build/venv/bin/python`.
 
 Three longer runs are make targets outside CI, and each writes its record under `doc/`, with the command that made it:
 
@@ -75,6 +75,10 @@ Three longer runs are make targets outside CI, and each writes its record under 
 | `make fullscale` | 64-cycle conversions at both full-scale ends at gain 64 and gain 16, typical corner | Full-scale conversions |
 | `make ripple` | The CCIA chopper ripple at the end of an N = 1,024 conversion at gain 64, from the pseudo-resistors' time constant at ff_hot and the window-end difference over ten mismatch samples | Chopper ripple at N = 1024 |
 
+Three more targets run parts of the sign-off on their own: `make logic` (the controller's Icarus bench and reset test, 20 seconds), `make flow` (the controller through the stock OpenROAD flow on sky130hd, about 6 minutes on 2 cores, into `build/flow`) and `make plots` (the model bench at tt and the datasheet's curves from its block runs, into `doc/`).
+
+The datasheet, `doc/datasheet.md`, is the user guide for integrating hipsi: its timing, reset sequence, results, curves and a tester procedure for each mode.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -83,11 +87,13 @@ Three longer runs are make targets outside CI, and each writes its record under 
 | `layout/` | The `klayout.db` script that draws `integ1_core` (`make layout` writes `build/layout/integ1_core.gds`) and the script of its picture |
 | `levels/` | The levels above the leaves: `integ1`, `controller` (the d_cosim instance and its bridges), `hipsi_top` |
 | `rtl/` | The controller in SystemVerilog and its wrapper for d_cosim |
-| `benches/` | Plain ngspice decks, one a bench |
-| `hipsi/` | Python: decoding of the count, the benches' figures from their raw values, the settling bench's clock, the runs outside CI |
+| `benches/` | Plain ngspice decks, one a bench, and under `benches/model/` the model's block decks |
+| `hipsi/` | Python: decoding of the count, the benches' figures from their raw values, the settling bench's clock, the model (`model.py`) with its block runs (`blocks.py`, `parameters.py`) and bench, the runners of the controller's bench and flow, the runs outside CI, the datasheet's plots |
+| `tb/` | The controller's self-checking Icarus bench with its reference model, and its reset test |
+| `flow/` | The controller's configuration, constraints and corner report for the stock OpenROAD flow |
 | `signoff/` | The sign-off configurations (`hipsi`, `integ1_core`), the locked rows and the list of open items |
 | `tests/` | Unit tests, planted faults (`tests/faults/`) and test inputs |
-| `doc/` | Design review, design failures, the records of the runs outside CI, the core's layout picture |
+| `doc/` | Datasheet with its plots, design review, design failures, the records of the runs outside CI |
 
 ## Pins
 
@@ -137,3 +143,13 @@ The circuit follows the blocks, pins, timing and reset sequence of the document 
 - The chopper driver has two extra delay stages, so each chopper edge falls about 4 ns after the late bottom-plate switch of the closing window has opened.
 - Every simulation uses Gear integration. The transient decks with the controller use KLU and keep trtol at 7 (`set xtrtol=7`), because the XSPICE bridges would otherwise lower it to 1 for the whole circuit.
 - The settling bench's reference run stretches one frame of the clock four times, from one generated PWL clock source shared by both runs (`python3 -m hipsi.clock`).
+
+## Model
+
+`hipsi/model.py` simulates the loop one integration at a time, for many seeded conversions at once. The CCIA output at the end of each DST window is a first-order settler that starts from the sampling capacitor's charge at VCM, G (Vin + Vos + n) (1 - exp(-14 T/tau)) plus or minus half the ripple, clipped at the CCIA's swing. CS1 and CS2 alternate, with their own values and chopper states. The first integrator adds (CS u - CDAC VREF d)/CF1 with the pole and charge-transfer gain of its OTA's finite DC gain, the second integrator adds a2 V1 of the period before, and both clip at their OTAs' swings. The passive sum weighs V1 and V2 by their capacitors, and the comparator decides against its offset plus its noise. D counts the N decisions from the one taken with both integrators reset, as the controller does.
+
+The noise of each sample is the CCIA's `.noise` density at gain 64 through a first-order response of the window's time constant, folded from every multiple of the sampling rate and multiplied by the chopper's sign, plus the bridge's 4kTR over the same noise bandwidth, kT/C of CS and of the CDAC referred to the input, and the comparator's noise. The ripple starts at the window-end difference right after the reset and grows with the pseudo-resistors' R C towards that difference over 4 fch tau, which is gm Vos/(4 fch CL) written with the measured time constant. Noise is seeded, so every figure repeats.
+
+Every parameter comes from block runs that the model bench makes at the corner and mismatch sample of its own run (`benches/model/` and `benches/ripple_tau.sp`, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`): the CCIA into the extracted core for gain, time constant, swing, offset and ripple at both gains, the CCIA's `.noise` from 10 Hz to 10 MHz, the pseudo-resistors' time constant, both integrator OTAs in a resistive loop for DC gain and swing, and the comparator under a slow ramp for its offset and decision time. The capacitors are read from the netlist and drawn with the kit's MIM mismatch for the run's seed. The comparator's noise is an estimate, 4kT/(gm T) from its pair's gm over its decision time, because ngspice's transient has no device noise.
+
+The effective resolution is log2 of the input span (18.75 mV at gain 64) over the rms of 24 conversions at each of seven inputs across 90 % of the span, the worst of them. INL is the worst deviation from the end-point line over 21 noiseless conversions across the span at gain 16, in ppm of 2048 codes.

@@ -1,0 +1,118 @@
+# hipsi datasheet
+
+hipsi converts the differential DC output of a Wheatstone bridge into a digital code on SKY130 at 1.8 V. A chopped capacitively-coupled instrumentation amplifier (CCIA) with a gain of 16 or 64 drives a second-order incremental delta-sigma modulator with a cascade-of-integrators (CoI) filter. Its first integrator samples with doubled sampling time (DST): two sampling capacitors, CS1 and CS2, take turns, so each one follows the CCIA for a whole modulator period of 14 settling ticks instead of half of one. The CCIA therefore needs half the bandwidth, and folds half as much of its noise into the band, as it would without DST.
+
+```
+INP/INN -> series switches -> CH1 -> CIN -> chopped folded-cascode OTA -> VOP/VON -> CH3 -> CFB
+VOP/VON (or ATP/ATN in bypass) -> CS1 | CS2 -> CCDS -> first integrator (CF1, CDAC)
+  -> second integrator + passive sum -> StrongARM comparator -> BS
+bias (beta multiplier, VCM divider) -> currents to the CCIA and both integrators
+hipsi_ctrl -> phase drivers -> every switch;  BS -> hipsi_ctrl -> CODE, DRDY
+```
+
+## Pins
+
+| Pin | Kind | Function |
+|---|---|---|
+| VDDA, VSSA | supply | 1.8 V, 1.7 to 1.9 V |
+| INP, INN | analog input | Bridge output, common mode near VDDA/2 |
+| VREFP, VREFN | analog input | 1.2 V and 0.6 V. VCM = 0.9 V is their midpoint, taken by an internal divider |
+| ATP, ATN | analog test | Modulator input in CCIA bypass. ATP carries the bias-monitor current in mode 11 |
+| CLK | digital input | 983.04 kHz master clock |
+| RST_N, EN | digital input | Reset (active low) and enable. RST_N must be low while VDDA ramps |
+| GAIN | digital input | 0 for gain 16, 1 for gain 64 |
+| MODE[1:0] | digital input | 00 normal, 01 inputs shorted, 10 CCIA bypass, 11 bias monitor |
+| LEN[1:0] | digital input | N = 64, 256, 1024 or 4096 integrations a conversion |
+| BS | digital output | Bitstream, one decision a modulator period |
+| CODE[23:0] | digital output | CoI count D of the last conversion |
+| DRDY | digital output | One-tick strobe when CODE changes |
+
+Every digital input passes through a two-flop synchroniser, so a change is seen at the third rising edge of CLK after it.
+
+## Operation
+
+One tick is a CLK period (1.017 us). The modulator period is 16 ticks (61.44 kHz), and a frame of 32 ticks is one chopper period (30.72 kHz). Every phase is registered on the rising edge of CLK, so every non-overlap gap is at least one tick.
+
+| Phase | High in ticks | Role |
+|---|---|---|
+| P11 | 1 to 15 | CS1 samples the CCIA output |
+| P12 | 17 to 31 | CS2 samples the CCIA output |
+| P2 | 1 to 7 and 17 to 23 | CDAC and the second integrator integrate |
+| P1 | 9 to 15 and 25 to 31 | CDAC reset, offset stored on CCDS, the second integrator samples V1 |
+| P31 | 9 to 23 | CCDS top plate to CS1 |
+| P32 | 25 to 7 of the next frame | CCDS top plate to CS2 |
+| LATCH | 14 to 15 and 30 to 31 | Comparator evaluates; BS is taken at the end of ticks 15 and 31 |
+| CHOP | toggles at ticks 0 and 16 | CCIA choppers |
+
+CS1 integrates while CS2 samples and the other way round, through their hold and top-plate switches. The chopper toggles one tick after each sampling window closes, so CS1 always sees one chopper state and CS2 the other. The CCIA's chopper ripple therefore enters alternate integrations with alternate signs.
+
+A conversion of N integrations ends with a DRDY strobe, and CODE then holds D, the second-order CoI sum of the N decisions counted as 0 or 1. Decode it as
+
+x = 1.5 (4 D / (N (N + 1)) - 1),
+
+where x = 1 is +0.6 V differential at the modulator input. The bridge voltage is 0.6 x / G at a CCIA gain G, so the input span is plus and minus 9.375 mV at gain 64 and plus and minus 37.5 mV at gain 16. The 11-bit result round(1024 x) puts that span on plus and minus 1024. For example, +10.0 mV at gain 16 with N = 64 gives D = 1225 and the result 273.
+
+## Power-up and reset
+
+Hold RST_N low while VDDA ramps. RST_N low forces the CCIA reset through the phase drivers without the controller, and clears the controller. The bias starts within 0.3 us of EN rising or of VDDA reaching 95 % of its final value.
+
+A release of RST_N, a rise of EN or a change of GAIN, MODE or LEN starts this sequence:
+
+1. The controller starts the phases at the next frame boundary and holds every analog reset for two frames. The CCIA's amplifier nodes are tied to their common modes, and its CH1 inputs are tied to VCM, so that CIN holds no signal charge.
+2. At tick 0 of the next frame the amplifier reset is released, at tick 1 the input short opens and at tick 2 the series switches close.
+3. At ticks 25 to 31 of that frame the incremental reset clears CF1, the second integrator and the CoI filter.
+4. The first of the N integrations is CS2's at tick 1 of the following frame.
+
+After every conversion the sequence runs again with the reset held for one frame, so every conversion starts from the same state, and the pseudo-resistors' slow drift restarts each time. GAIN, MODE and LEN are latched at the start of the sequence. A change of any of them during a conversion abandons it without a DRDY and starts the sequence again. EN low returns every output to its idle level, with CODE at 0.
+
+A conversion of N integrations takes N + 2 modulator periods plus the reset frames, 1.1 ms at N = 64 and 16.8 ms at N = 1024 after the first release.
+
+## Results
+
+RESULTS_TABLE
+
+## Curves
+
+The curves come from one run of the model bench at tt, `make plots`, which runs `signoff sim signoff/hipsi.toml model --corner tt` and draws its block runs' data with `python -m hipsi.plots`.
+
+![CCIA input-referred noise density at gain 64](ccia_noise.png)
+
+The input-referred density of the unchopped CCIA at gain 64 (schematic, `.noise` with the chopper held). The choppers move the flicker noise away from the band, so what counts is the density at the chopper frequency and its odd harmonics.
+
+![CCIA output across one DST window](ccia_settling.png)
+
+The CCIA output at gain 64 and +9.0 mV as CS1 is connected to it at the start of a sampling window (schematic CCIA, extracted core). CS1 starts from VCM, so the output first collapses and then settles through the 14 ticks of the window. The dashed line is the specification's 0.1 %.
+
+![Effective resolution from the model against N](model_resolution.png)
+
+Effective resolution from the model at tt against the number of integrations, at both gains: log2 of the input span over the rms of repeated conversions, at the worst of seven inputs across the span. The model takes every parameter from the block runs of the same run.
+
+![First-integrator core layout](integ1_core_layout.png)
+
+The first-integrator core (CS1, CS2, CDAC, CF1, CCDS and their switches), drawn by `layout/integ1_core.py` with its 56 MIM units in common centroid inside a ring of dummies (`make plot`).
+
+## Tester procedures
+
+Each mode is selected with MODE[1:0] and takes effect through the reset sequence, so the first code after a change is already valid.
+
+### Mode 00, normal
+1. Apply the bridge, set GAIN and LEN, and raise EN with RST_N high.
+2. Wait for DRDY and read CODE. Decode it as above.
+3. For the gain error, convert a known differential input near plus and minus 90 % of the span and compare the slope of the results with G.
+
+### Mode 01, inputs shorted
+1. Leave the bridge connected. The series switches disconnect INP and INN, and the CH1 inputs are tied to VCM.
+2. Run at least 32 conversions at gain 64 and the LEN under test.
+3. The mean of the decoded inputs is the CCIA's residual offset (within 50 uV), and their standard deviation is its noise. log2 of 18.75 mV over that deviation is the effective resolution.
+
+### Mode 10, CCIA bypassed
+1. Drive ATP and ATN differentially around 0.9 V, within plus and minus 0.6 V. CS1 and CS2 sample them in place of the CCIA output, so the source must settle 6 pF within a window of 14 ticks.
+2. Convert a ramp of inputs and decode x. The modulator alone gives x = (ATP - ATN) / 0.6 V, and the spread and linearity of the results are the modulator's own.
+
+### Mode 11, bias monitor
+1. Hold ATP at 0.3 V, 0.75 V and 1.2 V and measure the current that flows out of it.
+2. The current is one tenth of the CCIA tail current within 3 % over that range, about 5 uA at tt. A supply-current reading in the same mode tells a bias fault from a CCIA fault.
+
+## Limits of this release
+
+The items that are measured and not met stand in `signoff/pending` with their figures and reasons. In short, the CCIA's chopper ripple can grow past the modulator's spare range over long conversions at N = 1,024 and above, because the input pair's offset is larger than the design's budget, and the PMOS gain boosters of the CCIA lose their loop gain at ss, -40 C and 1.7 V with low passives. Keep conversions at N = 256 or below where the ripple matters, until the ripple-reduction loop is added.
