@@ -85,3 +85,6 @@ The planted circuit fault must cost more than 2 bits in the model. Folding sinks
 
 ## Integrator block run failed at 125 C
 The first integrator block run closed the OTAs' DC loop with 10 GOhm and 100 GOhm resistors and sensed the output common mode through 1 TOhm, to keep the outputs unloaded. At ff_hot the junction leakage of the switches on those nodes moved them by volts, the second OTA's output followed its input at 0.075, and the swing search failed. The loop now uses 100 MOhm and 1 GOhm, and a behavioural source puts the outputs' mean on the CMFB sense node, which the switched-capacitor CMFB cannot hold without its clocks.
+
+## Longer pseudo-resistors do not hold the ripple at 125 C
+The model bench puts the pseudo-resistors' time constant at 1.31 ms at ff_hot, against 1.8 s at tt and 9.6 s at ss_cold, so at 125 C the ripple has fully grown long before the end of an N = 1,024 conversion (16.7 ms). As a second attempt on the ripple, the four pseudo-resistors were drawn 16 um long instead of 4 um in a scratch copy of the netlist, and the `ripple_tau` deck at ff_hot gave 5.10 ms (88 to 343 MOhm with 14.8 pF). That still lets the ripple reach 96 % of its final value in a conversion, and the time constant would have to exceed about 170 ms to hold the growth under 10 %. A smaller reset switch on the OTA inputs (W = 0.42 um instead of 4 um) changed it by 1 %, so the pseudo-resistors' own conduction sets it. The change was not kept. At 125 C only the ripple-reduction loop, or conversions shorter than the time constant, keep the ripple inside the spare range.
