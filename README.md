@@ -45,7 +45,7 @@ The table gives each row of the specification and the project's own rows from th
 | integrator2_common_mode | mV | -6.901 | -4.723 | -9.806 | -20 to 20 | met | schematic, integ1_core extracted |
 | integrator1_stability (drawn core alone) | deg | 88.92 | 88.61 | 89.01 | at least 60 | met | extracted layout |
 
-What was not run in CI: the crossed corners, the full-scale conversions and the ripple estimate, which are make targets with records of their own (see Getting started), mismatch beyond the ten fixed-seed samples of the offset and bias-monitor rows at tt, and every part that `signoff/pending` lists as not built (the model, the controller's own bench, reset test and flow, and the datasheet).
+What was not run in CI: the crossed corners, the full-scale conversions and the ripple estimate, which are make targets with records of their own (see Getting started), mismatch beyond the ten fixed-seed samples at tt of the offset, bias-monitor and model rows, and the model over mismatch at ss_cold and ff_hot. The controller's flow is judged by its own reports at its slow and fast corners, not by a sign-off of its layout.
 
 ## Getting started
 

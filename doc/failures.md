@@ -88,3 +88,6 @@ The first integrator block run closed the OTAs' DC loop with 10 GOhm and 100 GOh
 
 ## Longer pseudo-resistors do not hold the ripple at 125 C
 The model bench puts the pseudo-resistors' time constant at 1.31 ms at ff_hot, against 1.8 s at tt and 9.6 s at ss_cold, so at 125 C the ripple has fully grown long before the end of an N = 1,024 conversion (16.7 ms). As a second attempt on the ripple, the four pseudo-resistors were drawn 16 um long instead of 4 um in a scratch copy of the netlist, and the `ripple_tau` deck at ff_hot gave 5.10 ms (88 to 343 MOhm with 14.8 pF). That still lets the ripple reach 96 % of its final value in a conversion, and the time constant would have to exceed about 170 ms to hold the growth under 10 %. A smaller reset switch on the OTA inputs (W = 0.42 um instead of 4 um) changed it by 1 %, so the pseudo-resistors' own conduction sets it. The change was not kept. At 125 C only the ripple-reduction loop, or conversions shorter than the time constant, keep the ripple inside the spare range.
+
+## Twice the input pair's area leaves the ripple too large
+As a third attempt on the ripple, the CCIA's input pair was drawn at W = 1600 um (two fingers of 800 um, L = 1 um) in scratch copies of the netlist, and the CCIA step deck of the model bench was rerun on three of its ten fixed-seed samples at tt, those with the largest ripple after the reset. The ripple after the reset fell from -162, -131 and -118 mV to -131, -98 and -98 mV, a factor of 0.75 to 0.83 rather than 0.71, because the pair carries most but not all of the offset. The time constant at ss_cold rose only from 1.69 to 1.72 us. Scaled the same way, the worst of the ten samples in the record "Chopper ripple at N = 1024" falls from 577 mV to about 460 mV, and a pair four times larger to about 350 mV, both beyond the 300 mV spare range. The change was not kept, and the ripple stays open until the ripple-reduction loop is added.
