@@ -204,12 +204,15 @@ xe vssa out vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20
 .ends
 
 * PMOS cascode booster
-* At ss_cold the pair drops out of saturation and the loop gain falls to about 2 dB, where the cascodes keep their own margin.
+* The pair is the thick-oxide nfet_g5v0d10v5, because it stays saturated only while its threshold exceeds
+* the lvt cascode's source-gate voltage, which a core nfet_01v8 pair missed at ss, -40 C and 1.7 V.
+* Its area keeps its mismatch, which lies outside CH2p, from widening the CCIA's offset.
 .subckt ccia_boost_p vdda vssa sense ref out vbn
 xt src vbn vssa vssa sky130_fd_pr__nfet_01v8 w=5.33 l=20 nf=1 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
-xa out sense src vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb mirror ref src vssa sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa out sense src vssa sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xb mirror ref src vssa sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xc mirror mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd out mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe vdda out vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The gate capacitor keeps the loop's margin above 60 degrees at ff, 125 C and 1.9 V with high passives.
+xe vdda out vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends

@@ -255,7 +255,7 @@ NOISE_SOURCES = {
                  for device, model in (("xt", "pfet_01v8_lvt"), ("xa", "pfet_01v8"), ("xb", "pfet_01v8"),
                                        ("xc", "nfet_01v8"), ("xd", "nfet_01v8"))]
     + [(f"xbp_{side}.{device}", model) for side in ("n", "p")
-       for device, model in (("xt", "nfet_01v8"), ("xa", "nfet_01v8"), ("xb", "nfet_01v8"),
+       for device, model in (("xt", "nfet_01v8"), ("xa", "nfet_g5v0d10v5"), ("xb", "nfet_g5v0d10v5"),
                              ("xc", "pfet_01v8_lvt"), ("xd", "pfet_01v8_lvt"))],
 }
 BIAS_RESISTOR = "onoise_r.xbias.xrs.rbody"

@@ -131,7 +131,7 @@ The circuit follows the blocks, pins, timing and reset sequence of the document 
 - The CCIA input pair is `pfet_01v8_lvt`, W/L = 800/1, with VCMI near 0.65 V. Its tail is 52.5 uA at tt rather than 45 uA, because the settling time constant at ss_cold came out at 1.75 us with the larger tail.
 - The CCIA reset shorts VOP to VON instead of tying each output to VCM. Tied to VCM, the output common-mode current flowed into the VCM divider and pulled VCM to 1.06 V.
 - Series switches between INP/INN and CH1 open one tick before the input short closes and close one tick after it opens, in every reset and in mode 01, so the bridge is never shorted through the input short.
-- The CCIA's cascodes are gain-boosted on both sides, because a plain folded cascode gave about 77 dB and a gain error of 0.64 to 1.09% at gain 64. The sinks (160/20) and PMOS sources (48/3) are sized for their saturation voltage at ss and 125 C, where the bias current is nearly twice its tt value, so that the output branch stays saturated at 0.9 V plus and minus 0.3 V on a 1.7 V supply. Each NMOS booster holds one fold node against a copy of the sink bias, inside the chopper, and a gate chopper (CH2g) switched with CH2n passes its output to the cascode that CH2n connects to that node. Boosters that sensed the cascode sources outside the chopper turned their mismatch into about 150 uV of input offset.
+- The CCIA's cascodes are gain-boosted on both sides, because a plain folded cascode gave about 77 dB and a gain error of 0.64 to 1.09% at gain 64. The sinks (160/20) and PMOS sources (48/3) are sized for their saturation voltage at ss and 125 C, where the bias current is nearly twice its tt value, so that the output branch stays saturated at 0.9 V plus and minus 0.3 V on a 1.7 V supply. Each NMOS booster holds one fold node against a copy of the sink bias, inside the chopper, and a gate chopper (CH2g) switched with CH2n passes its output to the cascode that CH2n connects to that node. Boosters that sensed the cascode sources outside the chopper turned their mismatch into about 150 uV of input offset. The PMOS boosters' input pair is the thick-oxide `nfet_g5v0d10v5`, whose threshold stays above the lvt cascodes' source-gate voltage, so that the pair stays saturated at ss, -40 C and 1.7 V, where a core-oxide pair left the booster without loop gain.
 - CS1 and CS2 integrate through their hold switches, on P12 and P11, and their top-plate switches, on P31 and P32, and the CDAC's timing comes from P1, P11, P12, PDP and PDN. So `integ1_core` has no P21, P22 or P2 port, and `drivers` makes no pair for P21 and P22. The controller still makes P21 and P22, and they end at its output bridge. Driving the hold switches from P21 and P22 instead would leave each bottom plate floating from the end of the integration to the start of the next sampling window, eight ticks.
 - VCM is decoupled by 20 pF in `bias`. Without it the switched capacitors kicked VCM by about 55 mV at the window-end edges, while the late bottom-plate switches were still opening.
 - The integrator OTAs compare their output common mode against a local copy of VCM filtered at about 0.1 MHz, because the switched-capacitor networks kick the shared VCM node by 60 to 80 mV.
@@ -140,6 +140,7 @@ The circuit follows the blocks, pins, timing and reset sequence of the document 
 - The CCIA's loop gains (differential and common mode) are computed from its closed-loop response as T = G/(G∞ - G), because both loops lie wholly inside the `ccia` cell and no probe can be inserted there. The DC loop gain is the OTA's gain at 10 mHz times the feedback factor, and each booster loop is taken in an analysis of its own from a test current into its reference. The integrator loops use a Middlebrook double injection, and the first integrator's margin is the worst of P1, P2 and the gap between them, where its loop closes through CF1 and CCDS.
 - The first-integrator core is drawn by `layout/integ1_core.py` from a common-centroid grid at the top of the script. Its 56 MIM units lie in a 6 by 10 array with a ring of dummies and four more dummies at the inner corners, because an array of 7 by 8 cannot centre every group and mirror the p and n halves at once. Each top plate is strapped by two met4 stripes rather than covered, because Magic counts met4 over the top plate as coupling to the bottom plate. The ports gp, gn, outp and outn leave the top edge towards the OTA, and the 30 um routes to it are estimated at 5 fF each in `levels/integ1.spice`.
 - The controller's d_cosim wrapper has two output vectors (`controls[20:0]` and `code[23:0]`), because ngspice's `vlnggen` shim reads bits above 31 of one vector wrongly.
+- The controller starts the phases only at a frame boundary. Started in the second half of a frame, CHOP rose on the same edge as P12, and its driver's delay put the chopper edge inside the CS2 window during the reset hold. The release still comes at the same tick.
 - The chopper driver has two extra delay stages, so each chopper edge falls about 4 ns after the late bottom-plate switch of the closing window has opened.
 - Every simulation uses Gear integration. The transient decks with the controller use KLU and keep trtol at 7 (`set xtrtol=7`), because the XSPICE bridges would otherwise lower it to 1 for the whole circuit.
 - The settling bench's reference run stretches one frame of the clock four times, from one generated PWL clock source shared by both runs (`python3 -m hipsi.clock`).

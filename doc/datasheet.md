@@ -65,7 +65,7 @@ A release of RST_N, a rise of EN or a change of GAIN, MODE or LEN starts this se
 
 After every conversion the sequence runs again with the reset held for one frame, so every conversion starts from the same state, and the pseudo-resistors' slow drift restarts each time. GAIN, MODE and LEN are latched at the start of the sequence. A change of any of them during a conversion abandons it without a DRDY and starts the sequence again. EN low returns every output to its idle level, with CODE at 0.
 
-A conversion of N integrations takes N + 2 modulator periods plus the reset frames, 1.1 ms at N = 64 and 16.8 ms at N = 1024 after the first release.
+DRDY comes N modulator periods after the incremental reset ends, so a conversion takes about 1.04 ms at N = 64 and 16.7 ms at N = 1024. The first one after RST_N rises adds the synchronisers, the wait for a frame boundary and the reset frames, and the conversion bench at tt saw DRDY 1.165 ms after RST_N rose at N = 64.
 
 ## Results
 
