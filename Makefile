@@ -8,6 +8,7 @@ PYTHON  ?= python3
 PYTHON_EXE ?= python3
 CORES   ?= $(shell nproc)
 RESULT  := build/signoff/hipsi.sim.conversion/spec/conversion/tt
+VENV    := build/venv/bin/python
 
 .PHONY: all rtl sim test unit signoff layout plot plots logic flow clean crossed fullscale ripple
 
@@ -17,7 +18,7 @@ rtl: $(LIBRARY)
 
 # 64-cycle transistor conversion of +10.0 mV at gain 16, typical corner
 # signoff sim exits non-zero while a row of the bench has no figure yet, so the result is judged from the run's own log.
-sim: rtl layout
+sim: rtl layout $(VENV)
 	@echo "sim: whole circuit on transistors at tt, with the drawn core extracted"
 	-signoff sim signoff/hipsi.toml conversion --corner tt
 	@$(PYTHON) -m hipsi.post conversion $(RESULT)/run.log > build/sim_result.txt \
@@ -44,7 +45,7 @@ unit:
 	@echo "unit: the project's own tests"
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout $(VENV)
 	@echo "signoff: the drawn first-integrator core on its own"
 	signoff run signoff/integ1_core.toml -j $(CORES)
 	@echo "signoff: every bench at every corner, on $(CORES) cores"
@@ -63,7 +64,7 @@ plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/integ1_core.gds doc/integ1_core_layout.png
 
 # datasheet curves from one model bench run at tt; PYTHON must have numpy, scipy and matplotlib
-plots: rtl layout
+plots: rtl layout $(VENV)
 	@echo "plots: model bench at tt for the datasheet"
 	signoff sim signoff/hipsi.toml model --corner tt --out build/plots
 	$(PYTHON) -m hipsi.plots build/plots/spec/model/tt doc
@@ -75,6 +76,12 @@ logic:
 # controller through the stock OpenROAD flow on sky130hd, about 6 minutes on 2 cores
 flow:
 	python3 -m hipsi.flow
+
+# Python packages for the model bench and the conversion bench's agreement, which run under build/venv
+$(VENV): requirements.txt
+	@echo "venv: Python packages into build/venv"
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
 
 # Rename the library, because vlnggen names it after a source ending in .v and calls a .sv build ".so".
 $(LIBRARY): $(RTL)

@@ -136,7 +136,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Gain-boosted cascodes add loops whose stability no row showed, and the CCIA's own margin, taken from its closed-loop response, cannot see a booster that rings.
      - minor
      - Each booster loop is measured on its own in the stability bench.
-     - ``stability`` prints ``ccia_boost_n_pm_deg`` and ``ccia_boost_p_pm_deg``, and the project's row ``ccia_booster_stability`` holds the worse of them at 60 degrees or more.
+     - ``stability`` prints ``ccia_boost_n_pm_deg`` and ``ccia_boost_p_pm_deg``, and the project's row ``ccia_booster_stability`` holds the worse of them at 60 degrees or more at every corner. ``make crossed`` runs it at the four crossings too.
    * - W5
      - Replacing the estimated loads of the core-to-OTA routes with the core's extraction would leave those routes unloaded, because they lie in the level above the core.
      - minor

@@ -65,7 +65,7 @@ make test
 
 `make test` first runs the unit tests of the Python code (decoding of the count, each bench's figures, the model and the readers of its block runs, the controller bench's and the flow's reports, each from inputs with known answers, in both orders where a worst is picked, and from missing or garbled data). It then draws the first-integrator core and runs `signoff run` on both configurations: `signoff/integ1_core.toml`, the drawn core on its own (DRC, LVS, extraction and its loop's phase margin), and `signoff/hipsi.toml`, every bench of the whole design, the model, the controller's Icarus bench and reset test, and its OpenROAD flow. Each plants its faults from `tests/faults/` in a copy of the project and checks that each one fails: one CS1 unit of the core wired into CS2 (LVS), a bias-monitor mirror of one eighth instead of one tenth (`bias_monitor`), a chopper that turns on one tick early, inside the CS1 window (`chop_timing`), and the V1 feedforward weight of the passive sum drawn with a tenth of its side (`resolution`, from the model).
 
-`make test` needs pytest, numpy, scipy and the `klayout` module. `.ci/run` installs them into `build/venv` with matplotlib and then runs `make test` with that Python. The model bench and the conversion bench's agreement run under `build/venv/bin/python`.
+`make test` needs pytest, numpy, scipy and the `klayout` module. `.ci/run` installs them into `build/venv` with matplotlib and then runs `make test` with that Python. The model bench and the conversion bench's agreement always run under `build/venv/bin/python`, which `make sim`, `make signoff` and `make plots` create from `requirements.txt` when it is missing.
 
 Three longer runs are make targets outside CI, and each writes its record under `doc/`, with the command that made it:
 

@@ -58,7 +58,7 @@ Hold RST_N low while VDDA ramps. RST_N low forces the CCIA reset through the pha
 
 A release of RST_N, a rise of EN or a change of GAIN, MODE or LEN starts this sequence:
 
-1. The controller starts the phases at the next frame boundary and holds every analog reset for two frames. The CCIA's amplifier nodes are tied to their common modes, and its CH1 inputs are tied to VCM, so that CIN holds no signal charge.
+1. The controller starts the phases at the next frame boundary and holds every analog reset for two frames. The CCIA's amplifier inputs are tied to VCMI, its outputs to each other and its CH1 inputs to VCM, so that CIN holds no signal charge, and the integrators and their common-mode feedback are reset.
 2. At tick 0 of the next frame the amplifier reset is released, at tick 1 the input short opens and at tick 2 the series switches close.
 3. At ticks 25 to 31 of that frame the incremental reset clears CF1, the second integrator and the CoI filter.
 4. The first of the N integrations is CS2's at tick 1 of the following frame.
@@ -115,4 +115,4 @@ Each mode is selected with MODE[1:0] and takes effect through the reset sequence
 
 ## Limits of this release
 
-The items that are measured and not met stand in `signoff/pending` with their figures and reasons. In short, the CCIA's chopper ripple can grow past the modulator's spare range over long conversions at N = 1,024 and above, because the input pair's offset is larger than the design's budget, and the PMOS gain boosters of the CCIA lose their loop gain at ss, -40 C and 1.7 V with low passives. Keep conversions at N = 256 or below where the ripple matters, until the ripple-reduction loop is added.
+The items that are measured and not met stand in `signoff/pending` with their figures, attempts and reasons. One is left: the CCIA's chopper ripple grows with the pseudo-resistors' time constant, which is 1.3 ms at 125 C, and after a conversion of N = 1,024 it can exceed the modulator's 300 mV spare range at gain 64, because the input pair's offset is larger than the design's budget. At 27 C the time constant is 1.8 s and the ripple stays where the reset leaves it. The ripple scales with the CCIA's noise gain, so at gain 16 it is about a quarter as large. The ripple-reduction loop that removes it is later work, and until then conversions at gain 64 and high temperature can overload the modulator.

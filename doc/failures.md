@@ -75,7 +75,7 @@ Sinks drawn 60/20 for a lower gm/Id had a saturation voltage of 0.41 V against 0
 `make ripple` put the worst of ten samples at 552 mV against the 300 mV spare range. Each offset sample was rerun as a short operating point to read its device thresholds. The CS1-to-CS2 window-end difference followed the input pair's threshold mismatch at 0.144 mV a microvolt (twice the noise gain), with a correlation of -0.98 and 10 mV sigma left over. The pair's mismatch has about 0.4 mV sigma over these samples (0.55 mV over 30 in a scratch deck), which alone breaks the 0.2 mV budget of the architecture. Four times the pair's area would halve it at the cost of input capacitance and noise gain; the ripple-reduction loop removes it. Neither is done, and the item stays open.
 
 ## PMOS boosters at the crossed corners
-After the output branch was resized, `make crossed` gave no stability figure at ss, -40 C, 1.7 V with low passives, because the PMOS boosters' loop gain never reached unity there and the bench has no crossover to take a margin from. At ff, 125 C, 1.9 V with high passives the booster margin came out at 59.97 degrees against the project's 60. Both come from the PMOS booster's NMOS input pair, which sits near triode at cold (entry "PMOS booster pair in triode at ss_cold"). The item is open in the list of pending items.
+After the output branch was resized, `make crossed` gave no stability figure at ss, -40 C, 1.7 V with low passives, because the PMOS boosters' loop gain never reached unity there and the bench has no crossover to take a margin from. At ff, 125 C, 1.9 V with high passives the booster margin came out at 59.97 degrees against the project's 60. Both come from the PMOS booster's NMOS input pair, which sits near triode at cold (entry "PMOS booster pair in triode at ss_cold"). The entry "PMOS boosters mended with a thick-oxide pair" gives the fix, after which `make crossed` held every row at the four crossings.
 
 ## Chopper edge inside P12 after a start in the second half of a frame
 The controller's bench (`make logic`) failed one check on its first run: with EN raised at tick 21, the phases started in the middle of the frame, so CHOP rose on the same clock edge as P12, and the chopper driver's delay of about 4 ns placed its edge inside the CS2 window. It happened only during the reset hold, so no conversion result moved. The controller now leaves IDLE only at a frame boundary, and the release still falls at clock edge 102 in the whole-circuit benches.
