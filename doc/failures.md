@@ -90,7 +90,7 @@ The first integrator block run closed the OTAs' DC loop with 10 GOhm and 100 GOh
 The model bench puts the pseudo-resistors' time constant at 1.31 ms at ff_hot, against 1.8 s at tt and 9.6 s at ss_cold, so at 125 C the ripple has fully grown long before the end of an N = 1,024 conversion (16.7 ms). As a second attempt on the ripple, the four pseudo-resistors were drawn 16 um long instead of 4 um in a scratch copy of the netlist, and the `ripple_tau` deck at ff_hot gave 5.10 ms (88 to 343 MOhm with 14.8 pF). That still lets the ripple reach 96 % of its final value in a conversion, and the time constant would have to exceed about 170 ms to hold the growth under 10 %. A smaller reset switch on the OTA inputs (W = 0.42 um instead of 4 um) changed it by 1 %, so the pseudo-resistors' own conduction sets it. The change was not kept. At 125 C only the ripple-reduction loop, or conversions shorter than the time constant, keep the ripple inside the spare range.
 
 ## Twice the input pair's area leaves the ripple too large
-As a third attempt on the ripple, the CCIA's input pair was drawn at W = 1600 um (two fingers of 800 um, L = 1 um) in scratch copies of the netlist, and the CCIA step deck of the model bench was rerun on three of its ten fixed-seed samples at tt, those with the largest ripple after the reset. The ripple after the reset fell from -162, -131 and -118 mV to -131, -98 and -98 mV, a factor of 0.75 to 0.83 rather than 0.71, because the pair carries most but not all of the offset. The time constant at ss_cold rose only from 1.69 to 1.72 us. Scaled the same way, the worst of the ten samples in the record "Chopper ripple at N = 1024" falls from 577 mV to about 460 mV, and a pair four times larger to about 350 mV, both beyond the 300 mV spare range. The change was not kept, and the ripple stays open until the ripple-reduction loop is added.
+As a third attempt on the ripple, the CCIA's input pair was drawn at W = 1600 um (two fingers of 800 um, L = 1 um) in scratch copies of the netlist, and the CCIA step deck of the model bench was rerun on three of its ten fixed-seed samples at tt, those with the largest ripple after the reset. The ripple after the reset fell from -162, -131 and -118 mV to -131, -98 and -98 mV, a factor of 0.75 to 0.83 rather than 0.71, because the pair carries most but not all of the offset. The time constant at ss_cold rose only from 1.69 to 1.72 us. Scaled the same way, the worst of the ten samples in the record "Chopper ripple at N = 1024" falls from 590 mV to about 470 mV, and a pair four times larger to about 355 mV, both beyond the 300 mV spare range. The change was not kept, and the ripple stays open until the ripple-reduction loop is added.
 
 ## PMOS boosters mended with a thick-oxide pair
 As a second attempt on the PMOS boosters, their NMOS input pair was drawn as the thick-oxide `nfet_g5v0d10v5`, whose threshold stays above the lvt cascodes' source-gate voltage, so the pair no longer needs more drain voltage than the cascode gate leaves it. In scratch copies, at W/L = 3/4 the stability bench at ss, -40 C, 1.7 V with low passives gave a booster loop gain of 39.3 dB at DC and a margin of 69.2 degrees, where the core-oxide pair had no crossover. The extra loop gain raised the crossover at ff, 125 C, 1.9 V with high passives, where the margin stayed at 59.97 degrees, so the booster's gate capacitor was doubled (W/L = 20/10), which gave 67.4 degrees there. The offset bench over its ten samples at tt then read -38.5 to 78.1 uV, two samples outside 50 uV, because the thick-oxide pair matches worse and its offset lies outside CH2p. The pair was made 12/8, eight times the area, and the offset read -23.5 to 39.9 uV (it was -29.2 to 41.0 uV with the core-oxide pair). The booster margins were then 66.0 degrees at the hot crossing, 77.8 at the cold one and 71.2 at tt. The CCIA's noise density at 30.72 kHz with the 3/4 pair was 17.3, 17.3 and 18.6 nV/rtHz at tt, ss_cold and ff_hot, as before.
