@@ -133,6 +133,22 @@ def peak_cores(logs):
     return max(shares, default=0) / 100
 
 
+def flow_environment(environment, root=ROOT):
+    """The environment for the stock flow's make, without what a calling make passes down.
+
+    A `make test PYTHON=build/venv/bin/python` puts its variables in MAKEFLAGS and in the environment,
+    and the flow's own make then runs a relative PYTHON_EXE from its work folder. Make's own variables are
+    dropped, and a relative interpreter path is made absolute from the project's root.
+    """
+    cleaned = {name: value for name, value in environment.items()
+               if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    for name in ("PYTHON", "PYTHON_EXE"):
+        value = cleaned.get(name)
+        if value and "/" in value and not os.path.isabs(value):
+            cleaned[name] = str((Path(root) / value).resolve())
+    return cleaned
+
+
 def run_flow(run, flow_home):
     # Start from empty work folders, because a stage that failed leaves its log, which make then takes as done.
     for folder in WORK_FOLDERS:
@@ -147,7 +163,8 @@ def run_flow(run, flow_home):
     print(f"flow: running ORFS in {run} on {CORES} cores, log in flow.log", flush=True)
     start = time.monotonic()
     with open(run / "flow.log", "w") as log:
-        process = subprocess.Popen(command, cwd=run, stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
+        process = subprocess.Popen(command, cwd=run, stdout=log, stderr=subprocess.STDOUT, start_new_session=True,
+                                   env=flow_environment(os.environ))
         try:
             status = process.wait(timeout=TIMEOUT)
         except subprocess.TimeoutExpired:

@@ -83,3 +83,14 @@ def test_metrics_without_a_count_fail(tmp_path):
     (tmp_path / "metrics.json").write_text(text)
     with pytest.raises(flow.FlowError, match="max_cap"):
         flow.figures(reports(tmp_path), tmp_path / "metrics.json")
+
+
+def test_flow_environment_drops_the_calling_make_and_anchors_a_relative_python(tmp_path):
+    calling = {"MAKEFLAGS": " -- PYTHON=build/venv/bin/python", "MAKELEVEL": "1", "PATH": "/usr/bin",
+               "PYTHON_EXE": "build/venv/bin/python", "PYTHON": "python3"}
+    cleaned = flow.flow_environment(calling, root=tmp_path)
+    assert "MAKEFLAGS" not in cleaned and "MAKELEVEL" not in cleaned
+    assert cleaned["PATH"] == "/usr/bin"
+    assert cleaned["PYTHON_EXE"] == str((tmp_path / "build/venv/bin/python").resolve())
+    assert cleaned["PYTHON"] == "python3"
+    assert flow.flow_environment({"PYTHON_EXE": "/opt/eda/bin/python3"})["PYTHON_EXE"] == "/opt/eda/bin/python3"

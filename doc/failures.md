@@ -94,3 +94,6 @@ As a third attempt on the ripple, the CCIA's input pair was drawn at W = 1600 um
 
 ## PMOS boosters mended with a thick-oxide pair
 As a second attempt on the PMOS boosters, their NMOS input pair was drawn as the thick-oxide `nfet_g5v0d10v5`, whose threshold stays above the lvt cascodes' source-gate voltage, so the pair no longer needs more drain voltage than the cascode gate leaves it. In scratch copies, at W/L = 3/4 the stability bench at ss, -40 C, 1.7 V with low passives gave a booster loop gain of 39.3 dB at DC and a margin of 69.2 degrees, where the core-oxide pair had no crossover. The extra loop gain raised the crossover at ff, 125 C, 1.9 V with high passives, where the margin stayed at 59.97 degrees, so the booster's gate capacitor was doubled (W/L = 20/10), which gave 67.4 degrees there. The offset bench over its ten samples at tt then read -38.5 to 78.1 uV, two samples outside 50 uV, because the thick-oxide pair matches worse and its offset lies outside CH2p. The pair was made 12/8, eight times the area, and the offset read -23.5 to 39.9 uV (it was -29.2 to 41.0 uV with the core-oxide pair). The booster margins were then 66.0 degrees at the hot crossing, 77.8 at the cold one and 71.2 at tt. The CCIA's noise density at 30.72 kHz with the 3/4 pair was 17.3, 17.3 and 18.6 nV/rtHz at tt, ss_cold and ff_hot, as before.
+
+## Controller flow failed under `make test`
+The first whole CI run of the finished design failed only its three flow rows: the stock flow stopped in its first synthesis step. `.ci/run` calls `make test PYTHON=build/venv/bin/python PYTHON_EXE=build/venv/bin/python`, and make passes such variables to every command below it, so the flow's own make ran the relative `build/venv/bin/python` from its work folder, where it does not exist. The flow command now starts the stock flow without the calling make's variables and with any relative interpreter path made absolute. Run by hand, the flow had not met this.
