@@ -118,7 +118,11 @@ def table(values_path, configs=("signoff/hipsi.limits.toml", "signoff/hipsi.toml
             source = f"schematic, {', '.join(held)} extracted"
         elif source == "layout":
             source = "extracted layout"
-        if row["figure"].startswith("model."):
+        if row["figure"].startswith("logic."):
+            source = "RTL in Icarus"
+        elif row["figure"].startswith("flow."):
+            source = "stock OpenROAD flow, sky130hd"
+        elif row["figure"].startswith("model."):
             source = f"model, block runs on {source}" if source else "model"
         elif row["figure"] == "conversion.agreement_codes" and source:
             source = f"model against {source}"

@@ -83,12 +83,18 @@ def test_drawn_cells_read_from_the_configuration(tmp_path):
 def test_table_names_model_rows_and_their_block_runs(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[spec]]\nname = "resolution"\nfigure = "model.er_bits"\nmin = 14.5\n'
-                      '[[spec]]\nname = "model_agreement"\nfigure = "conversion.agreement_codes"\nmin = -3\nmax = 3\n')
+                      '[[spec]]\nname = "model_agreement"\nfigure = "conversion.agreement_codes"\nmin = -3\nmax = 3\n'
+                      '[[spec]]\nname = "logic_bench"\nfigure = "logic.failures"\nmax = 0\n'
+                      '[[spec]]\nname = "logic_hold"\nfigure = "flow.hold_slack_ns"\nmin = 0\n')
     values = write_values(tmp_path / "values.csv", [("resolution", "tt", "15.7", "schematic"),
-                                                    ("model_agreement", "tt", "0", "schematic")])
+                                                    ("model_agreement", "tt", "0", "schematic"),
+                                                    ("logic_bench", "tt", "0", "configured"),
+                                                    ("logic_hold", "tt", "0.17", "configured")])
     pending = tmp_path / "pending"
     pending.write_text("")
     lines = results.table(values, configs=(limits,), pending=pending,
                           extracted={"model": ["integ1_core"], "conversion": ["integ1_core"]}).splitlines()
     assert lines[2].endswith("| met | model, block runs on schematic, integ1_core extracted |")
     assert lines[3].endswith("| met | model against schematic, integ1_core extracted |")
+    assert lines[4].endswith("| met | RTL in Icarus |")
+    assert lines[5].endswith("| met | stock OpenROAD flow, sky130hd |")

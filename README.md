@@ -11,38 +11,40 @@ hipsi_ctrl (SystemVerilog, Verilator in ngspice) -> drivers (transistors) -> pha
 
 ## Results
 
-The table gives each row of the specification and the project's own rows from the design review, with its figure at each corner. The figures come from one run of `.ci/run` on a clean clone of commit 2cb5be7 with 8 cores and an empty HOME, which took 20 minutes, and the table was made from the two configurations' `spec/values.csv` by `python3 -m hipsi.results`. The first-integrator core is drawn, and every bench that holds it simulates its capacitance extraction inside the whole circuit. The other blocks are schematics with estimated wire loads. The 64-cycle conversion of +10.0 mV at gain 16 gave D = 1225 and the 11-bit result 273 at all three corners. The drawn core's own configuration ended SIGNOFF PASS (DRC, LVS, extraction and its loop's margin), and the whole design ended SIGNOFF OPEN, with every item that failed listed with its reason in `signoff/pending`.
+The table gives each row of the specification and the project's own rows from the design review, with its figure at each corner. The figures come from one run of `.ci/run` on a clean clone of commit 3fa0d87 with 8 cores and an empty HOME, which took 28 minutes, and the table was made from the two configurations' `spec/values.csv` by `python3 -m hipsi.results`. The first-integrator core is drawn, and every bench that holds it simulates its capacitance extraction inside the whole circuit, the model's block runs among them. The other blocks are schematics with estimated wire loads. The 64-cycle conversion of +10.0 mV at gain 16 gave D = 1225 and the 11-bit result 273 at all three corners, and the model, from its own block runs at each corner, gave the same result. Both configurations ended SIGNOFF PASS: the drawn core's own (DRC, LVS, extraction, its loop's margin and its layout fault) and the whole design's (28 of 28 rows and its three faults). The one item still open, the chopper ripple at 125 C, is measured outside CI and stands in `signoff/pending` with its three attempts.
 
 | Row | Unit | tt | ss_cold | ff_hot | Limit | Status | From |
 |---|---|---|---|---|---|---|---|
 | conversion_tt | codes | -0.0667 |  |  | -3 to 3 | met | schematic, integ1_core extracted |
 | conversion | codes | -0.0667 | -0.0667 | -0.0667 | -3 to 3 | met | schematic, integ1_core extracted |
-| settling | % | 0.00066 | 0.00479 | 0.0001 | at most 0.1 | met | schematic, integ1_core extracted |
-| noise | nV/rtHz | 17.33 | 17.33 | 18.67 | at most 30 | met | schematic |
-| offset | uV | -29.16 to 40.96 (10 samples) |  |  | -50 to 50 | met | schematic, integ1_core extracted |
+| settling | % | 0.00066 | 0.00477 | 0.00052 | at most 0.1 | met | schematic, integ1_core extracted |
+| noise | nV/rtHz | 17.27 | 17.3 | 18.64 | at most 30 | met | schematic |
+| offset | uV | -23.46 to 39.94 (10 samples) |  |  | -50 to 50 | met | schematic, integ1_core extracted |
 | bias_monitor | % | -0.4621 | -0.704 | 0.3725 | -3 to 3 | met | schematic |
 | supply_current | uA | 124.9 |  |  | at most 230 | met | schematic, integ1_core extracted |
 | ccia_stability | deg | 85.02 | 86.55 | 83 | at least 60 | met | schematic, integ1_core extracted |
-| ccia_cm_stability | deg | 72.81 | 80.59 | 64.61 | at least 45 | met | schematic, integ1_core extracted |
+| ccia_cm_stability | deg | 72.11 | 79.46 | 63.83 | at least 45 | met | schematic, integ1_core extracted |
 | integrator1_stability | deg | 88.92 | 88.61 | 89.01 | at least 60 | met | schematic, integ1_core extracted |
 | integrator2_stability | deg | 91.56 | 99.09 | 90.48 | at least 60 | met | schematic, integ1_core extracted |
-| bias_startup | us | 0.2563 | 0.2656 | 0.2581 | at most 20 | met | schematic |
-| resolution | bits |  |  |  | at least 14.5 | pending | model |
-| resolution_stretch | bits |  |  |  | at least 16 | stretch, gates nothing | model |
-| linearity_stretch | ppm |  |  |  | at most 20 | stretch, gates nothing | model |
-| model_agreement | codes |  |  |  | -3 to 3 | pending |  |
-| logic_bench | checks |  |  |  | at most 0 | pending |  |
-| logic_reset | outputs |  |  |  | at most 0 | pending |  |
-| logic_routing | violations |  |  |  | at most 0 | pending |  |
-| logic_setup | ns |  |  |  | at least 0 | pending |  |
-| logic_hold | ns |  |  |  | at least 0 | pending |  |
-| ccia_booster_stability | deg | 69.24 | 76.76 | 65.79 | at least 60 | met | schematic, integ1_core extracted |
+| bias_startup | us | 0.2562 | 0.266 | 0.2581 | at most 20 | met | schematic |
+| resolution | bits | 15.73 | 15.98 | 15.38 | at least 14.5 | met | model, block runs on schematic, integ1_core extracted |
+| resolution_stretch | bits | 15.73 | 15.98 | 15.38 | at least 16 | stretch, gates nothing | model, block runs on schematic, integ1_core extracted |
+| linearity_stretch | ppm | 3.43 | 3.43 | 1.858 | at most 20 | stretch, gates nothing | model, block runs on schematic, integ1_core extracted |
+| model_agreement | codes | 0 | 0 | 0 | -3 to 3 | met | model against schematic, integ1_core extracted |
+| logic_bench | checks | 0 |  |  | at most 0 | met | RTL in Icarus |
+| logic_reset | outputs | 0 |  |  | at most 0 | met | RTL in Icarus |
+| logic_routing | violations | 0 |  |  | at most 0 | met | stock OpenROAD flow, sky130hd |
+| logic_setup | ns | 804.8 |  |  | at least 0 | met | stock OpenROAD flow, sky130hd |
+| logic_hold | ns | 0.1715 |  |  | at least 0 | met | stock OpenROAD flow, sky130hd |
+| ccia_booster_stability | deg | 71.25 | 69.62 | 75.4 | at least 60 | met | schematic, integ1_core extracted |
 | chop_timing | edges | 0 | 0 | 0 | at most 0 | met | schematic |
-| bias_monitor_matching | % | -1.935 to 1.244 (10 samples) |  |  | -3 to 3 | met | schematic |
-| settling_gain | % | -0.0076 | -0.0254 | -0.0352 | -0.1 to 0.1 | met | schematic, integ1_core extracted |
-| settling_ripple | mV | -0.0018 | 0.0044 | -0.5353 | -300 to 300 | met | schematic, integ1_core extracted |
-| integrator1_common_mode | mV | -9.606 | -9.264 | -10.99 | -20 to 20 | met | schematic, integ1_core extracted |
-| integrator2_common_mode | mV | -6.901 | -4.723 | -9.806 | -20 to 20 | met | schematic, integ1_core extracted |
+| bias_monitor_matching | % | -1.939 to 1.24 (10 samples) |  |  | -3 to 3 | met | schematic |
+| settling_gain | % | -0.0061 | -0.006 | -0.0347 | -0.1 to 0.1 | met | schematic, integ1_core extracted |
+| settling_ripple | mV | -0.0146 | 0.0041 | -0.5351 | -300 to 300 | met | schematic, integ1_core extracted |
+| integrator1_common_mode | mV | -9.606 | -9.279 | -11.01 | -20 to 20 | met | schematic, integ1_core extracted |
+| integrator2_common_mode | mV | -6.901 | -4.73 | -9.807 | -20 to 20 | met | schematic, integ1_core extracted |
+| model_resolution_matching | bits | 15.37 to 15.5 (10 samples) |  |  | at least 14.5 | met | model, block runs on schematic, integ1_core extracted |
+| model_ripple | mV | -171.1 to 82.91 (10 samples) |  |  | -300 to 300 | met | model, block runs on schematic, integ1_core extracted |
 | integrator1_stability (drawn core alone) | deg | 88.92 | 88.61 | 89.01 | at least 60 | met | extracted layout |
 
 What was not run in CI: the crossed corners, the full-scale conversions and the ripple estimate, which are make targets with records of their own (see Getting started), mismatch beyond the ten fixed-seed samples at tt of the offset, bias-monitor and model rows, and the model over mismatch at ss_cold and ff_hot. The controller's flow is judged by its own reports at its slow and fast corners, not by a sign-off of its layout.
@@ -57,7 +59,7 @@ Run a 64-cycle transistor-level conversion of +10.0 mV at gain 16 at the typical
 make sim
 ```
 
-Run the tests, which are the project's own unit tests followed by the whole sign-off (20 minutes on 8 cores in the run above):
+Run the tests, which are the project's own unit tests followed by the whole sign-off (28 minutes on 8 cores in the run above):
 
 ```
 make test
