@@ -53,7 +53,7 @@ What was not run in CI: the crossed corners, the full-scale conversions and the 
 
 The machine needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog 12 or newer, Yosys with `read_slang`, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (`/opt/orfs/flow` when it is not set), Python 3.11 or newer, the SKY130 kit under `$PDK_ROOT`, and a Python with the `klayout` module for the core's layout script (`$PYTHON_EXE`, or `python3` when it is not set). It also needs `signoff`, the project's sign-off tool, which runs every bench at every corner and holds each figure to the specification. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run a 64-cycle transistor-level conversion of +10.0 mV at gain 16 at the typical corner, with the drawn first-integrator core extracted, which prints the 11-bit result. The bench also runs the model's block runs and the model for the same conversion and prints `agreement_codes`. On a clean clone of 3bae838 with an empty HOME it printed "sim: 11-bit result = 273" with an agreement of 0 codes in 15 minutes, creating `build/venv` first):
+Run a 64-cycle transistor-level conversion of +10.0 mV at gain 16 at the typical corner, with the drawn first-integrator core extracted, which prints the 11-bit result. The bench also runs the model's block runs and the model for the same conversion and prints `agreement_codes`. On a clean clone of 3bae838 with an empty HOME it printed "sim: 11-bit result = 273" with an agreement of 0 codes in 15 minutes, after creating `build/venv`:
 
 ```
 make sim
