@@ -115,6 +115,7 @@ def convert(parameters, bridge_volts, gain, length, repeats=1, seed=None, noisy=
     pole1, transfer1 = leakage(parameters.integrator_gain[0], (parameters.cs1 + parameters.cdac) / parameters.cf1)
     pole2, transfer2 = leakage(parameters.integrator_gain[1], parameters.integrator2_ratio)
     weight1, weight2 = parameters.sum_weights
+    sampling = np.where(np.arange(length) % 2, parameters.cs1, parameters.cs2)
 
     # noise of every sample, referred to the bridge
     ccia_noise = np.zeros((repeats, length))
@@ -125,7 +126,6 @@ def convert(parameters, bridge_volts, gain, length, repeats=1, seed=None, noisy=
         # The chopper leaves the OTA's noise inside it, so its samples alternate in sign with the chopper state.
         ccia_noise = coloured_noise(frequency, density, length, repeats, generator) * (-1.0) ** np.arange(length)
         bridge = 4 * BOLTZMANN * temperature * parameters.bridge_resistance / (4 * amplifier.tau)
-        sampling = np.array([parameters.cs2 if k % 2 == 0 else parameters.cs1 for k in range(length)])
         ktc = 2 * BOLTZMANN * temperature * (1 / sampling + parameters.cdac / sampling ** 2) / amplifier.gain ** 2
         white = generator.standard_normal((repeats, length)) * np.sqrt(bridge + ktc)
         comparator_noise = generator.standard_normal((repeats, length + 1)) * parameters.comparator_noise
@@ -148,8 +148,7 @@ def convert(parameters, bridge_volts, gain, length, repeats=1, seed=None, noisy=
         sample = np.clip(settled(final, amplifier.tau), -parameters.swing, parameters.swing)
 
         # first integrator: CS against the CDAC into CF1; second: V1 of the period before
-        capacitor = parameters.cs1 if state > 0 else parameters.cs2
-        charge = (capacitor * sample - parameters.cdac * REFERENCE * decision) / parameters.cf1
+        charge = (sampling[k] * sample - parameters.cdac * REFERENCE * decision) / parameters.cf1
         previous = first
         first = np.clip(pole1 * first + transfer1 * charge, -parameters.integrator_swing[0], parameters.integrator_swing[0])
         second = np.clip(pole2 * second + transfer2 * parameters.integrator2_ratio * previous,

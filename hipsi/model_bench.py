@@ -21,7 +21,7 @@ def parameter_figures(values):
         "ccia_gain16": rounded(amplifier16.gain),
         "ccia_tau64_us": rounded(1e6 * amplifier64.tau),
         "ccia_tau16_us": rounded(1e6 * amplifier16.tau),
-        "ccia_settling_error_pct": rounded(100 * np.exp(-model.WINDOW / amplifier64.tau)),
+        "ccia_settling_error_pct": rounded(100 * (1 - model.settled(1.0, amplifier64.tau))),
         "ccia_swing_v": rounded(values.swing),
         "ccia_offset_uv": rounded(1e6 * values.offset),
         "ccia_ripple_start_mv": rounded(1e3 * amplifier64.ripple_start),
