@@ -63,11 +63,11 @@ plot: layout
 	@echo "plot: picture of the core for doc/"
 	$(PYTHON_EXE) layout/plot.py build/layout/integ1_core.gds doc/integ1_core_layout.png
 
-# datasheet curves from one model bench run at tt; PYTHON must have numpy, scipy and matplotlib
+# datasheet curves from one model bench run at tt
 plots: rtl layout $(VENV)
 	@echo "plots: model bench at tt for the datasheet"
 	signoff sim signoff/hipsi.toml model --corner tt --out build/plots
-	$(PYTHON) -m hipsi.plots build/plots/spec/model/tt doc
+	$(VENV) -m hipsi.plots build/plots/spec/model/tt doc
 
 # controller bench and reset test in Icarus
 logic:

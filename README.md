@@ -11,7 +11,7 @@ hipsi_ctrl (SystemVerilog, Verilator in ngspice) -> drivers (transistors) -> pha
 
 ## Results
 
-The table gives each row of the specification and the project's own rows from the design review, with its figure at each corner. The figures come from one run of `.ci/run` on a clean clone of commit 3fa0d87 with 8 cores and an empty HOME, which took 28 minutes, and the table was made from the two configurations' `spec/values.csv` by `python3 -m hipsi.results`. The first-integrator core is drawn, and every bench that holds it simulates its capacitance extraction inside the whole circuit, the model's block runs among them. The other blocks are schematics with estimated wire loads. The 64-cycle conversion of +10.0 mV at gain 16 gave D = 1225 and the 11-bit result 273 at all three corners, and the model, from its own block runs at each corner, gave the same result. Both configurations ended SIGNOFF PASS: the drawn core's own (DRC, LVS, extraction, its loop's margin and its layout fault) and the whole design's (28 of 28 rows and its three faults). The one item still open, the chopper ripple at 125 C, is measured outside CI and stands in `signoff/pending` with its three attempts.
+The table gives each row of the specification and the project's own rows from the design review, with its figure at each corner. The figures come from one run of `.ci/run` on a clean clone of commit b68ebd9 with 8 cores and an empty HOME, which took 29 minutes, and the table was made from the two configurations' `spec/values.csv` by `python3 -m hipsi.results`. The first-integrator core is drawn, and every bench that holds it simulates its capacitance extraction inside the whole circuit, the model's block runs among them. The other blocks are schematics with estimated wire loads. The 64-cycle conversion of +10.0 mV at gain 16 gave D = 1225 and the 11-bit result 273 at all three corners, and the model, from its own block runs at each corner, gave the same result. Both configurations ended SIGNOFF PASS: the drawn core's own (DRC, LVS, extraction, its loop's margin and its layout fault) and the whole design's (28 of 28 rows and its three faults). The one item still open, the chopper ripple at 125 C, is measured outside CI and stands in `signoff/pending` with its three attempts.
 
 | Row | Unit | tt | ss_cold | ff_hot | Limit | Status | From |
 |---|---|---|---|---|---|---|---|

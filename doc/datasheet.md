@@ -69,7 +69,7 @@ DRDY comes N modulator periods after the incremental reset ends, so a conversion
 
 ## Results
 
-The table gives every row of the specification and the project's own rows at tt, ss_cold and ff_hot. The figures come from one CI run (`.ci/run` on a clean clone of commit 3fa0d87, which ended SIGNOFF PASS for both configurations). The From column says where each figure comes from: the transistor schematics with the first-integrator core extracted from its layout, the schematics alone, the extracted core on its own, the model with its parameters from block runs on those netlists, the RTL in Icarus, or the stock OpenROAD flow. Rows with samples give the range over ten fixed-seed mismatch samples at tt. Each row's conditions are those of the specification's row of the same name.
+The table gives every row of the specification and the project's own rows at tt, ss_cold and ff_hot. The figures come from one CI run (`.ci/run` on a clean clone of commit b68ebd9, which ended SIGNOFF PASS for both configurations). The From column says where each figure comes from: the transistor schematics with the first-integrator core extracted from its layout, the schematics alone, the extracted core on its own, the model with its parameters from block runs on those netlists, the RTL in Icarus, or the stock OpenROAD flow. Rows with samples give the range over ten fixed-seed mismatch samples at tt. Each row's conditions are those of the specification's row of the same name.
 
 | Row | Unit | tt | ss_cold | ff_hot | Limit | Status | From |
 |---|---|---|---|---|---|---|---|
