@@ -50,7 +50,7 @@ set num_threads=1
 set xtrtol=7
 save v(drdy) v(vdda) v(bridgep) v(bridgen) v(gain) i(vsupply) v(xtop.irst) v(xtop.v1p) v(xtop.v1n) v(xtop.vcm) v(xtop.xint2.v2p) v(xtop.xint2.v2n)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19) v(code20) v(code21) v(code22) v(code23)
-tran 20n 1.18m 0 20n
+tran 20n 1.41m 0 20n
 
 * conversion span
 meas tran t_ready when v(drdy)=0.9 rise=1

@@ -29,6 +29,9 @@ vg64 g64 0 {vdd}
 vg64b g64b 0 0
 vmon mon 0 0
 vmonb monb 0 {vdd}
+* ripple DAC at code 0
+.param dac_code = 0
+.include dac_code.inc
 vatp atp 0 0.6
 
 * integrator bias loads
@@ -37,7 +40,7 @@ xload2 ib_int2 ib_int2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.
 
 * circuit
 xbias vdda 0 ena enab vrefp vrefn vcm ib ib_int1 ib_int2 bias
-xdut vdda 0 inp inn vop von vcm ib atp chop chopb orst orstb short shortb conn connb g64 g64b mon monb ccia
+xdut vdda 0 inp inn vop von vcm ib atp chop chopb orst orstb short shortb conn connb g64 g64b mon monb dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b ccia
 
 * sampling capacitor and wiring of the next stage
 xcsp vop 0 sky130_fd_pr__cap_mim_m3_1 w=54.7 l=54.7 mf=1

@@ -25,17 +25,22 @@ rlen0 low_source len0 50
 * The comparator stand-in alternates every half frame and changes mid-tick, away from the clock.
 vcmp cmp_source 0 pulse(0 {vdd} {8.5 * tick} 5n 5n {16 * tick - 5n} {32 * tick})
 rcmp cmp_source cmp 50
+* The ripple comparator stand-in changes every other frame, mid-tick.
+vrrl rrl_source 0 pulse(0 {vdd} {1.5 * tick} 5n 5n {32 * tick - 5n} {64 * tick})
+rrrl rrl_source rrl_cmp 50
 
 * circuit
 .include ../levels/controller.spice
-xcontroller vdda 0 clk rst_n en gain mode1 mode0 len1 len0 cmp c_chop c_orst_n c_short_n c_conn
+xcontroller vdda 0 clk rst_n en gain mode1 mode0 len1 len0 cmp rrl_cmp c_chop c_orst_n c_short_n c_conn
 + c_irst_n c_p11 c_p12 c_p21 c_p22 c_p1 c_p2 c_p31 c_p32 c_pdp c_pdn c_latch c_g64 c_byp c_mon bs
-+ drdy code23 code22 code21 code20 code19 code18 code17 code16 code15 code14 code13 code12 code11
++ drdy c_raz c_rsmp c_rlat c_dneg c_d4 c_d3 c_d2 c_d1 c_d0 code23 code22 code21 code20 code19 code18 code17 code16 code15 code14 code13 code12 code11
 + code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 controller
 xdrivers vdda_drivers 0 rst_n en c_chop c_orst_n c_short_n c_conn c_irst_n c_p11 c_p12
-+ c_p1 c_p2 c_p31 c_p32 c_pdp c_pdn c_latch c_g64 c_byp c_mon chop chopb orst orstb short shortb
++ c_p1 c_p2 c_p31 c_p32 c_pdp c_pdn c_latch c_g64 c_byp c_mon c_raz c_rsmp c_rlat c_dneg c_d4 c_d3
++ c_d2 c_d1 c_d0 chop chopb orst orstb short shortb
 + conn connb irst irstb p11 p11b p12 p12b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb
-+ pdn pdnb latch latchb g64 g64b byp bypb mon monb ena enab drivers
++ pdn pdnb latch latchb g64 g64b byp bypb mon monb ena enab raz razb rsmp rsmpb rlat rlatb
++ dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b drivers
 
 * switch gate loads
 * Each pair drives a transmission gate at VCM, 200 um wide for the sampling and chopper phases
@@ -77,12 +82,32 @@ xload_mon_p vcm monb vcm vdda sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=5 ad=14.5 a
 xload_ena_n vcm ena vcm 0 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
 xload_ena_p vcm enab vcm vdda sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
 
+* ripple comparator and DAC gates, about 5 um a side
+xload_raz_n vcm raz vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_raz_p vcm razb vcm vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_rsmp_n vcm rsmp vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_rsmp_p vcm rsmpb vcm vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_rlat_n vcm rlat vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_rlat_p vcm rlatb vcm vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_dsg_n vcm dsg vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_dsg_p vcm dsgb vcm vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_d4_n vcm d4 vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_d4_p vcm d4b vcm vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_d3_n vcm d3 vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_d3_p vcm d3b vcm vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_d2_n vcm d2 vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_d2_p vcm d2b vcm vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_d1_n vcm d1 vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_d1_p vcm d1b vcm vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_d0_n vcm d0 vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_d0_p vcm d0b vcm vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 .control
 set num_threads=1
 * The bridges would lower trtol to 1 for the whole circuit; keep the analog default.
 set xtrtol=7
 save vdda chop p11 p12 irst orst short conn i(vdrivers)
-tran 10n 205u 0 20n
+tran 10n 433u 0 20n
 let tick = 1 / 983.04k
 meas tran supply find v(vdda) at=1u
 let half = supply / 2

@@ -45,18 +45,19 @@ xtop vdda 0 inp inn vrefp vrefn atp atn clk rst_n en gain mode1 mode0 len1 len0 
 set num_threads=1
 * The bridges would lower trtol to 1 for the whole circuit; keep the analog default.
 set xtrtol=7
-* The release frame starts at clock edge 102, and the second frame after it is measured.
+* The release frame starts at clock edge 326, after the ripple DAC's search, and the second frame after it is measured.
 let t_edge = 1.0172526u
-let t_cs1 = (0.5 + 182) * t_edge
-let t_cs2 = (0.5 + 198) * t_edge
-let t_cs1_stretched = (0.5 + 166 + 4 * 16) * t_edge
-let t_cs2_stretched = (0.5 + 166 + 4 * 32) * t_edge
+let release = 326
+let t_cs1 = (0.5 + release + 80) * t_edge
+let t_cs2 = (0.5 + release + 96) * t_edge
+let t_cs1_stretched = (0.5 + release + 64 + 4 * 16) * t_edge
+let t_cs2_stretched = (0.5 + release + 64 + 4 * 32) * t_edge
 
 * normal run
 save v(xtop.vop) v(xtop.von) v(xtop.irst)
 save @m.xtop.xccia.xm5.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xtop.xccia.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xtop.xccia.xm6.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xtop.xccia.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-tran 20n 203u 0 20n
+tran 20n 431u 0 20n
 meas tran t_release when v(xtop.irst)=0.9 fall=1
 let release_edge = t_release / t_edge - 0.5
 echo "release_edge = $&release_edge"
@@ -74,7 +75,7 @@ meas tran cascode_vdsat find @m.xtop.xccia.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsa
 alterparam stretch = 1
 reset
 save v(xtop.vop) v(xtop.von)
-tran 20n 301u 0 20n
+tran 20n 529u 0 20n
 let output = v(xtop.vop) - v(xtop.von)
 meas tran b_cs1 find output at=$&t_cs1_stretched
 meas tran b_cs2 find output at=$&t_cs2_stretched

@@ -667,161 +667,1057 @@ vclk clk_s 0 pwl(
 + 1.688689323e-04 0
 + 1.693725586e-04 0
 + 1.693775586e-04 {vdd}
-+ {1.698811849e-04 + 1.525878906e-06 * stretch} {vdd}
-+ {1.698861849e-04 + 1.525878906e-06 * stretch} 0
-+ {1.703898112e-04 + 3.051757813e-06 * stretch} 0
-+ {1.703948112e-04 + 3.051757813e-06 * stretch} {vdd}
-+ {1.708984375e-04 + 4.577636719e-06 * stretch} {vdd}
-+ {1.709034375e-04 + 4.577636719e-06 * stretch} 0
-+ {1.714070638e-04 + 6.103515625e-06 * stretch} 0
-+ {1.714120638e-04 + 6.103515625e-06 * stretch} {vdd}
-+ {1.719156901e-04 + 7.629394531e-06 * stretch} {vdd}
-+ {1.719206901e-04 + 7.629394531e-06 * stretch} 0
-+ {1.724243164e-04 + 9.155273438e-06 * stretch} 0
-+ {1.724293164e-04 + 9.155273438e-06 * stretch} {vdd}
-+ {1.729329427e-04 + 1.068115234e-05 * stretch} {vdd}
-+ {1.729379427e-04 + 1.068115234e-05 * stretch} 0
-+ {1.734415690e-04 + 1.220703125e-05 * stretch} 0
-+ {1.734465690e-04 + 1.220703125e-05 * stretch} {vdd}
-+ {1.739501953e-04 + 1.373291016e-05 * stretch} {vdd}
-+ {1.739551953e-04 + 1.373291016e-05 * stretch} 0
-+ {1.744588216e-04 + 1.525878906e-05 * stretch} 0
-+ {1.744638216e-04 + 1.525878906e-05 * stretch} {vdd}
-+ {1.749674479e-04 + 1.678466797e-05 * stretch} {vdd}
-+ {1.749724479e-04 + 1.678466797e-05 * stretch} 0
-+ {1.754760742e-04 + 1.831054688e-05 * stretch} 0
-+ {1.754810742e-04 + 1.831054688e-05 * stretch} {vdd}
-+ {1.759847005e-04 + 1.983642578e-05 * stretch} {vdd}
-+ {1.759897005e-04 + 1.983642578e-05 * stretch} 0
-+ {1.764933268e-04 + 2.136230469e-05 * stretch} 0
-+ {1.764983268e-04 + 2.136230469e-05 * stretch} {vdd}
-+ {1.770019531e-04 + 2.288818359e-05 * stretch} {vdd}
-+ {1.770069531e-04 + 2.288818359e-05 * stretch} 0
-+ {1.775105794e-04 + 2.441406250e-05 * stretch} 0
-+ {1.775155794e-04 + 2.441406250e-05 * stretch} {vdd}
-+ {1.780192057e-04 + 2.593994141e-05 * stretch} {vdd}
-+ {1.780242057e-04 + 2.593994141e-05 * stretch} 0
-+ {1.785278320e-04 + 2.746582031e-05 * stretch} 0
-+ {1.785328320e-04 + 2.746582031e-05 * stretch} {vdd}
-+ {1.790364583e-04 + 2.899169922e-05 * stretch} {vdd}
-+ {1.790414583e-04 + 2.899169922e-05 * stretch} 0
-+ {1.795450846e-04 + 3.051757813e-05 * stretch} 0
-+ {1.795500846e-04 + 3.051757813e-05 * stretch} {vdd}
-+ {1.800537109e-04 + 3.204345703e-05 * stretch} {vdd}
-+ {1.800587109e-04 + 3.204345703e-05 * stretch} 0
-+ {1.805623372e-04 + 3.356933594e-05 * stretch} 0
-+ {1.805673372e-04 + 3.356933594e-05 * stretch} {vdd}
-+ {1.810709635e-04 + 3.509521484e-05 * stretch} {vdd}
-+ {1.810759635e-04 + 3.509521484e-05 * stretch} 0
-+ {1.815795898e-04 + 3.662109375e-05 * stretch} 0
-+ {1.815845898e-04 + 3.662109375e-05 * stretch} {vdd}
-+ {1.820882161e-04 + 3.814697266e-05 * stretch} {vdd}
-+ {1.820932161e-04 + 3.814697266e-05 * stretch} 0
-+ {1.825968424e-04 + 3.967285156e-05 * stretch} 0
-+ {1.826018424e-04 + 3.967285156e-05 * stretch} {vdd}
-+ {1.831054687e-04 + 4.119873047e-05 * stretch} {vdd}
-+ {1.831104687e-04 + 4.119873047e-05 * stretch} 0
-+ {1.836140951e-04 + 4.272460938e-05 * stretch} 0
-+ {1.836190951e-04 + 4.272460938e-05 * stretch} {vdd}
-+ {1.841227214e-04 + 4.425048828e-05 * stretch} {vdd}
-+ {1.841277214e-04 + 4.425048828e-05 * stretch} 0
-+ {1.846313477e-04 + 4.577636719e-05 * stretch} 0
-+ {1.846363477e-04 + 4.577636719e-05 * stretch} {vdd}
-+ {1.851399740e-04 + 4.730224609e-05 * stretch} {vdd}
-+ {1.851449740e-04 + 4.730224609e-05 * stretch} 0
-+ {1.856486003e-04 + 4.882812500e-05 * stretch} 0
-+ {1.856536003e-04 + 4.882812500e-05 * stretch} {vdd}
-+ {1.861572266e-04 + 5.035400391e-05 * stretch} {vdd}
-+ {1.861622266e-04 + 5.035400391e-05 * stretch} 0
-+ {1.866658529e-04 + 5.187988281e-05 * stretch} 0
-+ {1.866708529e-04 + 5.187988281e-05 * stretch} {vdd}
-+ {1.871744792e-04 + 5.340576172e-05 * stretch} {vdd}
-+ {1.871794792e-04 + 5.340576172e-05 * stretch} 0
-+ {1.876831055e-04 + 5.493164063e-05 * stretch} 0
-+ {1.876881055e-04 + 5.493164063e-05 * stretch} {vdd}
-+ {1.881917318e-04 + 5.645751953e-05 * stretch} {vdd}
-+ {1.881967318e-04 + 5.645751953e-05 * stretch} 0
-+ {1.887003581e-04 + 5.798339844e-05 * stretch} 0
-+ {1.887053581e-04 + 5.798339844e-05 * stretch} {vdd}
-+ {1.892089844e-04 + 5.950927734e-05 * stretch} {vdd}
-+ {1.892139844e-04 + 5.950927734e-05 * stretch} 0
-+ {1.897176107e-04 + 6.103515625e-05 * stretch} 0
-+ {1.897226107e-04 + 6.103515625e-05 * stretch} {vdd}
-+ {1.902262370e-04 + 6.256103516e-05 * stretch} {vdd}
-+ {1.902312370e-04 + 6.256103516e-05 * stretch} 0
-+ {1.907348633e-04 + 6.408691406e-05 * stretch} 0
-+ {1.907398633e-04 + 6.408691406e-05 * stretch} {vdd}
-+ {1.912434896e-04 + 6.561279297e-05 * stretch} {vdd}
-+ {1.912484896e-04 + 6.561279297e-05 * stretch} 0
-+ {1.917521159e-04 + 6.713867188e-05 * stretch} 0
-+ {1.917571159e-04 + 6.713867188e-05 * stretch} {vdd}
-+ {1.922607422e-04 + 6.866455078e-05 * stretch} {vdd}
-+ {1.922657422e-04 + 6.866455078e-05 * stretch} 0
-+ {1.927693685e-04 + 7.019042969e-05 * stretch} 0
-+ {1.927743685e-04 + 7.019042969e-05 * stretch} {vdd}
-+ {1.932779948e-04 + 7.171630859e-05 * stretch} {vdd}
-+ {1.932829948e-04 + 7.171630859e-05 * stretch} 0
-+ {1.937866211e-04 + 7.324218750e-05 * stretch} 0
-+ {1.937916211e-04 + 7.324218750e-05 * stretch} {vdd}
-+ {1.942952474e-04 + 7.476806641e-05 * stretch} {vdd}
-+ {1.943002474e-04 + 7.476806641e-05 * stretch} 0
-+ {1.948038737e-04 + 7.629394531e-05 * stretch} 0
-+ {1.948088737e-04 + 7.629394531e-05 * stretch} {vdd}
-+ {1.953125000e-04 + 7.781982422e-05 * stretch} {vdd}
-+ {1.953175000e-04 + 7.781982422e-05 * stretch} 0
-+ {1.958211263e-04 + 7.934570313e-05 * stretch} 0
-+ {1.958261263e-04 + 7.934570313e-05 * stretch} {vdd}
-+ {1.963297526e-04 + 8.087158203e-05 * stretch} {vdd}
-+ {1.963347526e-04 + 8.087158203e-05 * stretch} 0
-+ {1.968383789e-04 + 8.239746094e-05 * stretch} 0
-+ {1.968433789e-04 + 8.239746094e-05 * stretch} {vdd}
-+ {1.973470052e-04 + 8.392333984e-05 * stretch} {vdd}
-+ {1.973520052e-04 + 8.392333984e-05 * stretch} 0
-+ {1.978556315e-04 + 8.544921875e-05 * stretch} 0
-+ {1.978606315e-04 + 8.544921875e-05 * stretch} {vdd}
-+ {1.983642578e-04 + 8.697509766e-05 * stretch} {vdd}
-+ {1.983692578e-04 + 8.697509766e-05 * stretch} 0
-+ {1.988728841e-04 + 8.850097656e-05 * stretch} 0
-+ {1.988778841e-04 + 8.850097656e-05 * stretch} {vdd}
-+ {1.993815104e-04 + 9.002685547e-05 * stretch} {vdd}
-+ {1.993865104e-04 + 9.002685547e-05 * stretch} 0
-+ {1.998901367e-04 + 9.155273438e-05 * stretch} 0
-+ {1.998951367e-04 + 9.155273438e-05 * stretch} {vdd}
-+ {2.003987630e-04 + 9.307861328e-05 * stretch} {vdd}
-+ {2.004037630e-04 + 9.307861328e-05 * stretch} 0
-+ {2.009073893e-04 + 9.460449219e-05 * stretch} 0
-+ {2.009123893e-04 + 9.460449219e-05 * stretch} {vdd}
-+ {2.014160156e-04 + 9.613037109e-05 * stretch} {vdd}
-+ {2.014210156e-04 + 9.613037109e-05 * stretch} 0
-+ {2.019246419e-04 + 9.765625000e-05 * stretch} 0
-+ {2.019296419e-04 + 9.765625000e-05 * stretch} {vdd}
-+ {2.024332682e-04 + 9.765625000e-05 * stretch} {vdd}
-+ {2.024382682e-04 + 9.765625000e-05 * stretch} 0
-+ {2.029418945e-04 + 9.765625000e-05 * stretch} 0
-+ {2.029468945e-04 + 9.765625000e-05 * stretch} {vdd}
-+ {2.034505208e-04 + 9.765625000e-05 * stretch} {vdd}
-+ {2.034555208e-04 + 9.765625000e-05 * stretch} 0
-+ {2.039591471e-04 + 9.765625000e-05 * stretch} 0
-+ {2.039641471e-04 + 9.765625000e-05 * stretch} {vdd}
-+ {2.044677734e-04 + 9.765625000e-05 * stretch} {vdd}
-+ {2.044727734e-04 + 9.765625000e-05 * stretch} 0
-+ {2.049763997e-04 + 9.765625000e-05 * stretch} 0
-+ {2.049813997e-04 + 9.765625000e-05 * stretch} {vdd}
-+ {2.054850260e-04 + 9.765625000e-05 * stretch} {vdd}
-+ {2.054900260e-04 + 9.765625000e-05 * stretch} 0
-+ {2.059936523e-04 + 9.765625000e-05 * stretch} 0
-+ {2.059986523e-04 + 9.765625000e-05 * stretch} {vdd}
-+ {2.065022786e-04 + 9.765625000e-05 * stretch} {vdd}
-+ {2.065072786e-04 + 9.765625000e-05 * stretch} 0
-+ {2.070109049e-04 + 9.765625000e-05 * stretch} 0
-+ {2.070159049e-04 + 9.765625000e-05 * stretch} {vdd}
-+ {2.075195312e-04 + 9.765625000e-05 * stretch} {vdd}
-+ {2.075245312e-04 + 9.765625000e-05 * stretch} 0
-+ {2.080281576e-04 + 9.765625000e-05 * stretch} 0
-+ {2.080331576e-04 + 9.765625000e-05 * stretch} {vdd}
-+ {2.085367839e-04 + 9.765625000e-05 * stretch} {vdd}
-+ {2.085417839e-04 + 9.765625000e-05 * stretch} 0
-+ {2.090454102e-04 + 9.765625000e-05 * stretch} 0
-+ {2.090504102e-04 + 9.765625000e-05 * stretch} {vdd}
-+ {2.095540365e-04 + 9.765625000e-05 * stretch} {vdd}
-+ {2.095590365e-04 + 9.765625000e-05 * stretch} 0 )
++ 1.698811849e-04 {vdd}
++ 1.698861849e-04 0
++ 1.703898112e-04 0
++ 1.703948112e-04 {vdd}
++ 1.708984375e-04 {vdd}
++ 1.709034375e-04 0
++ 1.714070638e-04 0
++ 1.714120638e-04 {vdd}
++ 1.719156901e-04 {vdd}
++ 1.719206901e-04 0
++ 1.724243164e-04 0
++ 1.724293164e-04 {vdd}
++ 1.729329427e-04 {vdd}
++ 1.729379427e-04 0
++ 1.734415690e-04 0
++ 1.734465690e-04 {vdd}
++ 1.739501953e-04 {vdd}
++ 1.739551953e-04 0
++ 1.744588216e-04 0
++ 1.744638216e-04 {vdd}
++ 1.749674479e-04 {vdd}
++ 1.749724479e-04 0
++ 1.754760742e-04 0
++ 1.754810742e-04 {vdd}
++ 1.759847005e-04 {vdd}
++ 1.759897005e-04 0
++ 1.764933268e-04 0
++ 1.764983268e-04 {vdd}
++ 1.770019531e-04 {vdd}
++ 1.770069531e-04 0
++ 1.775105794e-04 0
++ 1.775155794e-04 {vdd}
++ 1.780192057e-04 {vdd}
++ 1.780242057e-04 0
++ 1.785278320e-04 0
++ 1.785328320e-04 {vdd}
++ 1.790364583e-04 {vdd}
++ 1.790414583e-04 0
++ 1.795450846e-04 0
++ 1.795500846e-04 {vdd}
++ 1.800537109e-04 {vdd}
++ 1.800587109e-04 0
++ 1.805623372e-04 0
++ 1.805673372e-04 {vdd}
++ 1.810709635e-04 {vdd}
++ 1.810759635e-04 0
++ 1.815795898e-04 0
++ 1.815845898e-04 {vdd}
++ 1.820882161e-04 {vdd}
++ 1.820932161e-04 0
++ 1.825968424e-04 0
++ 1.826018424e-04 {vdd}
++ 1.831054687e-04 {vdd}
++ 1.831104687e-04 0
++ 1.836140951e-04 0
++ 1.836190951e-04 {vdd}
++ 1.841227214e-04 {vdd}
++ 1.841277214e-04 0
++ 1.846313477e-04 0
++ 1.846363477e-04 {vdd}
++ 1.851399740e-04 {vdd}
++ 1.851449740e-04 0
++ 1.856486003e-04 0
++ 1.856536003e-04 {vdd}
++ 1.861572266e-04 {vdd}
++ 1.861622266e-04 0
++ 1.866658529e-04 0
++ 1.866708529e-04 {vdd}
++ 1.871744792e-04 {vdd}
++ 1.871794792e-04 0
++ 1.876831055e-04 0
++ 1.876881055e-04 {vdd}
++ 1.881917318e-04 {vdd}
++ 1.881967318e-04 0
++ 1.887003581e-04 0
++ 1.887053581e-04 {vdd}
++ 1.892089844e-04 {vdd}
++ 1.892139844e-04 0
++ 1.897176107e-04 0
++ 1.897226107e-04 {vdd}
++ 1.902262370e-04 {vdd}
++ 1.902312370e-04 0
++ 1.907348633e-04 0
++ 1.907398633e-04 {vdd}
++ 1.912434896e-04 {vdd}
++ 1.912484896e-04 0
++ 1.917521159e-04 0
++ 1.917571159e-04 {vdd}
++ 1.922607422e-04 {vdd}
++ 1.922657422e-04 0
++ 1.927693685e-04 0
++ 1.927743685e-04 {vdd}
++ 1.932779948e-04 {vdd}
++ 1.932829948e-04 0
++ 1.937866211e-04 0
++ 1.937916211e-04 {vdd}
++ 1.942952474e-04 {vdd}
++ 1.943002474e-04 0
++ 1.948038737e-04 0
++ 1.948088737e-04 {vdd}
++ 1.953125000e-04 {vdd}
++ 1.953175000e-04 0
++ 1.958211263e-04 0
++ 1.958261263e-04 {vdd}
++ 1.963297526e-04 {vdd}
++ 1.963347526e-04 0
++ 1.968383789e-04 0
++ 1.968433789e-04 {vdd}
++ 1.973470052e-04 {vdd}
++ 1.973520052e-04 0
++ 1.978556315e-04 0
++ 1.978606315e-04 {vdd}
++ 1.983642578e-04 {vdd}
++ 1.983692578e-04 0
++ 1.988728841e-04 0
++ 1.988778841e-04 {vdd}
++ 1.993815104e-04 {vdd}
++ 1.993865104e-04 0
++ 1.998901367e-04 0
++ 1.998951367e-04 {vdd}
++ 2.003987630e-04 {vdd}
++ 2.004037630e-04 0
++ 2.009073893e-04 0
++ 2.009123893e-04 {vdd}
++ 2.014160156e-04 {vdd}
++ 2.014210156e-04 0
++ 2.019246419e-04 0
++ 2.019296419e-04 {vdd}
++ 2.024332682e-04 {vdd}
++ 2.024382682e-04 0
++ 2.029418945e-04 0
++ 2.029468945e-04 {vdd}
++ 2.034505208e-04 {vdd}
++ 2.034555208e-04 0
++ 2.039591471e-04 0
++ 2.039641471e-04 {vdd}
++ 2.044677734e-04 {vdd}
++ 2.044727734e-04 0
++ 2.049763997e-04 0
++ 2.049813997e-04 {vdd}
++ 2.054850260e-04 {vdd}
++ 2.054900260e-04 0
++ 2.059936523e-04 0
++ 2.059986523e-04 {vdd}
++ 2.065022786e-04 {vdd}
++ 2.065072786e-04 0
++ 2.070109049e-04 0
++ 2.070159049e-04 {vdd}
++ 2.075195312e-04 {vdd}
++ 2.075245312e-04 0
++ 2.080281576e-04 0
++ 2.080331576e-04 {vdd}
++ 2.085367839e-04 {vdd}
++ 2.085417839e-04 0
++ 2.090454102e-04 0
++ 2.090504102e-04 {vdd}
++ 2.095540365e-04 {vdd}
++ 2.095590365e-04 0
++ 2.100626628e-04 0
++ 2.100676628e-04 {vdd}
++ 2.105712891e-04 {vdd}
++ 2.105762891e-04 0
++ 2.110799154e-04 0
++ 2.110849154e-04 {vdd}
++ 2.115885417e-04 {vdd}
++ 2.115935417e-04 0
++ 2.120971680e-04 0
++ 2.121021680e-04 {vdd}
++ 2.126057943e-04 {vdd}
++ 2.126107943e-04 0
++ 2.131144206e-04 0
++ 2.131194206e-04 {vdd}
++ 2.136230469e-04 {vdd}
++ 2.136280469e-04 0
++ 2.141316732e-04 0
++ 2.141366732e-04 {vdd}
++ 2.146402995e-04 {vdd}
++ 2.146452995e-04 0
++ 2.151489258e-04 0
++ 2.151539258e-04 {vdd}
++ 2.156575521e-04 {vdd}
++ 2.156625521e-04 0
++ 2.161661784e-04 0
++ 2.161711784e-04 {vdd}
++ 2.166748047e-04 {vdd}
++ 2.166798047e-04 0
++ 2.171834310e-04 0
++ 2.171884310e-04 {vdd}
++ 2.176920573e-04 {vdd}
++ 2.176970573e-04 0
++ 2.182006836e-04 0
++ 2.182056836e-04 {vdd}
++ 2.187093099e-04 {vdd}
++ 2.187143099e-04 0
++ 2.192179362e-04 0
++ 2.192229362e-04 {vdd}
++ 2.197265625e-04 {vdd}
++ 2.197315625e-04 0
++ 2.202351888e-04 0
++ 2.202401888e-04 {vdd}
++ 2.207438151e-04 {vdd}
++ 2.207488151e-04 0
++ 2.212524414e-04 0
++ 2.212574414e-04 {vdd}
++ 2.217610677e-04 {vdd}
++ 2.217660677e-04 0
++ 2.222696940e-04 0
++ 2.222746940e-04 {vdd}
++ 2.227783203e-04 {vdd}
++ 2.227833203e-04 0
++ 2.232869466e-04 0
++ 2.232919466e-04 {vdd}
++ 2.237955729e-04 {vdd}
++ 2.238005729e-04 0
++ 2.243041992e-04 0
++ 2.243091992e-04 {vdd}
++ 2.248128255e-04 {vdd}
++ 2.248178255e-04 0
++ 2.253214518e-04 0
++ 2.253264518e-04 {vdd}
++ 2.258300781e-04 {vdd}
++ 2.258350781e-04 0
++ 2.263387044e-04 0
++ 2.263437044e-04 {vdd}
++ 2.268473307e-04 {vdd}
++ 2.268523307e-04 0
++ 2.273559570e-04 0
++ 2.273609570e-04 {vdd}
++ 2.278645833e-04 {vdd}
++ 2.278695833e-04 0
++ 2.283732096e-04 0
++ 2.283782096e-04 {vdd}
++ 2.288818359e-04 {vdd}
++ 2.288868359e-04 0
++ 2.293904622e-04 0
++ 2.293954622e-04 {vdd}
++ 2.298990885e-04 {vdd}
++ 2.299040885e-04 0
++ 2.304077148e-04 0
++ 2.304127148e-04 {vdd}
++ 2.309163411e-04 {vdd}
++ 2.309213411e-04 0
++ 2.314249674e-04 0
++ 2.314299674e-04 {vdd}
++ 2.319335937e-04 {vdd}
++ 2.319385937e-04 0
++ 2.324422201e-04 0
++ 2.324472201e-04 {vdd}
++ 2.329508464e-04 {vdd}
++ 2.329558464e-04 0
++ 2.334594727e-04 0
++ 2.334644727e-04 {vdd}
++ 2.339680990e-04 {vdd}
++ 2.339730990e-04 0
++ 2.344767253e-04 0
++ 2.344817253e-04 {vdd}
++ 2.349853516e-04 {vdd}
++ 2.349903516e-04 0
++ 2.354939779e-04 0
++ 2.354989779e-04 {vdd}
++ 2.360026042e-04 {vdd}
++ 2.360076042e-04 0
++ 2.365112305e-04 0
++ 2.365162305e-04 {vdd}
++ 2.370198568e-04 {vdd}
++ 2.370248568e-04 0
++ 2.375284831e-04 0
++ 2.375334831e-04 {vdd}
++ 2.380371094e-04 {vdd}
++ 2.380421094e-04 0
++ 2.385457357e-04 0
++ 2.385507357e-04 {vdd}
++ 2.390543620e-04 {vdd}
++ 2.390593620e-04 0
++ 2.395629883e-04 0
++ 2.395679883e-04 {vdd}
++ 2.400716146e-04 {vdd}
++ 2.400766146e-04 0
++ 2.405802409e-04 0
++ 2.405852409e-04 {vdd}
++ 2.410888672e-04 {vdd}
++ 2.410938672e-04 0
++ 2.415974935e-04 0
++ 2.416024935e-04 {vdd}
++ 2.421061198e-04 {vdd}
++ 2.421111198e-04 0
++ 2.426147461e-04 0
++ 2.426197461e-04 {vdd}
++ 2.431233724e-04 {vdd}
++ 2.431283724e-04 0
++ 2.436319987e-04 0
++ 2.436369987e-04 {vdd}
++ 2.441406250e-04 {vdd}
++ 2.441456250e-04 0
++ 2.446492513e-04 0
++ 2.446542513e-04 {vdd}
++ 2.451578776e-04 {vdd}
++ 2.451628776e-04 0
++ 2.456665039e-04 0
++ 2.456715039e-04 {vdd}
++ 2.461751302e-04 {vdd}
++ 2.461801302e-04 0
++ 2.466837565e-04 0
++ 2.466887565e-04 {vdd}
++ 2.471923828e-04 {vdd}
++ 2.471973828e-04 0
++ 2.477010091e-04 0
++ 2.477060091e-04 {vdd}
++ 2.482096354e-04 {vdd}
++ 2.482146354e-04 0
++ 2.487182617e-04 0
++ 2.487232617e-04 {vdd}
++ 2.492268880e-04 {vdd}
++ 2.492318880e-04 0
++ 2.497355143e-04 0
++ 2.497405143e-04 {vdd}
++ 2.502441406e-04 {vdd}
++ 2.502491406e-04 0
++ 2.507527669e-04 0
++ 2.507577669e-04 {vdd}
++ 2.512613932e-04 {vdd}
++ 2.512663932e-04 0
++ 2.517700195e-04 0
++ 2.517750195e-04 {vdd}
++ 2.522786458e-04 {vdd}
++ 2.522836458e-04 0
++ 2.527872721e-04 0
++ 2.527922721e-04 {vdd}
++ 2.532958984e-04 {vdd}
++ 2.533008984e-04 0
++ 2.538045247e-04 0
++ 2.538095247e-04 {vdd}
++ 2.543131510e-04 {vdd}
++ 2.543181510e-04 0
++ 2.548217773e-04 0
++ 2.548267773e-04 {vdd}
++ 2.553304036e-04 {vdd}
++ 2.553354036e-04 0
++ 2.558390299e-04 0
++ 2.558440299e-04 {vdd}
++ 2.563476562e-04 {vdd}
++ 2.563526562e-04 0
++ 2.568562826e-04 0
++ 2.568612826e-04 {vdd}
++ 2.573649089e-04 {vdd}
++ 2.573699089e-04 0
++ 2.578735352e-04 0
++ 2.578785352e-04 {vdd}
++ 2.583821615e-04 {vdd}
++ 2.583871615e-04 0
++ 2.588907878e-04 0
++ 2.588957878e-04 {vdd}
++ 2.593994141e-04 {vdd}
++ 2.594044141e-04 0
++ 2.599080404e-04 0
++ 2.599130404e-04 {vdd}
++ 2.604166667e-04 {vdd}
++ 2.604216667e-04 0
++ 2.609252930e-04 0
++ 2.609302930e-04 {vdd}
++ 2.614339193e-04 {vdd}
++ 2.614389193e-04 0
++ 2.619425456e-04 0
++ 2.619475456e-04 {vdd}
++ 2.624511719e-04 {vdd}
++ 2.624561719e-04 0
++ 2.629597982e-04 0
++ 2.629647982e-04 {vdd}
++ 2.634684245e-04 {vdd}
++ 2.634734245e-04 0
++ 2.639770508e-04 0
++ 2.639820508e-04 {vdd}
++ 2.644856771e-04 {vdd}
++ 2.644906771e-04 0
++ 2.649943034e-04 0
++ 2.649993034e-04 {vdd}
++ 2.655029297e-04 {vdd}
++ 2.655079297e-04 0
++ 2.660115560e-04 0
++ 2.660165560e-04 {vdd}
++ 2.665201823e-04 {vdd}
++ 2.665251823e-04 0
++ 2.670288086e-04 0
++ 2.670338086e-04 {vdd}
++ 2.675374349e-04 {vdd}
++ 2.675424349e-04 0
++ 2.680460612e-04 0
++ 2.680510612e-04 {vdd}
++ 2.685546875e-04 {vdd}
++ 2.685596875e-04 0
++ 2.690633138e-04 0
++ 2.690683138e-04 {vdd}
++ 2.695719401e-04 {vdd}
++ 2.695769401e-04 0
++ 2.700805664e-04 0
++ 2.700855664e-04 {vdd}
++ 2.705891927e-04 {vdd}
++ 2.705941927e-04 0
++ 2.710978190e-04 0
++ 2.711028190e-04 {vdd}
++ 2.716064453e-04 {vdd}
++ 2.716114453e-04 0
++ 2.721150716e-04 0
++ 2.721200716e-04 {vdd}
++ 2.726236979e-04 {vdd}
++ 2.726286979e-04 0
++ 2.731323242e-04 0
++ 2.731373242e-04 {vdd}
++ 2.736409505e-04 {vdd}
++ 2.736459505e-04 0
++ 2.741495768e-04 0
++ 2.741545768e-04 {vdd}
++ 2.746582031e-04 {vdd}
++ 2.746632031e-04 0
++ 2.751668294e-04 0
++ 2.751718294e-04 {vdd}
++ 2.756754557e-04 {vdd}
++ 2.756804557e-04 0
++ 2.761840820e-04 0
++ 2.761890820e-04 {vdd}
++ 2.766927083e-04 {vdd}
++ 2.766977083e-04 0
++ 2.772013346e-04 0
++ 2.772063346e-04 {vdd}
++ 2.777099609e-04 {vdd}
++ 2.777149609e-04 0
++ 2.782185872e-04 0
++ 2.782235872e-04 {vdd}
++ 2.787272135e-04 {vdd}
++ 2.787322135e-04 0
++ 2.792358398e-04 0
++ 2.792408398e-04 {vdd}
++ 2.797444661e-04 {vdd}
++ 2.797494661e-04 0
++ 2.802530924e-04 0
++ 2.802580924e-04 {vdd}
++ 2.807617187e-04 {vdd}
++ 2.807667187e-04 0
++ 2.812703451e-04 0
++ 2.812753451e-04 {vdd}
++ 2.817789714e-04 {vdd}
++ 2.817839714e-04 0
++ 2.822875977e-04 0
++ 2.822925977e-04 {vdd}
++ 2.827962240e-04 {vdd}
++ 2.828012240e-04 0
++ 2.833048503e-04 0
++ 2.833098503e-04 {vdd}
++ 2.838134766e-04 {vdd}
++ 2.838184766e-04 0
++ 2.843221029e-04 0
++ 2.843271029e-04 {vdd}
++ 2.848307292e-04 {vdd}
++ 2.848357292e-04 0
++ 2.853393555e-04 0
++ 2.853443555e-04 {vdd}
++ 2.858479818e-04 {vdd}
++ 2.858529818e-04 0
++ 2.863566081e-04 0
++ 2.863616081e-04 {vdd}
++ 2.868652344e-04 {vdd}
++ 2.868702344e-04 0
++ 2.873738607e-04 0
++ 2.873788607e-04 {vdd}
++ 2.878824870e-04 {vdd}
++ 2.878874870e-04 0
++ 2.883911133e-04 0
++ 2.883961133e-04 {vdd}
++ 2.888997396e-04 {vdd}
++ 2.889047396e-04 0
++ 2.894083659e-04 0
++ 2.894133659e-04 {vdd}
++ 2.899169922e-04 {vdd}
++ 2.899219922e-04 0
++ 2.904256185e-04 0
++ 2.904306185e-04 {vdd}
++ 2.909342448e-04 {vdd}
++ 2.909392448e-04 0
++ 2.914428711e-04 0
++ 2.914478711e-04 {vdd}
++ 2.919514974e-04 {vdd}
++ 2.919564974e-04 0
++ 2.924601237e-04 0
++ 2.924651237e-04 {vdd}
++ 2.929687500e-04 {vdd}
++ 2.929737500e-04 0
++ 2.934773763e-04 0
++ 2.934823763e-04 {vdd}
++ 2.939860026e-04 {vdd}
++ 2.939910026e-04 0
++ 2.944946289e-04 0
++ 2.944996289e-04 {vdd}
++ 2.950032552e-04 {vdd}
++ 2.950082552e-04 0
++ 2.955118815e-04 0
++ 2.955168815e-04 {vdd}
++ 2.960205078e-04 {vdd}
++ 2.960255078e-04 0
++ 2.965291341e-04 0
++ 2.965341341e-04 {vdd}
++ 2.970377604e-04 {vdd}
++ 2.970427604e-04 0
++ 2.975463867e-04 0
++ 2.975513867e-04 {vdd}
++ 2.980550130e-04 {vdd}
++ 2.980600130e-04 0
++ 2.985636393e-04 0
++ 2.985686393e-04 {vdd}
++ 2.990722656e-04 {vdd}
++ 2.990772656e-04 0
++ 2.995808919e-04 0
++ 2.995858919e-04 {vdd}
++ 3.000895182e-04 {vdd}
++ 3.000945182e-04 0
++ 3.005981445e-04 0
++ 3.006031445e-04 {vdd}
++ 3.011067708e-04 {vdd}
++ 3.011117708e-04 0
++ 3.016153971e-04 0
++ 3.016203971e-04 {vdd}
++ 3.021240234e-04 {vdd}
++ 3.021290234e-04 0
++ 3.026326497e-04 0
++ 3.026376497e-04 {vdd}
++ 3.031412760e-04 {vdd}
++ 3.031462760e-04 0
++ 3.036499023e-04 0
++ 3.036549023e-04 {vdd}
++ 3.041585286e-04 {vdd}
++ 3.041635286e-04 0
++ 3.046671549e-04 0
++ 3.046721549e-04 {vdd}
++ 3.051757812e-04 {vdd}
++ 3.051807812e-04 0
++ 3.056844076e-04 0
++ 3.056894076e-04 {vdd}
++ 3.061930339e-04 {vdd}
++ 3.061980339e-04 0
++ 3.067016602e-04 0
++ 3.067066602e-04 {vdd}
++ 3.072102865e-04 {vdd}
++ 3.072152865e-04 0
++ 3.077189128e-04 0
++ 3.077239128e-04 {vdd}
++ 3.082275391e-04 {vdd}
++ 3.082325391e-04 0
++ 3.087361654e-04 0
++ 3.087411654e-04 {vdd}
++ 3.092447917e-04 {vdd}
++ 3.092497917e-04 0
++ 3.097534180e-04 0
++ 3.097584180e-04 {vdd}
++ 3.102620443e-04 {vdd}
++ 3.102670443e-04 0
++ 3.107706706e-04 0
++ 3.107756706e-04 {vdd}
++ 3.112792969e-04 {vdd}
++ 3.112842969e-04 0
++ 3.117879232e-04 0
++ 3.117929232e-04 {vdd}
++ 3.122965495e-04 {vdd}
++ 3.123015495e-04 0
++ 3.128051758e-04 0
++ 3.128101758e-04 {vdd}
++ 3.133138021e-04 {vdd}
++ 3.133188021e-04 0
++ 3.138224284e-04 0
++ 3.138274284e-04 {vdd}
++ 3.143310547e-04 {vdd}
++ 3.143360547e-04 0
++ 3.148396810e-04 0
++ 3.148446810e-04 {vdd}
++ 3.153483073e-04 {vdd}
++ 3.153533073e-04 0
++ 3.158569336e-04 0
++ 3.158619336e-04 {vdd}
++ 3.163655599e-04 {vdd}
++ 3.163705599e-04 0
++ 3.168741862e-04 0
++ 3.168791862e-04 {vdd}
++ 3.173828125e-04 {vdd}
++ 3.173878125e-04 0
++ 3.178914388e-04 0
++ 3.178964388e-04 {vdd}
++ 3.184000651e-04 {vdd}
++ 3.184050651e-04 0
++ 3.189086914e-04 0
++ 3.189136914e-04 {vdd}
++ 3.194173177e-04 {vdd}
++ 3.194223177e-04 0
++ 3.199259440e-04 0
++ 3.199309440e-04 {vdd}
++ 3.204345703e-04 {vdd}
++ 3.204395703e-04 0
++ 3.209431966e-04 0
++ 3.209481966e-04 {vdd}
++ 3.214518229e-04 {vdd}
++ 3.214568229e-04 0
++ 3.219604492e-04 0
++ 3.219654492e-04 {vdd}
++ 3.224690755e-04 {vdd}
++ 3.224740755e-04 0
++ 3.229777018e-04 0
++ 3.229827018e-04 {vdd}
++ 3.234863281e-04 {vdd}
++ 3.234913281e-04 0
++ 3.239949544e-04 0
++ 3.239999544e-04 {vdd}
++ 3.245035807e-04 {vdd}
++ 3.245085807e-04 0
++ 3.250122070e-04 0
++ 3.250172070e-04 {vdd}
++ 3.255208333e-04 {vdd}
++ 3.255258333e-04 0
++ 3.260294596e-04 0
++ 3.260344596e-04 {vdd}
++ 3.265380859e-04 {vdd}
++ 3.265430859e-04 0
++ 3.270467122e-04 0
++ 3.270517122e-04 {vdd}
++ 3.275553385e-04 {vdd}
++ 3.275603385e-04 0
++ 3.280639648e-04 0
++ 3.280689648e-04 {vdd}
++ 3.285725911e-04 {vdd}
++ 3.285775911e-04 0
++ 3.290812174e-04 0
++ 3.290862174e-04 {vdd}
++ 3.295898437e-04 {vdd}
++ 3.295948437e-04 0
++ 3.300984701e-04 0
++ 3.301034701e-04 {vdd}
++ 3.306070964e-04 {vdd}
++ 3.306120964e-04 0
++ 3.311157227e-04 0
++ 3.311207227e-04 {vdd}
++ 3.316243490e-04 {vdd}
++ 3.316293490e-04 0
++ 3.321329753e-04 0
++ 3.321379753e-04 {vdd}
++ 3.326416016e-04 {vdd}
++ 3.326466016e-04 0
++ 3.331502279e-04 0
++ 3.331552279e-04 {vdd}
++ 3.336588542e-04 {vdd}
++ 3.336638542e-04 0
++ 3.341674805e-04 0
++ 3.341724805e-04 {vdd}
++ 3.346761068e-04 {vdd}
++ 3.346811068e-04 0
++ 3.351847331e-04 0
++ 3.351897331e-04 {vdd}
++ 3.356933594e-04 {vdd}
++ 3.356983594e-04 0
++ 3.362019857e-04 0
++ 3.362069857e-04 {vdd}
++ 3.367106120e-04 {vdd}
++ 3.367156120e-04 0
++ 3.372192383e-04 0
++ 3.372242383e-04 {vdd}
++ 3.377278646e-04 {vdd}
++ 3.377328646e-04 0
++ 3.382364909e-04 0
++ 3.382414909e-04 {vdd}
++ 3.387451172e-04 {vdd}
++ 3.387501172e-04 0
++ 3.392537435e-04 0
++ 3.392587435e-04 {vdd}
++ 3.397623698e-04 {vdd}
++ 3.397673698e-04 0
++ 3.402709961e-04 0
++ 3.402759961e-04 {vdd}
++ 3.407796224e-04 {vdd}
++ 3.407846224e-04 0
++ 3.412882487e-04 0
++ 3.412932487e-04 {vdd}
++ 3.417968750e-04 {vdd}
++ 3.418018750e-04 0
++ 3.423055013e-04 0
++ 3.423105013e-04 {vdd}
++ 3.428141276e-04 {vdd}
++ 3.428191276e-04 0
++ 3.433227539e-04 0
++ 3.433277539e-04 {vdd}
++ 3.438313802e-04 {vdd}
++ 3.438363802e-04 0
++ 3.443400065e-04 0
++ 3.443450065e-04 {vdd}
++ 3.448486328e-04 {vdd}
++ 3.448536328e-04 0
++ 3.453572591e-04 0
++ 3.453622591e-04 {vdd}
++ 3.458658854e-04 {vdd}
++ 3.458708854e-04 0
++ 3.463745117e-04 0
++ 3.463795117e-04 {vdd}
++ 3.468831380e-04 {vdd}
++ 3.468881380e-04 0
++ 3.473917643e-04 0
++ 3.473967643e-04 {vdd}
++ 3.479003906e-04 {vdd}
++ 3.479053906e-04 0
++ 3.484090169e-04 0
++ 3.484140169e-04 {vdd}
++ 3.489176432e-04 {vdd}
++ 3.489226432e-04 0
++ 3.494262695e-04 0
++ 3.494312695e-04 {vdd}
++ 3.499348958e-04 {vdd}
++ 3.499398958e-04 0
++ 3.504435221e-04 0
++ 3.504485221e-04 {vdd}
++ 3.509521484e-04 {vdd}
++ 3.509571484e-04 0
++ 3.514607747e-04 0
++ 3.514657747e-04 {vdd}
++ 3.519694010e-04 {vdd}
++ 3.519744010e-04 0
++ 3.524780273e-04 0
++ 3.524830273e-04 {vdd}
++ 3.529866536e-04 {vdd}
++ 3.529916536e-04 0
++ 3.534952799e-04 0
++ 3.535002799e-04 {vdd}
++ 3.540039062e-04 {vdd}
++ 3.540089062e-04 0
++ 3.545125326e-04 0
++ 3.545175326e-04 {vdd}
++ 3.550211589e-04 {vdd}
++ 3.550261589e-04 0
++ 3.555297852e-04 0
++ 3.555347852e-04 {vdd}
++ 3.560384115e-04 {vdd}
++ 3.560434115e-04 0
++ 3.565470378e-04 0
++ 3.565520378e-04 {vdd}
++ 3.570556641e-04 {vdd}
++ 3.570606641e-04 0
++ 3.575642904e-04 0
++ 3.575692904e-04 {vdd}
++ 3.580729167e-04 {vdd}
++ 3.580779167e-04 0
++ 3.585815430e-04 0
++ 3.585865430e-04 {vdd}
++ 3.590901693e-04 {vdd}
++ 3.590951693e-04 0
++ 3.595987956e-04 0
++ 3.596037956e-04 {vdd}
++ 3.601074219e-04 {vdd}
++ 3.601124219e-04 0
++ 3.606160482e-04 0
++ 3.606210482e-04 {vdd}
++ 3.611246745e-04 {vdd}
++ 3.611296745e-04 0
++ 3.616333008e-04 0
++ 3.616383008e-04 {vdd}
++ 3.621419271e-04 {vdd}
++ 3.621469271e-04 0
++ 3.626505534e-04 0
++ 3.626555534e-04 {vdd}
++ 3.631591797e-04 {vdd}
++ 3.631641797e-04 0
++ 3.636678060e-04 0
++ 3.636728060e-04 {vdd}
++ 3.641764323e-04 {vdd}
++ 3.641814323e-04 0
++ 3.646850586e-04 0
++ 3.646900586e-04 {vdd}
++ 3.651936849e-04 {vdd}
++ 3.651986849e-04 0
++ 3.657023112e-04 0
++ 3.657073112e-04 {vdd}
++ 3.662109375e-04 {vdd}
++ 3.662159375e-04 0
++ 3.667195638e-04 0
++ 3.667245638e-04 {vdd}
++ 3.672281901e-04 {vdd}
++ 3.672331901e-04 0
++ 3.677368164e-04 0
++ 3.677418164e-04 {vdd}
++ 3.682454427e-04 {vdd}
++ 3.682504427e-04 0
++ 3.687540690e-04 0
++ 3.687590690e-04 {vdd}
++ 3.692626953e-04 {vdd}
++ 3.692676953e-04 0
++ 3.697713216e-04 0
++ 3.697763216e-04 {vdd}
++ 3.702799479e-04 {vdd}
++ 3.702849479e-04 0
++ 3.707885742e-04 0
++ 3.707935742e-04 {vdd}
++ 3.712972005e-04 {vdd}
++ 3.713022005e-04 0
++ 3.718058268e-04 0
++ 3.718108268e-04 {vdd}
++ 3.723144531e-04 {vdd}
++ 3.723194531e-04 0
++ 3.728230794e-04 0
++ 3.728280794e-04 {vdd}
++ 3.733317057e-04 {vdd}
++ 3.733367057e-04 0
++ 3.738403320e-04 0
++ 3.738453320e-04 {vdd}
++ 3.743489583e-04 {vdd}
++ 3.743539583e-04 0
++ 3.748575846e-04 0
++ 3.748625846e-04 {vdd}
++ 3.753662109e-04 {vdd}
++ 3.753712109e-04 0
++ 3.758748372e-04 0
++ 3.758798372e-04 {vdd}
++ 3.763834635e-04 {vdd}
++ 3.763884635e-04 0
++ 3.768920898e-04 0
++ 3.768970898e-04 {vdd}
++ 3.774007161e-04 {vdd}
++ 3.774057161e-04 0
++ 3.779093424e-04 0
++ 3.779143424e-04 {vdd}
++ 3.784179687e-04 {vdd}
++ 3.784229687e-04 0
++ 3.789265951e-04 0
++ 3.789315951e-04 {vdd}
++ 3.794352214e-04 {vdd}
++ 3.794402214e-04 0
++ 3.799438477e-04 0
++ 3.799488477e-04 {vdd}
++ 3.804524740e-04 {vdd}
++ 3.804574740e-04 0
++ 3.809611003e-04 0
++ 3.809661003e-04 {vdd}
++ 3.814697266e-04 {vdd}
++ 3.814747266e-04 0
++ 3.819783529e-04 0
++ 3.819833529e-04 {vdd}
++ 3.824869792e-04 {vdd}
++ 3.824919792e-04 0
++ 3.829956055e-04 0
++ 3.830006055e-04 {vdd}
++ 3.835042318e-04 {vdd}
++ 3.835092318e-04 0
++ 3.840128581e-04 0
++ 3.840178581e-04 {vdd}
++ 3.845214844e-04 {vdd}
++ 3.845264844e-04 0
++ 3.850301107e-04 0
++ 3.850351107e-04 {vdd}
++ 3.855387370e-04 {vdd}
++ 3.855437370e-04 0
++ 3.860473633e-04 0
++ 3.860523633e-04 {vdd}
++ 3.865559896e-04 {vdd}
++ 3.865609896e-04 0
++ 3.870646159e-04 0
++ 3.870696159e-04 {vdd}
++ 3.875732422e-04 {vdd}
++ 3.875782422e-04 0
++ 3.880818685e-04 0
++ 3.880868685e-04 {vdd}
++ 3.885904948e-04 {vdd}
++ 3.885954948e-04 0
++ 3.890991211e-04 0
++ 3.891041211e-04 {vdd}
++ 3.896077474e-04 {vdd}
++ 3.896127474e-04 0
++ 3.901163737e-04 0
++ 3.901213737e-04 {vdd}
++ 3.906250000e-04 {vdd}
++ 3.906300000e-04 0
++ 3.911336263e-04 0
++ 3.911386263e-04 {vdd}
++ 3.916422526e-04 {vdd}
++ 3.916472526e-04 0
++ 3.921508789e-04 0
++ 3.921558789e-04 {vdd}
++ 3.926595052e-04 {vdd}
++ 3.926645052e-04 0
++ 3.931681315e-04 0
++ 3.931731315e-04 {vdd}
++ 3.936767578e-04 {vdd}
++ 3.936817578e-04 0
++ 3.941853841e-04 0
++ 3.941903841e-04 {vdd}
++ 3.946940104e-04 {vdd}
++ 3.946990104e-04 0
++ 3.952026367e-04 0
++ 3.952076367e-04 {vdd}
++ 3.957112630e-04 {vdd}
++ 3.957162630e-04 0
++ 3.962198893e-04 0
++ 3.962248893e-04 {vdd}
++ 3.967285156e-04 {vdd}
++ 3.967335156e-04 0
++ 3.972371419e-04 0
++ 3.972421419e-04 {vdd}
++ {3.977457682e-04 + 1.525878906e-06 * stretch} {vdd}
++ {3.977507682e-04 + 1.525878906e-06 * stretch} 0
++ {3.982543945e-04 + 3.051757812e-06 * stretch} 0
++ {3.982593945e-04 + 3.051757812e-06 * stretch} {vdd}
++ {3.987630208e-04 + 4.577636719e-06 * stretch} {vdd}
++ {3.987680208e-04 + 4.577636719e-06 * stretch} 0
++ {3.992716471e-04 + 6.103515625e-06 * stretch} 0
++ {3.992766471e-04 + 6.103515625e-06 * stretch} {vdd}
++ {3.997802734e-04 + 7.629394531e-06 * stretch} {vdd}
++ {3.997852734e-04 + 7.629394531e-06 * stretch} 0
++ {4.002888997e-04 + 9.155273437e-06 * stretch} 0
++ {4.002938997e-04 + 9.155273437e-06 * stretch} {vdd}
++ {4.007975260e-04 + 1.068115234e-05 * stretch} {vdd}
++ {4.008025260e-04 + 1.068115234e-05 * stretch} 0
++ {4.013061523e-04 + 1.220703125e-05 * stretch} 0
++ {4.013111523e-04 + 1.220703125e-05 * stretch} {vdd}
++ {4.018147786e-04 + 1.373291016e-05 * stretch} {vdd}
++ {4.018197786e-04 + 1.373291016e-05 * stretch} 0
++ {4.023234049e-04 + 1.525878906e-05 * stretch} 0
++ {4.023284049e-04 + 1.525878906e-05 * stretch} {vdd}
++ {4.028320312e-04 + 1.678466797e-05 * stretch} {vdd}
++ {4.028370312e-04 + 1.678466797e-05 * stretch} 0
++ {4.033406576e-04 + 1.831054687e-05 * stretch} 0
++ {4.033456576e-04 + 1.831054687e-05 * stretch} {vdd}
++ {4.038492839e-04 + 1.983642578e-05 * stretch} {vdd}
++ {4.038542839e-04 + 1.983642578e-05 * stretch} 0
++ {4.043579102e-04 + 2.136230469e-05 * stretch} 0
++ {4.043629102e-04 + 2.136230469e-05 * stretch} {vdd}
++ {4.048665365e-04 + 2.288818359e-05 * stretch} {vdd}
++ {4.048715365e-04 + 2.288818359e-05 * stretch} 0
++ {4.053751628e-04 + 2.441406250e-05 * stretch} 0
++ {4.053801628e-04 + 2.441406250e-05 * stretch} {vdd}
++ {4.058837891e-04 + 2.593994141e-05 * stretch} {vdd}
++ {4.058887891e-04 + 2.593994141e-05 * stretch} 0
++ {4.063924154e-04 + 2.746582031e-05 * stretch} 0
++ {4.063974154e-04 + 2.746582031e-05 * stretch} {vdd}
++ {4.069010417e-04 + 2.899169922e-05 * stretch} {vdd}
++ {4.069060417e-04 + 2.899169922e-05 * stretch} 0
++ {4.074096680e-04 + 3.051757812e-05 * stretch} 0
++ {4.074146680e-04 + 3.051757812e-05 * stretch} {vdd}
++ {4.079182943e-04 + 3.204345703e-05 * stretch} {vdd}
++ {4.079232943e-04 + 3.204345703e-05 * stretch} 0
++ {4.084269206e-04 + 3.356933594e-05 * stretch} 0
++ {4.084319206e-04 + 3.356933594e-05 * stretch} {vdd}
++ {4.089355469e-04 + 3.509521484e-05 * stretch} {vdd}
++ {4.089405469e-04 + 3.509521484e-05 * stretch} 0
++ {4.094441732e-04 + 3.662109375e-05 * stretch} 0
++ {4.094491732e-04 + 3.662109375e-05 * stretch} {vdd}
++ {4.099527995e-04 + 3.814697266e-05 * stretch} {vdd}
++ {4.099577995e-04 + 3.814697266e-05 * stretch} 0
++ {4.104614258e-04 + 3.967285156e-05 * stretch} 0
++ {4.104664258e-04 + 3.967285156e-05 * stretch} {vdd}
++ {4.109700521e-04 + 4.119873047e-05 * stretch} {vdd}
++ {4.109750521e-04 + 4.119873047e-05 * stretch} 0
++ {4.114786784e-04 + 4.272460937e-05 * stretch} 0
++ {4.114836784e-04 + 4.272460937e-05 * stretch} {vdd}
++ {4.119873047e-04 + 4.425048828e-05 * stretch} {vdd}
++ {4.119923047e-04 + 4.425048828e-05 * stretch} 0
++ {4.124959310e-04 + 4.577636719e-05 * stretch} 0
++ {4.125009310e-04 + 4.577636719e-05 * stretch} {vdd}
++ {4.130045573e-04 + 4.730224609e-05 * stretch} {vdd}
++ {4.130095573e-04 + 4.730224609e-05 * stretch} 0
++ {4.135131836e-04 + 4.882812500e-05 * stretch} 0
++ {4.135181836e-04 + 4.882812500e-05 * stretch} {vdd}
++ {4.140218099e-04 + 5.035400391e-05 * stretch} {vdd}
++ {4.140268099e-04 + 5.035400391e-05 * stretch} 0
++ {4.145304362e-04 + 5.187988281e-05 * stretch} 0
++ {4.145354362e-04 + 5.187988281e-05 * stretch} {vdd}
++ {4.150390625e-04 + 5.340576172e-05 * stretch} {vdd}
++ {4.150440625e-04 + 5.340576172e-05 * stretch} 0
++ {4.155476888e-04 + 5.493164062e-05 * stretch} 0
++ {4.155526888e-04 + 5.493164062e-05 * stretch} {vdd}
++ {4.160563151e-04 + 5.645751953e-05 * stretch} {vdd}
++ {4.160613151e-04 + 5.645751953e-05 * stretch} 0
++ {4.165649414e-04 + 5.798339844e-05 * stretch} 0
++ {4.165699414e-04 + 5.798339844e-05 * stretch} {vdd}
++ {4.170735677e-04 + 5.950927734e-05 * stretch} {vdd}
++ {4.170785677e-04 + 5.950927734e-05 * stretch} 0
++ {4.175821940e-04 + 6.103515625e-05 * stretch} 0
++ {4.175871940e-04 + 6.103515625e-05 * stretch} {vdd}
++ {4.180908203e-04 + 6.256103516e-05 * stretch} {vdd}
++ {4.180958203e-04 + 6.256103516e-05 * stretch} 0
++ {4.185994466e-04 + 6.408691406e-05 * stretch} 0
++ {4.186044466e-04 + 6.408691406e-05 * stretch} {vdd}
++ {4.191080729e-04 + 6.561279297e-05 * stretch} {vdd}
++ {4.191130729e-04 + 6.561279297e-05 * stretch} 0
++ {4.196166992e-04 + 6.713867187e-05 * stretch} 0
++ {4.196216992e-04 + 6.713867187e-05 * stretch} {vdd}
++ {4.201253255e-04 + 6.866455078e-05 * stretch} {vdd}
++ {4.201303255e-04 + 6.866455078e-05 * stretch} 0
++ {4.206339518e-04 + 7.019042969e-05 * stretch} 0
++ {4.206389518e-04 + 7.019042969e-05 * stretch} {vdd}
++ {4.211425781e-04 + 7.171630859e-05 * stretch} {vdd}
++ {4.211475781e-04 + 7.171630859e-05 * stretch} 0
++ {4.216512044e-04 + 7.324218750e-05 * stretch} 0
++ {4.216562044e-04 + 7.324218750e-05 * stretch} {vdd}
++ {4.221598307e-04 + 7.476806641e-05 * stretch} {vdd}
++ {4.221648307e-04 + 7.476806641e-05 * stretch} 0
++ {4.226684570e-04 + 7.629394531e-05 * stretch} 0
++ {4.226734570e-04 + 7.629394531e-05 * stretch} {vdd}
++ {4.231770833e-04 + 7.781982422e-05 * stretch} {vdd}
++ {4.231820833e-04 + 7.781982422e-05 * stretch} 0
++ {4.236857096e-04 + 7.934570312e-05 * stretch} 0
++ {4.236907096e-04 + 7.934570312e-05 * stretch} {vdd}
++ {4.241943359e-04 + 8.087158203e-05 * stretch} {vdd}
++ {4.241993359e-04 + 8.087158203e-05 * stretch} 0
++ {4.247029622e-04 + 8.239746094e-05 * stretch} 0
++ {4.247079622e-04 + 8.239746094e-05 * stretch} {vdd}
++ {4.252115885e-04 + 8.392333984e-05 * stretch} {vdd}
++ {4.252165885e-04 + 8.392333984e-05 * stretch} 0
++ {4.257202148e-04 + 8.544921875e-05 * stretch} 0
++ {4.257252148e-04 + 8.544921875e-05 * stretch} {vdd}
++ {4.262288411e-04 + 8.697509766e-05 * stretch} {vdd}
++ {4.262338411e-04 + 8.697509766e-05 * stretch} 0
++ {4.267374674e-04 + 8.850097656e-05 * stretch} 0
++ {4.267424674e-04 + 8.850097656e-05 * stretch} {vdd}
++ {4.272460937e-04 + 9.002685547e-05 * stretch} {vdd}
++ {4.272510937e-04 + 9.002685547e-05 * stretch} 0
++ {4.277547201e-04 + 9.155273437e-05 * stretch} 0
++ {4.277597201e-04 + 9.155273437e-05 * stretch} {vdd}
++ {4.282633464e-04 + 9.307861328e-05 * stretch} {vdd}
++ {4.282683464e-04 + 9.307861328e-05 * stretch} 0
++ {4.287719727e-04 + 9.460449219e-05 * stretch} 0
++ {4.287769727e-04 + 9.460449219e-05 * stretch} {vdd}
++ {4.292805990e-04 + 9.613037109e-05 * stretch} {vdd}
++ {4.292855990e-04 + 9.613037109e-05 * stretch} 0
++ {4.297892253e-04 + 9.765625000e-05 * stretch} 0
++ {4.297942253e-04 + 9.765625000e-05 * stretch} {vdd}
++ {4.302978516e-04 + 9.765625000e-05 * stretch} {vdd}
++ {4.303028516e-04 + 9.765625000e-05 * stretch} 0
++ {4.308064779e-04 + 9.765625000e-05 * stretch} 0
++ {4.308114779e-04 + 9.765625000e-05 * stretch} {vdd}
++ {4.313151042e-04 + 9.765625000e-05 * stretch} {vdd}
++ {4.313201042e-04 + 9.765625000e-05 * stretch} 0
++ {4.318237305e-04 + 9.765625000e-05 * stretch} 0
++ {4.318287305e-04 + 9.765625000e-05 * stretch} {vdd}
++ {4.323323568e-04 + 9.765625000e-05 * stretch} {vdd}
++ {4.323373568e-04 + 9.765625000e-05 * stretch} 0
++ {4.328409831e-04 + 9.765625000e-05 * stretch} 0
++ {4.328459831e-04 + 9.765625000e-05 * stretch} {vdd}
++ {4.333496094e-04 + 9.765625000e-05 * stretch} {vdd}
++ {4.333546094e-04 + 9.765625000e-05 * stretch} 0
++ {4.338582357e-04 + 9.765625000e-05 * stretch} 0
++ {4.338632357e-04 + 9.765625000e-05 * stretch} {vdd}
++ {4.343668620e-04 + 9.765625000e-05 * stretch} {vdd}
++ {4.343718620e-04 + 9.765625000e-05 * stretch} 0
++ {4.348754883e-04 + 9.765625000e-05 * stretch} 0
++ {4.348804883e-04 + 9.765625000e-05 * stretch} {vdd}
++ {4.353841146e-04 + 9.765625000e-05 * stretch} {vdd}
++ {4.353891146e-04 + 9.765625000e-05 * stretch} 0
++ {4.358927409e-04 + 9.765625000e-05 * stretch} 0
++ {4.358977409e-04 + 9.765625000e-05 * stretch} {vdd}
++ {4.364013672e-04 + 9.765625000e-05 * stretch} {vdd}
++ {4.364063672e-04 + 9.765625000e-05 * stretch} 0
++ {4.369099935e-04 + 9.765625000e-05 * stretch} 0
++ {4.369149935e-04 + 9.765625000e-05 * stretch} {vdd}
++ {4.374186198e-04 + 9.765625000e-05 * stretch} {vdd}
++ {4.374236198e-04 + 9.765625000e-05 * stretch} 0 )

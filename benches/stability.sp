@@ -31,6 +31,9 @@ vg64 g64 0 {vdd}
 vg64b g64b 0 0
 vmon mon 0 0
 vmonb monb 0 {vdd}
+* ripple DAC at code 0
+.param dac_code = 0
+.include dac_code.inc
 vatp atp 0 0.6
 
 * integrator bias loads
@@ -40,7 +43,7 @@ xload2 ib_int2 ib_int2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.
 * CCIA with a common-mode test signal in series with its vcm pin
 xbias vdda 0 ena enab vrefp vrefn vcm ib ib_int1 ib_int2 bias
 vcmtest vcm vcm_ccia dc 0 ac 0
-xccia vdda 0 inp inn vop von vcm_ccia ib atp chop chopb orst orstb short shortb conn connb g64 g64b mon monb ccia
+xccia vdda 0 inp inn vop von vcm_ccia ib atp chop chopb orst orstb short shortb conn connb g64 g64b mon monb dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b ccia
 * test currents into the references of the gain-boost loops, which each booster follows
 itest_bref_n 0 xccia.bref_n dc 0 ac 0
 itest_bref_p 0 xccia.pco_mid dc 0 ac 0

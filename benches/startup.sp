@@ -13,7 +13,7 @@ rbp vdda inp 5k
 rbp0 inp 0 5k
 rbn vdda inn 5k
 rbn0 inn 0 5k
-xdut vdda 0 inp inn vop von vcm ib atp vdda 0 vdda 0 vdda 0 0 vdda vdda 0 0 vdda ccia
+xdut vdda 0 inp inn vop von vcm ib atp vdda 0 vdda 0 vdda 0 0 vdda vdda 0 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda ccia
 ratp atp 0 1meg
 xcsp vop 0 sky130_fd_pr__cap_mim_m3_1 w=54.7 l=54.7 mf=1
 xcsn von 0 sky130_fd_pr__cap_mim_m3_1 w=54.7 l=54.7 mf=1

@@ -1,6 +1,7 @@
 * Chopped CCIA
 
 .subckt ccia vdda vssa inp inn vop von vcm ib atp chop chopb orst orstb short shortb conn connb g64 g64b mon monb
++ dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b
 
 * input connect
 xcon_pn in_p conn inp vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

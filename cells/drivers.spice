@@ -1,9 +1,11 @@
 * Phase drivers
 
 .subckt drivers vdda vssa rst_n en c_chop c_orst_n c_short_n c_conn c_irst_n c_p11 c_p12
-+ c_p1 c_p2 c_p31 c_p32 c_pdp c_pdn c_latch c_g64 c_byp c_mon chop chopb orst orstb short shortb
++ c_p1 c_p2 c_p31 c_p32 c_pdp c_pdn c_latch c_g64 c_byp c_mon c_raz c_rsmp c_rlat c_dneg c_d4 c_d3
++ c_d2 c_d1 c_d0 chop chopb orst orstb short shortb
 + conn connb irst irstb p11 p11b p12 p12b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb
-+ pdn pdnb latch latchb g64 g64b byp bypb mon monb ena enab
++ pdn pdnb latch latchb g64 g64b byp bypb mon monb ena enab raz razb rsmp rsmpb rlat rlatb
++ dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b
 
 .subckt pair vdda vssa in x xb
 * complement path
@@ -74,5 +76,20 @@ xg64 vdda vssa c_g64 g64 g64b pair
 xbyp vdda vssa c_byp byp bypb pair
 xmon vdda vssa c_mon mon monb pair
 xena vdda vssa en ena enab pair
+
+* ripple comparator phases
+* The sampling switch opens on the delayed edge, after the auto-zero switch.
+xraz vdda vssa c_raz raz razb pair
+xrsmp_delay vdda vssa c_rsmp rsmp_late delay
+xrsmp vdda vssa rsmp_late rsmp rsmpb pair
+xrlat vdda vssa c_rlat rlat rlatb pair
+
+* ripple DAC code
+xdsg vdda vssa c_dneg dsg dsgb pair
+xd4 vdda vssa c_d4 d4 d4b pair
+xd3 vdda vssa c_d3 d3 d3b pair
+xd2 vdda vssa c_d2 d2 d2b pair
+xd1 vdda vssa c_d1 d1 d1b pair
+xd0 vdda vssa c_d0 d0 d0b pair
 
 .ends

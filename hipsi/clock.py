@@ -43,7 +43,7 @@ def source(name, plus, minus, normal, stretched):
     return "\n".join(lines) + " )\n"
 
 
-RELEASE_EDGE = 102
+RELEASE_EDGE = 326
 MEASURED_FRAME = 2
 FACTOR = 4
 

@@ -8,6 +8,7 @@ module hipsi_ctrl (
   input  logic [1:0]  mode,
   input  logic [1:0]  len,
   input  logic        cmp,
+  input  logic        rrl_cmp,
   output logic        chop,
   output logic        orst_n,
   output logic        short_n,
@@ -29,6 +30,11 @@ module hipsi_ctrl (
   output logic        mon,
   output logic        bs,
   output logic        drdy,
+  output logic        rrl_az,
+  output logic        rrl_smp,
+  output logic        rrl_lat,
+  output logic        dac_neg,
+  output logic [4:0]  dac_mag,
   output logic [23:0] code
 );
 
@@ -38,7 +44,8 @@ module hipsi_ctrl (
     ENTER   = 3'd1,
     HOLD    = 3'd2,
     RELEASE = 3'd3,
-    CONVERT = 3'd4
+    CONVERT = 3'd4,
+    SEARCH  = 3'd5
   } state_t;
 
   localparam logic [1:0] MODE_SHORTED = 2'b01;
@@ -92,6 +99,10 @@ module hipsi_ctrl (
   logic [1:0]  next_frames_left;
   logic        short_hold;
   logic        next_short_hold;
+  logic        searched;
+  logic        next_searched;
+  logic [2:0]  search_step;
+  logic [2:0]  next_search_step;
   logic [12:0] decisions;
   logic [12:0] length;
   logic        decision_edge;
@@ -109,6 +120,8 @@ module hipsi_ctrl (
     next_settings    = settings_held;
     next_frames_left = frames_left;
     next_short_hold  = short_hold;
+    next_searched    = searched;
+    next_search_step = search_step;
 
     case (state)
       // Start at a frame boundary, because a start in ticks 17 to 31 would raise CHOP with P12.
@@ -127,10 +140,29 @@ module hipsi_ctrl (
           next_frames_left = (short_hold ? 2'd1 : 2'd2) + {1'b0, next_tick != 5'd0};
         end
 
+      // Search the ripple DAC's code once after RST_N or EN, before the first release.
       HOLD:
         if (next_tick == 5'd0) begin
-          if (frames_left == 2'd1) next_state = RELEASE;
-          else                     next_frames_left = frames_left - 2'd1;
+          if (frames_left != 2'd1) begin
+            next_frames_left = frames_left - 2'd1;
+          end else if (searched) begin
+            next_state = RELEASE;
+          end else begin
+            next_state       = SEARCH;
+            next_search_step = 3'd0;
+          end
+        end
+
+      // One frame for the sign and one for each magnitude bit, then one frame of reset before the release.
+      SEARCH:
+        if (next_tick == 5'd0) begin
+          if (search_step == 3'd5) begin
+            next_state       = HOLD;
+            next_frames_left = 2'd1;
+            next_searched    = 1'b1;
+          end else begin
+            next_search_step = search_step + 3'd1;
+          end
         end
 
       RELEASE:
@@ -153,7 +185,10 @@ module hipsi_ctrl (
       next_short_hold = 1'b0;
     end
 
-    if (next_state == IDLE) next_settings = '0;
+    if (next_state == IDLE) begin
+      next_settings = '0;
+      next_searched = 1'b0;
+    end
   end
 
   // register the sequence
@@ -163,11 +198,15 @@ module hipsi_ctrl (
       settings_held <= '0;
       frames_left   <= '0;
       short_hold    <= 1'b0;
+      searched      <= 1'b0;
+      search_step   <= '0;
     end else begin
       state         <= next_state;
       settings_held <= next_settings;
       frames_left   <= next_frames_left;
       short_hold    <= next_short_hold;
+      searched      <= next_searched;
+      search_step   <= next_search_step;
     end
 
   // decode the phases one edge ahead
@@ -213,6 +252,13 @@ module hipsi_ctrl (
           conn    <= !shorted;
           irst_n  <= 1'b1;
         end
+        // Reset the CCIA for the first ticks of each search frame, with the inputs shorted.
+        SEARCH: begin
+          orst_n  <= next_tick >= 5'd8;
+          short_n <= 1'b0;
+          conn    <= 1'b0;
+          irst_n  <= 1'b0;
+        end
         // Open the input switches one tick before the resets close.
         ENTER: conn <= 1'b0;
         default: {orst_n, short_n, conn, irst_n} <= '0;
@@ -229,6 +275,84 @@ module hipsi_ctrl (
       g64 <= next_settings[4];
       byp <= next_settings[3:2] == MODE_BYPASS;
       mon <= next_settings[3:2] == MODE_MONITOR;
+    end
+
+  // sample the window ends of each search and release frame on the ripple comparator
+  logic rrl_frame;
+  logic decision_due;
+  logic decision_search;
+  logic [2:0] decision_step;
+
+  assign rrl_frame = (next_state == SEARCH) || (next_state == RELEASE);
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      {rrl_az, rrl_smp, rrl_lat} <= '0;
+    end else begin
+      rrl_az  <= rrl_frame && next_tick >= 5'd9 && next_tick <= 5'd14;
+      rrl_smp <= rrl_frame && next_tick >= 5'd9 && next_tick <= 5'd30;
+      rrl_lat <= next_tick == 5'd0 && !restart && (state == SEARCH || state == RELEASE);
+    end
+
+  // Remember which frame the comparator decides on, and read it two ticks into the next frame.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      decision_due    <= 1'b0;
+      decision_search <= 1'b0;
+      decision_step   <= '0;
+    end else if (next_tick == 5'd0 && !restart && (state == SEARCH || state == RELEASE)) begin
+      decision_due    <= 1'b1;
+      decision_search <= state == SEARCH;
+      decision_step   <= search_step;
+    end else if (next_tick == 5'd2 || next_state == IDLE) begin
+      decision_due    <= 1'b0;
+    end
+
+  // keep the ripple DAC's signed code
+  logic signed [5:0] dac_code;
+  logic signed [5:0] dac_trial;
+  logic              dac_sign;
+  logic              track_due;
+  logic              track_up;
+  logic [4:0]        magnitude;
+  logic [4:0]        search_bit;
+
+  assign magnitude  = dac_code[5] ? 5'(-dac_code) : 5'(dac_code);
+  assign search_bit = 5'd16 >> (decision_step - 3'd1);
+  assign dac_neg    = dac_code[5];
+  assign dac_mag    = magnitude;
+
+  // Clear a rejected bit and try the next one down, on the sign found in the first frame.
+  always_comb begin
+    logic [4:0] kept;
+    kept = (rrl_cmp == dac_sign) ? magnitude : magnitude & ~search_bit;
+    if (decision_step != 3'd5) kept = kept | (search_bit >> 1);
+    dac_trial = dac_sign ? 6'(kept) : -6'(kept);
+  end
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      dac_code  <= '0;
+      dac_sign  <= 1'b0;
+      track_due <= 1'b0;
+      track_up  <= 1'b0;
+    end else if (next_state == IDLE || (state == HOLD && next_state == SEARCH)) begin
+      dac_code  <= '0;
+      dac_sign  <= 1'b0;
+      track_due <= 1'b0;
+    end else if (decision_due && next_tick == 5'd2 && decision_search && decision_step == 3'd0) begin
+      dac_sign <= rrl_cmp;
+      dac_code <= rrl_cmp ? 6'sd16 : -6'sd16;
+    end else if (decision_due && next_tick == 5'd2 && decision_search) begin
+      dac_code <= dac_trial;
+    end else if (decision_due && next_tick == 5'd2) begin
+      track_due <= 1'b1;
+      track_up  <= rrl_cmp;
+    end else if (track_due && state == ENTER && next_state == HOLD) begin
+      // Step once towards the comparator's sign in each reset sequence after the search.
+      track_due <= 1'b0;
+      if (track_up && dac_code != 6'sd31)       dac_code <= dac_code + 6'sd1;
+      else if (!track_up && dac_code != -6'sd31) dac_code <= dac_code - 6'sd1;
     end
 
   // take the decision at the end of each latch phase

@@ -6,7 +6,7 @@ module hipsi_ctrl_tb;
 
   localparam realtime TICK        = 1017.253;
   localparam int      CYCLE_LIMIT = 700000;
-  localparam int      CONTROLS    = 21;
+  localparam int      CONTROLS    = 24;
   localparam int      RULES       = 11;
   localparam logic [15:0] SEED    = 16'hACE1;
 
@@ -14,16 +14,17 @@ module hipsi_ctrl_tb;
     logic chop, orst_n, short_n, conn, irst_n;
     logic p11, p12, p21, p22, p1, p2, p31, p32, pdp, pdn, latch;
     logic g64, byp, mon, bs, drdy;
+    logic rrl_az, rrl_smp, rrl_lat;
   } controls_t;
 
   typedef enum {ZEROS, ONES, ALTERNATE, RANDOM} pattern_t;
-  typedef enum {OFF, OPENING, HOLDING, RELEASING, CONVERTING} step_t;
+  typedef enum {OFF, OPENING, HOLDING, SEARCHING, RELEASING, CONVERTING} step_t;
 
   // Keep the names in the order of the fields of controls_t.
   string control_names [CONTROLS] = '{
     "chop", "orst_n", "short_n", "conn", "irst_n",
     "p11", "p12", "p21", "p22", "p1", "p2", "p31", "p32", "pdp", "pdn", "latch",
-    "g64", "byp", "mon", "bs", "drdy"
+    "g64", "byp", "mon", "bs", "drdy", "rrl_az", "rrl_smp", "rrl_lat"
   };
 
   string rule_names [RULES] = '{
@@ -41,17 +42,20 @@ module hipsi_ctrl_tb;
   logic [1:0]  mode  = 2'b00;
   logic [1:0]  len   = 2'b00;
   logic        cmp   = 1'b0;
+  logic        rrl_cmp = 1'b0;
 
   logic        chop, orst_n, short_n, conn, irst_n;
   logic        p11, p12, p21, p22, p1, p2, p31, p32, pdp, pdn, latch;
   logic        g64, byp, mon, bs, drdy;
+  logic        rrl_az, rrl_smp, rrl_lat, dac_neg;
+  logic [4:0]  dac_mag;
   logic [23:0] code;
   controls_t   actual;
 
   hipsi_ctrl dut (.*);
 
   assign actual = {chop, orst_n, short_n, conn, irst_n, p11, p12, p21, p22, p1, p2, p31, p32,
-                   pdp, pdn, latch, g64, byp, mon, bs, drdy};
+                   pdp, pdn, latch, g64, byp, mon, bs, drdy, rrl_az, rrl_smp, rrl_lat};
 
   always #(TICK / 2) clk = !clk;
 
@@ -61,6 +65,7 @@ module hipsi_ctrl_tb;
   string             case_name = "start";
   bit [CONTROLS-1:0] control_failed;
   bit                code_failed;
+  bit                dac_failed;
   bit [RULES-1:0]    rule_failed;
 
   function automatic void fail(input string reason);
@@ -78,6 +83,7 @@ module hipsi_ctrl_tb;
     case_name      = name;
     control_failed = '0;
     code_failed    = 1'b0;
+    dac_failed     = 1'b0;
     rule_failed    = '0;
     $display("case: %s", name);
   endtask
@@ -102,6 +108,16 @@ module hipsi_ctrl_tb;
   int          position;
   int          length;
   longint      count;
+  bit          searched;
+  int          search_frame;
+  int          expected_dac;
+  bit          dac_sign;
+  bit          decision_due;
+  bit          decision_search;
+  int          decision_frame;
+  bit          track_due;
+  bit          track_up;
+  bit          fresh_search = 1'b0;
 
   // Tick t is the clock period after the edge that registers the phases of t, so a phase that rises at
   // tick 'from' and falls at tick 'to' is high from the start of 'from' to the end of 'to'.
@@ -143,6 +159,11 @@ module hipsi_ctrl_tb;
     step          = OFF;
     latched       = '0;
     after_result  = 1'b0;
+    searched      = 1'b0;
+    expected_dac  = 0;
+    dac_sign      = 1'b0;
+    decision_due  = 1'b0;
+    track_due     = 1'b0;
   endtask
 
   task automatic begin_hold(input int frames);
@@ -166,6 +187,14 @@ module hipsi_ctrl_tb;
     logic       decision_before;
     logic       inputs_open;
     bit         running;
+    step_t      step_before;
+    int         frame_before;
+    bit         restarted;
+    bit         entered_hold;
+    bit         began_search;
+    bit         rrl_frame;
+    int         magnitude;
+    int         trial_bit;
 
     // delay the pins by the two-flop synchroniser
     seen   = stage2;
@@ -175,6 +204,11 @@ module hipsi_ctrl_tb;
     tick            = (tick + 1) % 32;
     decision_before = expected.bs;
     expected.drdy   = 1'b0;
+    step_before     = step;
+    frame_before    = search_frame;
+    restarted       = 1'b0;
+    entered_hold    = 1'b0;
+    began_search    = 1'b0;
 
     // follow the sequence
     if (step == OFF) begin
@@ -184,9 +218,14 @@ module hipsi_ctrl_tb;
         begin_hold(2);
       end
     end else if (step == OPENING) begin
-      if (!seen[5]) step = OFF;
-      else          begin_hold(after_result ? 1 : 2);
+      if (!seen[5]) begin
+        step = OFF;
+      end else begin
+        begin_hold(after_result ? 1 : 2);
+        entered_hold = 1'b1;
+      end
     end else if (!seen[5] || seen[4:0] != latched) begin
+      restarted     = 1'b1;
       // Open the input switches one tick ahead of the resets, as at the end of a conversion.
       latched       = seen[4:0];
       after_result  = 1'b0;
@@ -196,8 +235,25 @@ module hipsi_ctrl_tb;
       case (step)
         HOLDING: begin
           hold_left -= 1;
-          if (hold_left == 0) step = RELEASING;
+          if (hold_left == 0 && searched) begin
+            step = RELEASING;
+          end else if (hold_left == 0) begin
+            step         = SEARCHING;
+            search_frame = 0;
+            began_search = 1'b1;
+          end
         end
+        // Search six frames, then hold the reset for one frame before the release.
+        SEARCHING:
+          if (tick == 0) begin
+            if (search_frame == 5) begin
+              begin_hold(1);
+              searched     = 1'b1;
+              fresh_search = 1'b1;
+            end else begin
+              search_frame += 1;
+            end
+          end
         RELEASING:
           if (tick == 0) begin
             step     = CONVERTING;
@@ -230,6 +286,12 @@ module hipsi_ctrl_tb;
         {expected.g64, expected.byp, expected.mon} = '0;
         expected_code = '0;
       end
+      SEARCHING: begin
+        expected.orst_n  = tick >= 8;
+        expected.short_n = 1'b0;
+        expected.conn    = 1'b0;
+        expected.irst_n  = 1'b0;
+      end
       RELEASING: begin
         expected.orst_n  = 1'b1;
         expected.short_n = inputs_open && tick >= 1;
@@ -254,6 +316,44 @@ module hipsi_ctrl_tb;
     // take the decision at the end of each latch phase
     if (!running)                     expected.bs = 1'b0;
     else if (tick == 0 || tick == 16) expected.bs = cmp;
+
+    // ripple comparator phases of the search and release frames
+    rrl_frame        = step == SEARCHING || step == RELEASING;
+    expected.rrl_az  = rrl_frame && window(tick, 9, 14);
+    expected.rrl_smp = rrl_frame && window(tick, 9, 30);
+    expected.rrl_lat = tick == 0 && !restarted && (step_before == SEARCHING || step_before == RELEASING);
+
+    // ripple DAC code: search, then one step a reset sequence
+    magnitude = expected_dac < 0 ? -expected_dac : expected_dac;
+    trial_bit = 16 >> (decision_frame - 1);
+    if (step == OFF) searched = 1'b0;
+    if (step == OFF || began_search) begin
+      expected_dac = 0;
+      dac_sign     = 1'b0;
+      track_due    = 1'b0;
+    end else if (decision_due && tick == 2 && decision_search && decision_frame == 0) begin
+      dac_sign     = rrl_cmp;
+      expected_dac = rrl_cmp ? 16 : -16;
+    end else if (decision_due && tick == 2 && decision_search) begin
+      if (rrl_cmp != dac_sign) magnitude -= trial_bit;
+      if (decision_frame != 5) magnitude += trial_bit / 2;
+      expected_dac = dac_sign ? magnitude : -magnitude;
+    end else if (decision_due && tick == 2) begin
+      track_due = 1'b1;
+      track_up  = rrl_cmp;
+    end else if (track_due && entered_hold) begin
+      track_due = 1'b0;
+      if (track_up && expected_dac != 31)        expected_dac += 1;
+      else if (!track_up && expected_dac != -31) expected_dac -= 1;
+    end
+
+    if (expected.rrl_lat) begin
+      decision_due    = 1'b1;
+      decision_search = step_before == SEARCHING;
+      decision_frame  = frame_before;
+    end else if (tick == 2 || step == OFF) begin
+      decision_due = 1'b0;
+    end
   endtask
 
   // Run the model on the edges the controller sees, two edges after RST_N rises.
@@ -265,6 +365,33 @@ module hipsi_ctrl_tb;
       if (synchroniser < 2) synchroniser += 1;
       else                  model_edge();
     end
+
+  // signed ripple DAC code from its sign and magnitude outputs
+  function automatic int dac_value();
+    if ((^{dac_neg, dac_mag}) === 1'bx) return 99;
+    return dac_neg ? -int'(dac_mag) : int'(dac_mag);
+  endfunction
+
+  // The ripple comparator stand-in asks for a larger code while the code lies below a known threshold.
+  real rrl_threshold = 5.5;
+
+  always @(negedge clk)
+    if (rrl_lat === 1'b1) rrl_cmp <= dac_value() < rrl_threshold;
+
+  // The search ends on the code nearest the threshold towards zero, and tracking keeps it on either side.
+  function automatic bit dac_settled(input bit fresh);
+    int value;
+    int low;
+    int high;
+
+    value = dac_value();
+    low   = int'($floor(rrl_threshold));
+    high  = int'($ceil(rrl_threshold));
+    if (rrl_threshold >= 31.0)  return value == 31;
+    if (rrl_threshold <= -31.0) return value == -31;
+    if (fresh)                  return value == (rrl_threshold > 0.0 ? low : high);
+    return value == low || value == high;
+  endfunction
 
   // comparator
   pattern_t    pattern = ZEROS;
@@ -299,7 +426,11 @@ module hipsi_ctrl_tb;
   bit          inputs_touched = 1'b0;
 
   task automatic compare();
-    if (actual === expected && code === expected_code) return;
+    if (actual === expected && code === expected_code && dac_value() === expected_dac) return;
+    if (dac_value() !== expected_dac && !dac_failed) begin
+      dac_failed = 1'b1;
+      fail($sformatf("ripple DAC code is %0d at tick %0d, reference %0d", dac_value(), tick, expected_dac));
+    end
     for (int index = 0; index < CONTROLS; index++)
       if (actual[CONTROLS - 1 - index] !== expected[CONTROLS - 1 - index] && !control_failed[index]) begin
         control_failed[index] = 1'b1;
@@ -348,8 +479,17 @@ module hipsi_ctrl_tb;
     if (!actual.orst_n && previous.orst_n) inputs_touched = 1'b0;
     inputs_touched |= actual.short_n || actual.conn;
 
+    // Search frames release the OTA reset at tick 8 and are followed by a frame of reset.
+    if (step == SEARCHING) begin
+      release_cycle = -1;
+      return;
+    end
+
     if (actual.orst_n && !previous.orst_n) begin
       check(tick == 0, $sformatf("OTA reset released at tick %0d", tick));
+      check(dac_settled(fresh_search), $sformatf("ripple DAC code %0d at the release with the comparator's threshold at %0.1f%s",
+                                                 dac_value(), rrl_threshold, fresh_search ? " after the search" : ""));
+      fresh_search = 1'b0;
       check((cycle - hold_began) / 32 == hold_frames,
             $sformatf("reset held %0d ticks, not %0d whole frames", cycle - hold_began, hold_frames));
       release_cycle = cycle;
@@ -404,7 +544,7 @@ module hipsi_ctrl_tb;
   endtask
 
   function automatic int limit(input int integrations);
-    return 16 * integrations + 300;
+    return 16 * integrations + 600;
   endfunction
 
   task automatic check_result();
@@ -448,8 +588,8 @@ module hipsi_ctrl_tb;
       was = orst_n;
       @(negedge clk);
       waited += 1;
-    end while (!(orst_n === 1'b1 && was === 1'b0) && waited < 200);
-    check(waited < 200, "no release of the OTA reset within 200 ticks");
+    end while (!(orst_n === 1'b1 && was === 1'b0 && step == RELEASING) && waited < 400);
+    check(waited < 400, "no release of the OTA reset within 400 ticks");
   endtask
 
   // Set a pin so that the controller sees it at the given tick, three edges later.
@@ -472,17 +612,19 @@ module hipsi_ctrl_tb;
   endtask
 
   task automatic restart_enable(input string name, input int off_at, input int start_at,
-                                input logic new_gain, input logic [1:0] new_len);
+                                input logic new_gain, input logic [1:0] new_len, input real threshold);
     begin_case(name);
     set_pattern(ONES);
     await_release();
     cycles(off_at);
     en = 1'b0;
     cycles(12);
-    gain = new_gain;
-    len  = new_len;
+    gain          = new_gain;
+    len           = new_len;
+    rrl_threshold = threshold;
     cycles(12);
-    check(actual === '0 && code === '0, $sformatf("outputs %b, CODE %0d with EN low", actual, code));
+    check(actual === '0 && code === '0 && dac_value() == 0,
+          $sformatf("outputs %b, CODE %0d, ripple DAC %0d with EN low", actual, code, dac_value()));
     await_tick(start_at);
     en = 1'b1;
     await_results(1, limit(64 << (2 * len)) + 100);
@@ -540,19 +682,22 @@ module hipsi_ctrl_tb;
     end_case();
 
     // disable and enable again, with the start at several ticks
-    restart_enable("EN low during a conversion, start at tick 0", 32 + 3000, 0, 1'b0, 2'b00);
-    restart_enable("EN low during a conversion, start at tick 9", 32 + 700, 9, 1'b0, 2'b00);
-    restart_enable("EN low in the release frame, GAIN and LEN set while low", 5, 16, 1'b1, 2'b01);
-    restart_enable("EN low during a conversion, start at tick 21", 32 + 90, 21, 1'b0, 2'b00);
+    restart_enable("EN low during a conversion, start at tick 0", 32 + 3000, 0, 1'b0, 2'b00, -20.5);
+    restart_enable("EN low during a conversion, start at tick 9", 32 + 700, 9, 1'b0, 2'b00, 40.0);
+    restart_enable("EN low in the release frame, GAIN and LEN set while low", 5, 16, 1'b1, 2'b01, -0.5);
+    restart_enable("EN low during a conversion, start at tick 21", 32 + 90, 21, 1'b0, 2'b00, 13.5);
+    restart_enable("EN low during a conversion, below the DAC's range", 32 + 300, 3, 1'b0, 2'b00, -45.0);
 
     // reset during a conversion
     begin_case("RST_N low during a conversion");
     set_pattern(ALTERNATE);
     await_release();
     cycles(32 + 450);
-    rst_n = 1'b0;
+    rst_n         = 1'b0;
+    rrl_threshold = -7.5;
     cycles(3);
-    check(actual === '0 && code === '0, $sformatf("outputs %b, CODE %0d with RST_N low", actual, code));
+    check(actual === '0 && code === '0 && dac_value() == 0,
+          $sformatf("outputs %b, CODE %0d, ripple DAC %0d with RST_N low", actual, code, dac_value()));
     rst_n = 1'b1;
     await_results(1, limit(64 << (2 * len)) + 100);
     end_case();

@@ -82,10 +82,10 @@ def test_time_constant_from_the_data_file(tmp_path):
 
 
 def test_window_difference_is_cs1_minus_cs2():
-    assert ripple.window_difference("release_edge = 102.0\ncs1_end = 0.03\ncs2_end = -0.01\n") == pytest.approx(0.04)
-    assert ripple.window_difference("release_edge = 102.0\ncs1_end = -0.01\ncs2_end = 0.03\n") == pytest.approx(-0.04)
+    assert ripple.window_difference("release_edge = 326.0\ncs1_end = 0.03\ncs2_end = -0.01\n") == pytest.approx(0.04)
+    assert ripple.window_difference("release_edge = 326.0\ncs1_end = -0.01\ncs2_end = 0.03\n") == pytest.approx(-0.04)
     with pytest.raises(MissingValue):
-        ripple.window_difference("release_edge = 102.0\ncs1_end = 0.03\n")
+        ripple.window_difference("release_edge = 326.0\ncs1_end = 0.03\n")
     with pytest.raises(MissingValue):
         ripple.window_difference("release_edge = 134.0\ncs1_end = 0.03\ncs2_end = 0.01\n")
 
@@ -194,7 +194,7 @@ def test_samples_in_order_with_a_broken_one_marked(tmp_path):
     for index in range(1, 11):
         folder = run.out / "spec" / "offset" / f"tt_sample_{index}"
         folder.mkdir(parents=True)
-        text = f"release_edge = 102.0\ncs1_end = {0.001 * index}\ncs2_end = 0.0\n" if index != 7 else "ngspice crashed\n"
+        text = f"release_edge = 326.0\ncs1_end = {0.001 * index}\ncs2_end = 0.0\n" if index != 7 else "ngspice crashed\n"
         (folder / "run.log").write_text(text)
     found = ripple.read_samples(run, 10)
     assert [name for name, _ in found][:3] == ["tt_sample_1", "tt_sample_2", "tt_sample_3"]

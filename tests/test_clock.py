@@ -54,8 +54,9 @@ def test_committed_source_is_the_generators(capsys):
 
 def test_settling_deck_samples_the_stretched_frame():
     deck = open("benches/settling.sp").read()
-    first = clock.RELEASE_EDGE + 32 * clock.MEASURED_FRAME
-    assert f"let t_cs1 = (0.5 + {first + 16}) * t_edge" in deck
-    assert f"let t_cs2 = (0.5 + {first + 32}) * t_edge" in deck
-    assert f"let t_cs1_stretched = (0.5 + {first} + {clock.FACTOR} * 16) * t_edge" in deck
-    assert f"let t_cs2_stretched = (0.5 + {first} + {clock.FACTOR} * 32) * t_edge" in deck
+    first = 32 * clock.MEASURED_FRAME
+    assert f"let release = {clock.RELEASE_EDGE}\n" in deck
+    assert f"let t_cs1 = (0.5 + release + {first + 16}) * t_edge" in deck
+    assert f"let t_cs2 = (0.5 + release + {first + 32}) * t_edge" in deck
+    assert f"let t_cs1_stretched = (0.5 + release + {first} + {clock.FACTOR} * 16) * t_edge" in deck
+    assert f"let t_cs2_stretched = (0.5 + release + {first} + {clock.FACTOR} * 32) * t_edge" in deck

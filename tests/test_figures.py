@@ -10,7 +10,7 @@ def log(**values):
 
 
 def released(**values):
-    return log(release_edge=102.004, **values)
+    return log(release_edge=326.004, **values)
 
 
 def settled(**values):

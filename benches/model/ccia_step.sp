@@ -41,6 +41,9 @@ vg64 g64 0 {vdd * gain64}
 vg64b g64b 0 {vdd * (1 - gain64)}
 vmon mon 0 0
 vmonb monb 0 {vdd}
+* ripple DAC at code 0
+.param dac_code = 0
+.include ../dac_code.inc
 vatp atp 0 0.6
 
 * one sampling window of 14 ticks into CS1 after the release, then four stretched to 42 us for the final values
@@ -59,7 +62,7 @@ xload2 ib_int2 ib_int2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.
 
 * circuit
 xbias vdda 0 ena enab vrefp vrefn vcm ib ib_int1 ib_int2 bias
-xdut vdda 0 inp inn vop von vcm ib atp chop chopb orst orstb short shortb conn connb g64 g64b mon monb ccia
+xdut vdda 0 inp inn vop von vcm ib atp chop chopb orst orstb short shortb conn connb g64 g64b mon monb dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b ccia
 
 * The core samples on its bottom plates with both top plates parked at vcm, and its integrator
 * nodes are held at vcm in place of the OTA.
