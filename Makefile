@@ -10,7 +10,7 @@ CORES   ?= $(shell nproc)
 RESULT  := build/signoff/hipsi.sim.conversion/spec/conversion/tt
 VENV    := build/venv/bin/python
 
-.PHONY: all rtl sim test unit signoff layout plot plots logic flow clean crossed fullscale ripple
+.PHONY: all rtl sim test unit signoff layout plot plots logic flow clean crossed fullscale ripple mismatch
 
 all: rtl
 
@@ -37,6 +37,10 @@ fullscale: rtl layout
 # chopper ripple at the end of an N = 1024 conversion at gain 64, from two measured figures, outside CI
 ripple: rtl layout
 	$(PYTHON) -m hipsi.ripple -j $(CORES) $(if $(PIECES),--pieces $(PIECES)) --command "make ripple$(if $(PIECES), PIECES=$(PIECES))"
+
+# fixed-seed mismatch samples of the offset, monitor, ripple-loop and noise benches at ss_cold and ff_hot, outside CI
+mismatch: rtl layout
+	$(PYTHON) -m hipsi.mismatch -j $(CORES) $(if $(BENCHES),--benches $(BENCHES)) --command "make mismatch$(if $(BENCHES), BENCHES=$(BENCHES))"
 
 # own tests, then the whole sign-off, then the open items
 test: unit signoff

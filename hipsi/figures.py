@@ -113,6 +113,54 @@ def offset(text, gain=64):
     return {"offset_uv": round(1e6 * (values["cs1_end"] + values["cs2_end"]) / 2 / gain, 3)}
 
 
+def logic_level(level, high, name):
+    """A driven logic level as 0 or 1; anything between a tenth and nine tenths of the supply fails."""
+    if level > 0.9 * high:
+        return 1
+    if level < 0.1 * high:
+        return 0
+    raise MissingValue(f"{name} at {level:.3g} V is neither low nor high on a {high:.3g} V supply")
+
+
+def dac_code(values, release, high):
+    """The ripple DAC's signed code in one release frame, from its driven sign and magnitude bits."""
+    magnitude = 0
+    for bit in range(4, -1, -1):
+        magnitude = 2 * magnitude + logic_level(values[f"bit{bit}_{release}"], high, f"DAC bit {bit}")
+    return -magnitude if logic_level(values[f"sign{release}"], high, "DAC sign") else magnitude
+
+
+def rrl(text):
+    """Release-frame window-end differences and DAC codes after each search and after the tracking step.
+
+    Release 1 follows the search at gain 64 from RST_N, release 2 the reset sequence that a LEN change
+    starts, and release 3 the search at gain 16 after EN.
+    """
+    names = ["supply", "rrl_current"]
+    for release in (1, 2, 3):
+        names += [f"release_edge{release}", f"cs1_end{release}", f"cs2_end{release}", f"sign{release}"]
+        names += [f"bit{bit}_{release}" for bit in range(5)]
+    values = read_values(text, names)
+    if abs(values["release_edge1"] - clock.RELEASE_EDGE) > 0.1:
+        raise MissingValue(f"the first release came at clock edge {values['release_edge1']:.3f}, not {clock.RELEASE_EDGE}")
+    for release in (2, 3):
+        frames = (values[f"release_edge{release}"] - values["release_edge1"]) / 32
+        if frames < 1 or abs(frames - round(frames)) > 0.1 / 32:
+            raise MissingValue(f"release {release} at clock edge {values[f'release_edge{release}']:.3f} is not a later frame boundary")
+    codes = [dac_code(values, release, values["supply"]) for release in (1, 2, 3)]
+    differences = [round(1e3 * (values[f"cs1_end{release}"] - values[f"cs2_end{release}"]), 4) for release in (1, 2, 3)]
+    return {
+        "diff64_mv": differences[0],
+        "diff64_tracked_mv": differences[1],
+        "diff16_mv": differences[2],
+        "dac64": codes[0],
+        "dac64_tracked": codes[1],
+        "dac16": codes[2],
+        "tracking_step": codes[1] - codes[0],
+        "comparator_ua": round(-1e6 * values["rrl_current"], 4),
+    }
+
+
 def chopper_in_window(edges, windows):
     """How many chopper edges fall strictly inside a sampling window (start, end)."""
     for start, end in windows:
@@ -534,6 +582,7 @@ BENCHES = {
     "settling": on_log(settling),
     "offset": on_log(offset),
     "phases": on_log(phases),
+    "rrl": on_log(rrl),
     "monitor": monitor,
     "startup": startup,
     "noise": noise,

@@ -65,6 +65,23 @@ def ripple(amplifier, elapsed, pseudo_tau):
     return start + (final - start) * (1 - math.exp(-elapsed / pseudo_tau))
 
 
+def tracked_ripple(untrimmed, step, comparator_offset, codes=31):
+    """Window-end difference after a reset that the ripple-reduction loop leaves, and the code it ends on.
+
+    The comparator sees the difference plus its own offset, so the search and the tracking settle on the two
+    codes either side of the one that would null that sum, within the DAC's range. Tracking moves between
+    them from one reset to the next, and the worse of the two is taken. untrimmed is the difference at code 0,
+    step its change per code, all at one gain setting.
+    """
+    if step == 0 or not math.isfinite(step):
+        raise ValueError(f"the DAC step of {step!r} V a code cannot null the difference")
+    null = -(untrimmed + comparator_offset) / step
+    below = min(max(math.floor(null), -codes), codes)
+    above = min(max(math.floor(null) + 1, -codes), codes)
+    code = max((below, above), key=lambda choice: abs(untrimmed + choice * step))
+    return untrimmed + code * step, code
+
+
 def leakage(open_loop_gain, input_over_feedback):
     """Pole and charge-transfer gain of a switched-capacitor integrator with a finite DC gain."""
     loop = open_loop_gain / (1 + input_over_feedback)

@@ -17,6 +17,8 @@ CONVERSION_SECONDS = LENGTH * 16 * clock.TICK
 # modulator full scale less the CCIA's full-scale output, differential
 SPARE_VOLTS = 0.9 - 0.6
 SAMPLES = 10
+# The samples run where the pseudo-resistors' time constant is taken, so their offsets and the loop's residual are the hot ones.
+CORNER = "ff_hot"
 
 
 def finite(name, value):
@@ -92,8 +94,9 @@ def document(command, tau, tau_error, samples, samples_error, runs=()):
         f"{1e3 * CONVERSION_SECONDS:.2f} ms after the reset, from two measured figures.",
         "The pseudo-resistors' time constant comes from the `ripple_tau` bench at ff_hot, which drives both OTA",
         "inputs with the same small-signal current and takes R C from the pole of their impedance.",
-        f"The window-end difference (CS1 minus CS2) comes from the `offset` bench at tt with {SAMPLES} fixed-seed",
-        "mismatch samples, two frames after the reset release.", campaign.netlists(runs),
+        f"The window-end difference (CS1 minus CS2) comes from the `offset` bench at {CORNER} with {SAMPLES} fixed-seed",
+        "mismatch samples, two frames after the reset release, with the ripple-reduction loop's DAC at the code",
+        "that its search after RST_N left.", campaign.netlists(runs),
     ]
     lines = campaign.header("Chopper ripple at N = 1024", command, facts)
     model = [
@@ -112,7 +115,7 @@ def document(command, tau, tau_error, samples, samples_error, runs=()):
     else:
         lines += ["| Figure | Value |", "|---|---|", f"| R C | {tau['tau_ms']:.4g} ms |",
                   f"| R | {tau['resistance_gohm']:.4g} GOhm |", f"| C | {tau['capacitance_pf']:.4g} pF |"]
-    lines += ["", "## Window-end difference at tt", ""]
+    lines += ["", f"## Window-end difference at {CORNER}", ""]
     verdict = "FAILED: no estimate"
     if samples is None:
         lines.append(f"**FAILED**: {samples_error}")
@@ -163,7 +166,7 @@ def main(arguments):
     if "samples" in pieces:
         cores = max(1, options.cores - 1) if "tau" in pieces else options.cores
         out = options.out / "samples"
-        command = campaign.signoff_sim(campaign.CONFIGS[1], "offset", "tt", out, samples=SAMPLES, cores=cores)
+        command = campaign.signoff_sim(campaign.CONFIGS[1], "offset", CORNER, out, samples=SAMPLES, cores=cores)
         runs["samples"] = campaign.Run("samples", command, out, cores=min(cores, SAMPLES))
     campaign.run_all(list(runs.values()), options.cores, "ripple")
 

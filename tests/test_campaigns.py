@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from hipsi import campaign, crossed, figures, fullscale, post, ripple
+from hipsi import campaign, crossed, figures, fullscale, mismatch, post, ripple
 from hipsi.figures import MissingValue
 
 
@@ -250,3 +250,38 @@ def test_netlists_name_only_the_runs_that_hold_the_drawn_core(tmp_path):
     assert "The drawn integ1_core is simulated from its capacitance extraction in the settling runs." in text
     assert "noise runs" not in text
     assert "integ1_core" not in campaign.netlists([noise], extracted=extracted)
+
+
+def mismatch_run(tmp_path, rows):
+    out = tmp_path / "run"
+    (out / "spec").mkdir(parents=True)
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},%,schematic" for row, where, value in rows]
+    (out / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    return campaign.Run("monitor at ss_cold", [], out, returncode=0)
+
+
+MONITOR_ROW = {"name": "bias_monitor_matching", "figure": "monitor.error_pct", "min": -3, "max": 3}
+
+
+def test_mismatch_table_known_answer_in_sample_order(tmp_path):
+    values = [0.5, -1.0, 2.0, 0.0, 1.0, -0.5, 1.5, -2.0, 0.25, -0.25]
+    rows = [("bias_monitor", "ss_cold", 0.1)] + [("bias_monitor_matching", f"ss_cold sample {index}", value)
+                                                  for index, value in reversed(list(enumerate(values, 1)))]
+    lines, failed = mismatch.table(mismatch_run(tmp_path, rows), [MONITOR_ROW])
+    assert failed == 0 and len(lines) == 1
+    assert "| -2 | 2 |" in lines[0] and "all held" in lines[0]
+
+
+def test_mismatch_table_names_each_sample_outside(tmp_path):
+    values = [0.5, -3.5, 2.0, 0.0, 1.0, -0.5, 3.25, -2.0, 0.25, -0.25]
+    rows = [("bias_monitor_matching", f"ss_cold sample {index}", value) for index, value in enumerate(values, 1)]
+    lines, failed = mismatch.table(mismatch_run(tmp_path, rows), [MONITOR_ROW])
+    assert failed == 1 and "samples 2, 7 outside" in lines[0]
+
+
+def test_mismatch_table_fails_on_missing_samples_or_file(tmp_path):
+    rows = [("bias_monitor_matching", f"ss_cold sample {index}", 0.0) for index in range(1, 10)]
+    lines, failed = mismatch.table(mismatch_run(tmp_path, rows), [MONITOR_ROW])
+    assert failed == 1 and "FAILED" in lines[0]
+    lines, failed = mismatch.table(campaign.Run("monitor at ff_hot", [], tmp_path / "none", returncode=1), [MONITOR_ROW])
+    assert failed == 1 and "FAILED" in lines[0]

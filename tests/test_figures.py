@@ -164,3 +164,48 @@ def test_saturation_margins_of_either_polarity():
 def test_settling_without_the_device_probes_fails():
     with pytest.raises(figures.MissingValue):
         figures.settling(released(a_cs1=0.5, a_cs2=0.5, b_cs1=0.5, b_cs2=0.5))
+
+
+def rrl_log(codes=(5, 6, -3), edges=(326.003, 454.004, 806.002), ends=((0.012, 0.010), (0.001, 0.004), (-0.002, 0.001)), **changes):
+    values = {"supply": 1.8, "rrl_current": -2.5e-6}
+    for release, (code, edge, (cs1, cs2)) in enumerate(zip(codes, edges, ends), 1):
+        values[f"release_edge{release}"] = edge
+        values[f"cs1_end{release}"] = cs1
+        values[f"cs2_end{release}"] = cs2
+        values[f"sign{release}"] = 1.8 if code < 0 else 0.0
+        for bit in range(5):
+            values[f"bit{bit}_{release}"] = 1.8 if abs(code) >> bit & 1 else 0.0
+    values.update(changes)
+    return log(**values)
+
+
+def test_rrl_known_answer():
+    found = figures.rrl(rrl_log())
+    assert (found["dac64"], found["dac64_tracked"], found["dac16"], found["tracking_step"]) == (5, 6, -3, 1)
+    assert found["diff64_mv"] == pytest.approx(2.0)
+    assert found["diff64_tracked_mv"] == pytest.approx(-3.0)
+    assert found["diff16_mv"] == pytest.approx(-3.0)
+    assert found["comparator_ua"] == pytest.approx(2.5)
+
+
+def test_rrl_reads_the_sign_and_the_bit_order():
+    found = figures.rrl(rrl_log(codes=(-16, -17, 1)))
+    assert (found["dac64"], found["dac64_tracked"], found["dac16"], found["tracking_step"]) == (-16, -17, 1, -1)
+
+
+@pytest.mark.parametrize("changes", [
+    {"release_edge1": 102.0},
+    {"release_edge2": 470.0},
+    {"release_edge3": 326.0},
+    {"bit3_2": 0.9},
+    {"sign1": "x"},
+])
+def test_rrl_wrong_release_or_garbled_level_fails(changes):
+    with pytest.raises(figures.MissingValue):
+        figures.rrl(rrl_log(**changes))
+
+
+def test_rrl_missing_value_fails():
+    text = "\n".join(line for line in rrl_log().splitlines() if not line.startswith("cs2_end3"))
+    with pytest.raises(figures.MissingValue):
+        figures.rrl(text)

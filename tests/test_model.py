@@ -236,3 +236,36 @@ def test_corner_is_read_from_the_header():
     assert parameters.corner_of(".temp -40\n.param vdd=1.7\n") == (pytest.approx(233.15), 1.7)
     with pytest.raises(MissingValue):
         parameters.corner_of(".param vdd=1.7\n")
+
+
+def test_tracked_ripple_ends_between_the_codes_around_the_comparators_null():
+    # 10 mV untrimmed, -1 mV a code and no comparator offset: the null lies at code 10 exactly, where the
+    # codes 10 and 11 leave 0 and -1 mV, and the worse is kept.
+    residual, code = model.tracked_ripple(0.010, -0.001, 0.0)
+    assert (code, residual) == (11, pytest.approx(-0.001))
+    # A comparator offset of +2.5 mV moves the null by 2.5 codes.
+    residual, code = model.tracked_ripple(0.010, -0.001, 0.0025)
+    assert code in (12, 13) and residual == pytest.approx(0.010 - 0.001 * code)
+    assert abs(residual + 0.0025) <= 0.001
+
+
+def test_tracked_ripple_follows_the_sign_of_the_step():
+    first = model.tracked_ripple(0.0104, -0.001, 0.0)
+    second = model.tracked_ripple(0.0104, 0.001, 0.0)
+    assert first[1] == -second[1]
+    assert first[0] == pytest.approx(second[0])
+    assert abs(first[0]) == pytest.approx(0.0006)
+
+
+def test_tracked_ripple_stops_at_the_end_of_the_range():
+    residual, code = model.tracked_ripple(0.050, -0.001, 0.0)
+    assert (code, residual) == (31, pytest.approx(0.019))
+    residual, code = model.tracked_ripple(-0.050, -0.001, 0.0)
+    assert (code, residual) == (-31, pytest.approx(-0.019))
+
+
+def test_tracked_ripple_without_a_step_fails():
+    with pytest.raises(ValueError):
+        model.tracked_ripple(0.01, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        model.tracked_ripple(0.01, float("nan"), 0.0)
