@@ -48,6 +48,10 @@ class Parameters:
     comparator_noise: float      # rms V at the sum node
     temperature: float           # K
     bridge_resistance: float = 5e3   # both arms of the bench bridge (Ohm)
+    untrimmed_ripple: float = 0.0    # window-end difference after a reset at DAC code 0, gain 64 (V)
+    dac_step: float = 0.0            # its change per DAC code (V)
+    loop_offset: float = 0.0         # ripple comparator's offset referred to the difference (V)
+    dac_codes: tuple = ()            # DAC code that the loop leaves, by gain setting
 
 
 def settled(final, tau):

@@ -4,12 +4,13 @@ import math
 import os
 import re
 import statistics
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from . import blocks
-from .figures import MissingValue, read_table, tau_figures
+from . import blocks, model
+from .figures import MissingValue, read_table, read_values, tau_figures
 from .model import BOLTZMANN, Amplifier, Parameters
 
 # input steps of the CCIA deck at gain 64; gain 16 takes four times these
@@ -242,9 +243,29 @@ def header_text(folder):
     raise MissingValue("the run has neither a header file nor a deck whose cells follow a header")
 
 
+def dac_runs(log):
+    """Window-end difference at DAC code 0 and its change per code, both at gain 64, from the DAC deck.
+
+    Runs 1 and 2 hold the chopper low (CS1's state) and high at code 0, runs 3 and 4 the same at code 8.
+    """
+    held = [blocks.echoed(log, f"dac_run_{run}", 1)[0] for run in (1, 2, 3, 4)]
+    untrimmed = held[0] - held[1]
+    step = (held[2] - held[3] - untrimmed) / 8
+    if step == 0:
+        raise MissingValue("the DAC moved the window-end difference by exactly nothing")
+    return untrimmed, step
+
+
+def rrl_comparator_offset(log):
+    """The ripple comparator's offset referred to the window-end difference, in volts."""
+    return 1e-3 * read_values(log, ["offset_mv"])["offset_mv"]
+
+
 # block decks in the order that they run, each in a folder of its own name
 DECKS = (
     blocks.DECKS / "ccia_step.sp",
+    blocks.DECKS / "ccia_dac.sp",
+    blocks.ROOT / "benches" / "rrl_comparator.sp",
     blocks.DECKS / "ccia_noise.sp",
     blocks.ROOT / "benches" / "ripple_tau.sp",
     blocks.DECKS / "integrators.sp",
@@ -256,6 +277,9 @@ def read(folder, netlist, temperature, seed, high):
     """The model's parameters from the logs and data files that the block decks left in folder."""
     folder = Path(folder)
     amplifiers, swing, offset = amplifier_runs(blocks.read_log(folder / "ccia_step"))
+    untrimmed, step = dac_runs(blocks.read_log(folder / "ccia_dac"))
+    loop_offset = rrl_comparator_offset(blocks.read_log(folder / "rrl_comparator"))
+    amplifiers, codes = trimmed(amplifiers, untrimmed, step, loop_offset)
     frequency, density = noise_density(folder / "ccia_noise")
     pseudo_tau = 1e-3 * tau_figures(folder / "ripple_tau")["tau_ms"]
     integrator_gain, integrator_swing = integrator_runs(blocks.read_log(folder / "integrators"), folder / "integrators")
@@ -266,7 +290,22 @@ def read(folder, netlist, temperature, seed, high):
                       noise_density=density, pseudo_tau=pseudo_tau, cs1=core["cs1"], cs2=core["cs2"],
                       cdac=core["cdac"], cf1=core["cf1"], integrator2_ratio=ratio, sum_weights=weights,
                       integrator_gain=integrator_gain, integrator_swing=integrator_swing,
-                      comparator_offset=comparator_offset, comparator_noise=comparator_noise, temperature=temperature)
+                      comparator_offset=comparator_offset, comparator_noise=comparator_noise, temperature=temperature,
+                      untrimmed_ripple=untrimmed, dac_step=step, loop_offset=loop_offset, dac_codes=codes)
+
+
+def trimmed(amplifiers, untrimmed, step, loop_offset):
+    """Each gain's ripple after a reset with the ripple-reduction loop's code, and the codes.
+
+    The loop searches at the gain in use, where the difference and the DAC's share of it scale with the noise gain,
+    taken as (G + 1) over that at gain 64 as for the untrimmed ripple.
+    """
+    found, codes = {}, {}
+    for gain, amplifier in amplifiers.items():
+        scale = (amplifier.gain + 1) / (amplifiers[64].gain + 1)
+        residual, codes[gain] = model.tracked_ripple(untrimmed * scale, step * scale, loop_offset)
+        found[gain] = replace(amplifier, ripple_start=residual)
+    return found, codes
 
 
 def measure(header, netlist_path, folder, temperature, seed, high):

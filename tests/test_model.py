@@ -269,3 +269,36 @@ def test_tracked_ripple_without_a_step_fails():
         model.tracked_ripple(0.01, 0.0, 0.0)
     with pytest.raises(ValueError):
         model.tracked_ripple(0.01, float("nan"), 0.0)
+
+
+def test_dac_runs_known_answer_and_sign():
+    log = "dac_run_1 = 0.020\ndac_run_2 = -0.010\ndac_run_3 = 0.012\ndac_run_4 = -0.002\n"
+    untrimmed, step = parameters.dac_runs(log)
+    assert untrimmed == pytest.approx(0.030)
+    assert step == pytest.approx(-0.002)
+    swapped = "dac_run_1 = -0.010\ndac_run_2 = 0.020\ndac_run_3 = -0.002\ndac_run_4 = 0.012\n"
+    assert parameters.dac_runs(swapped) == (pytest.approx(-0.030), pytest.approx(0.002))
+
+
+@pytest.mark.parametrize("log", ["dac_run_1 = 0.02\ndac_run_2 = 0.01\ndac_run_3 = 0.01\n",
+                                 "dac_run_1 = 0.02\ndac_run_2 = x\ndac_run_3 = 0.01\ndac_run_4 = 0\n",
+                                 "dac_run_1 = 0.02\ndac_run_2 = 0.01\ndac_run_3 = 0.02\ndac_run_4 = 0.01\n"])
+def test_dac_runs_missing_garbled_or_flat_fails(log):
+    with pytest.raises((blocks.BlockRunError, MissingValue)):
+        parameters.dac_runs(log)
+
+
+def test_rrl_comparator_offset_in_volts():
+    assert parameters.rrl_comparator_offset("sign_check = 0\noffset_mv = -1.25\n") == pytest.approx(-1.25e-3)
+    with pytest.raises(MissingValue):
+        parameters.rrl_comparator_offset("supply_ua = 1.0\n")
+
+
+def test_trimmed_scales_each_gain_by_its_noise_gain():
+    amplifiers = {64: model.Amplifier(64.0, 1e-6, 0.5), 16: model.Amplifier(16.0, 0.5e-6, 0.1)}
+    found, codes = parameters.trimmed(amplifiers, 0.0104, -0.001, 0.0)
+    assert codes[64] == 11 and found[64].ripple_start == pytest.approx(-0.0006)
+    scale = 17 / 65
+    assert found[16].ripple_start == pytest.approx(scale * (0.0104 - 0.001 * codes[16]))
+    assert abs(found[16].ripple_start) <= scale * 0.001 + 1e-12
+    assert found[64].tau == 1e-6 and found[16].gain == 16.0
