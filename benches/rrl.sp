@@ -76,7 +76,7 @@ cwn von 0 0.5p
 set num_threads=1
 set xtrtol=7
 save v(vop) v(von) v(irst) v(dsg) v(d4) v(d3) v(d2) v(d1) v(d0) i(vrrl) v(vdda)
-tran 20n 870u 0 20n
+tran 100n 870u 0 100n
 let t_edge = 1.0172526u
 meas tran supply find v(vdda) at=1u
 

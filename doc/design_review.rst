@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. A second reading of the plan added S1 and S2. The first landing was then read as a designer would, which gave C1 to C6, and a last reading of the remaining work gave W1 to W5. Each row gives the case that failed, its severity, the fix, and the test or run that now covers it. Where a figure is still unmet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. A second reading of the plan added S1 and S2. The first landing was then read as a designer would, which gave C1 to C6, and a last reading of the remaining work gave W1 to W5. With every row of the specification met, the additions (the ripple-reduction loop, system chopping, the impedance-boosting loop and the blocks still to draw) were reviewed the same way, which gave X1 to X5 and, on the work that builds them, Y1 to Y5. The rows of the parts built so far are given here. Each row gives the case that failed, its severity, the fix, and the test or run that now covers it. Where a figure is still unmet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,28 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - minor
      - Only the wiring inside the core comes from its extraction. The route estimates stay in ``levels/integ1.spice``, resized to 5 fF for the 30 um from the core's top edge to the OTA.
      - Every bench of ``signoff/hipsi.toml``, which simulates the extracted core inside ``integ1``.
+   * - X1
+     - A continuous-time ripple-reduction loop sees the pseudo-resistors' pole at 765 rad/s and a zero at 3,980 rad/s (gain 64) or 15,300 rad/s (gain 16) at ff_hot. An integrator that crosses over between them keeps 25 to 31 degrees at gain 16, and after EN the window-end difference climbs to 126 Vos before it undershoots.
+     - major
+     - The loop updates only from release frames, where the difference is a flat 2 G Vos/gm at every temperature: an auto-zeroed comparator on the window-end difference, a signed 6-bit current DAC into the folding nodes, a search of six frames after RST_N or EN and one step of tracking in every later reset sequence.
+     - ``logic`` checks the search and the tracking against its reference model, with a comparator stand-in whose threshold is known, at thresholds of +5.5, -20.5, +40, -0.5, +13.5, -45 and -7.5 codes. ``rrl`` runs the loop on transistors from RST_N and EN at every corner, held by ``rrl_difference_gain64`` and ``rrl_difference_gain16``, and over ten fixed-seed samples at ff_hot by ``rrl_difference_gain64_matching`` and ``rrl_difference_gain16_matching``. The model's ``model_ripple``, ``model_resolution_matching`` and ``model_linearity_matching`` run over ten samples at ff_hot. ``make ripple`` runs the offset bench over ten samples at ff_hot.
+   * - X4
+     - CI already took 28 to 29 minutes, and loops that settle from EN over several time constants would add 110 core-minutes or more at three corners and two gains.
+     - major
+     - The loop settles in one search of six frames, and every new bench was priced before it joined CI. Runs that sweep samples beyond the rows are make targets with recorded results.
+     - The README's CI time from the final run, and ``make mismatch``.
+   * - X5
+     - A loop that starts from zero at EN leaves a decaying ripple in the first conversion: at gain 64, N = 64 and 1 mV of pair offset, 13.5 uV of offset in the first result.
+     - minor
+     - The search runs before the first conversion after RST_N or EN, and the reset is held for one more frame after it.
+     - ``logic`` checks the sequence after RST_N and after EN: the six search frames with the OTA reset released at tick 8, one frame of reset, the release at tick 0, and the DAC code at that release against the known answer.
+   * - Y1
+     - The search comes between RST_N and the first conversion, so every bench that starts from RST_N moves: the conversion deck stopped before DRDY, and the offset and settling decks sampled fixed clock edges after a release at edge 102.
+     - blocker
+     - The first release now comes at clock edge 326. The conversion deck runs to 1.41 ms, the offset and settling decks sample from ``let release = 326``, the settling clock is written again by ``python3 -m hipsi.clock`` from the same constant, the phases deck runs to 433 us, and every deck that holds the CCIA drives the DAC's code pins.
+     - ``offset`` and ``settling`` fail when the release edge they print differs from the clock's constant, and a unit test ties the settling deck's sample lines to it. ``conversion``, ``phases`` and ``rrl`` at every corner.
+   * - Y2
+     - At gain 64 the release frame shows 146 Vos, so an 18 mV comparator offset passes a gain-64 row at 29.7 mV, while at gain 16 the loop then tracks to 0.55 mV of pair offset, which grows to 420 mV at 125 C.
+     - major
+     - The ``rrl`` bench searches at both gains and holds the gain-16 difference within 8 mV, and the comparator's own offset is held within 2 mV.
+     - ``rrl_difference_gain16`` at every corner and ``rrl_difference_gain16_matching`` over ten samples at ff_hot. ``rrl_comparator_offset`` holds the comparator's offset referred to the difference over ten fixed-seed samples at ss_cold and at ff_hot.

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import campaign, results
+from .figures import LINE
 
 CONFIG = campaign.CONFIGS[1]
 SAMPLES = 10
@@ -15,6 +16,7 @@ CASES = {
     "offset": ("ss_cold", "ff_hot"),
     "monitor": ("ss_cold", "ff_hot"),
     "rrl": ("ss_cold", "ff_hot"),
+    "rrl_comparator": ("ss_cold", "ff_hot"),
     "noise": ("ff_hot",),
 }
 
@@ -30,12 +32,32 @@ def runs(benches, root, cores):
     return found
 
 
-def sample_figures(values, row):
-    """The figures of one row over the samples of a run, in sample order; a run without them fails."""
-    found = [(where, value) for where, value, _ in values.get(row, []) if " sample " in f" {where} "]
-    if len(found) != SAMPLES:
-        raise ValueError(f"{row} has {len(found)} sample figures, not {SAMPLES}")
-    return [value for _, value in sorted(found, key=lambda item: int(item[0].split()[-1]))]
+def printed(folder):
+    """Every 'name = number' that a sample's run printed, its post script's figures over the deck's."""
+    found = {}
+    for name in ("run.log", "post.log"):
+        path = folder / name
+        if path.exists():
+            for line in path.read_text(errors="replace").splitlines():
+                match = LINE.match(line)
+                if match:
+                    found[match[1].lower()] = match[2]
+    return found
+
+
+def sample_figures(run, bench, figure):
+    """A figure over the samples of a run, in sample order; a sample without it fails."""
+    folders = sorted((run.out / "spec" / bench).glob("*_sample_*"), key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
+    if len(folders) != SAMPLES:
+        raise ValueError(f"{len(folders)} samples of {bench} under {run.out}, not {SAMPLES}")
+    numbers = []
+    for folder in folders:
+        text = printed(folder).get(figure)
+        try:
+            numbers.append(float(text))
+        except (TypeError, ValueError):
+            raise ValueError(f"{folder.name} printed {figure} as {text!r}") from None
+    return numbers
 
 
 def held(row, value):
@@ -47,10 +69,6 @@ def table(run, rows):
     """One line per row of the bench: limits, least, greatest, sample sigma and the samples outside."""
     bench = run.name.split()[0]
     lines, failed = [], 0
-    try:
-        values = results.read_values(run.out / "spec" / "values.csv", samples=True)
-    except (OSError, ValueError) as error:
-        return [f"| {run.name} | all | | | | | **FAILED**: no figures ({error}), signoff exit {run.returncode} |"], 1
     chosen = [row for row in rows if row["figure"].split(".")[0] == bench and not row.get("stretch")]
     seen = set()
     for row in chosen:
@@ -58,7 +76,7 @@ def table(run, rows):
             continue
         seen.add(row["figure"])
         try:
-            numbers = sample_figures(values, row["name"])
+            numbers = sample_figures(run, bench, row["figure"].split(".", 1)[1])
         except ValueError as error:
             lines.append(f"| {run.name} | {row['figure']} | {results.limit_text(row)} | | | | **FAILED**: {error} |")
             failed += 1

@@ -22,11 +22,8 @@ def rows_of(paths):
     return rows
 
 
-def read_values(path, samples=False):
-    """Each row's figures in a sign-off run's values.csv as (corner, value, netlist); a value that is no number fails.
-
-    With samples, the place is the whole of signoff's "where", such as "ff_hot sample 3".
-    """
+def read_values(path):
+    """Each row's figures in a sign-off run's values.csv as (corner, value, netlist); a value that is no number fails."""
     found = {}
     with open(path, newline="") as values:
         for record in csv.DictReader(values):
@@ -34,8 +31,7 @@ def read_values(path, samples=False):
                 value = float(record["value"])
             except (TypeError, ValueError):
                 raise ValueError(f"{path}: {record['row']} has the value {record['value']!r}, not a number") from None
-            where = record["where"] if samples else record["where"].split()[0]
-            found.setdefault(record["row"], []).append((where, value, record["netlist"]))
+            found.setdefault(record["row"], []).append((record["where"].split()[0], value, record["netlist"]))
     return found
 
 

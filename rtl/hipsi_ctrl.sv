@@ -252,11 +252,12 @@ module hipsi_ctrl (
           conn    <= !shorted;
           irst_n  <= 1'b1;
         end
-        // Reset the CCIA for the first ticks of each search frame, with the inputs shorted.
+        // Reset the CCIA for the first ticks of each search frame, then connect the inputs as in the release
+        // frame, because the input's common mode against VCM moves the window-end difference by about a DAC step.
         SEARCH: begin
           orst_n  <= next_tick >= 5'd8;
-          short_n <= 1'b0;
-          conn    <= 1'b0;
+          short_n <= !shorted && next_tick >= 5'd9;
+          conn    <= !shorted && next_tick >= 5'd10 && next_tick <= 5'd30;
           irst_n  <= 1'b0;
         end
         // Open the input switches one tick before the resets close.

@@ -288,8 +288,8 @@ module hipsi_ctrl_tb;
       end
       SEARCHING: begin
         expected.orst_n  = tick >= 8;
-        expected.short_n = 1'b0;
-        expected.conn    = 1'b0;
+        expected.short_n = inputs_open && tick >= 9;
+        expected.conn    = inputs_open && tick >= 10 && tick <= 30;
         expected.irst_n  = 1'b0;
       end
       RELEASING: begin

@@ -252,36 +252,38 @@ def test_netlists_name_only_the_runs_that_hold_the_drawn_core(tmp_path):
     assert "integ1_core" not in campaign.netlists([noise], extracted=extracted)
 
 
-def mismatch_run(tmp_path, rows):
+def mismatch_run(tmp_path, values, garble=None):
     out = tmp_path / "run"
-    (out / "spec").mkdir(parents=True)
-    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},%,schematic" for row, where, value in rows]
-    (out / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    for index, value in enumerate(values, 1):
+        folder = out / "spec" / "monitor" / f"ss_cold_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"ngspice\nerror_pct = 99\nmonitor_ua = 1.0\n")
+        (folder / "post.log").write_text(f"error_pct = {garble if index == 4 and garble else value}\n")
     return campaign.Run("monitor at ss_cold", [], out, returncode=0)
 
 
-MONITOR_ROW = {"name": "bias_monitor_matching", "figure": "monitor.error_pct", "min": -3, "max": 3}
+MONITOR_ROW = {"name": "bias_monitor", "figure": "monitor.error_pct", "min": -3, "max": 3}
 
 
 def test_mismatch_table_known_answer_in_sample_order(tmp_path):
     values = [0.5, -1.0, 2.0, 0.0, 1.0, -0.5, 1.5, -2.0, 0.25, -0.25]
-    rows = [("bias_monitor", "ss_cold", 0.1)] + [("bias_monitor_matching", f"ss_cold sample {index}", value)
-                                                  for index, value in reversed(list(enumerate(values, 1)))]
-    lines, failed = mismatch.table(mismatch_run(tmp_path, rows), [MONITOR_ROW])
+    lines, failed = mismatch.table(mismatch_run(tmp_path, values), [MONITOR_ROW])
     assert failed == 0 and len(lines) == 1
     assert "| -2 | 2 |" in lines[0] and "all held" in lines[0]
 
 
 def test_mismatch_table_names_each_sample_outside(tmp_path):
     values = [0.5, -3.5, 2.0, 0.0, 1.0, -0.5, 3.25, -2.0, 0.25, -0.25]
-    rows = [("bias_monitor_matching", f"ss_cold sample {index}", value) for index, value in enumerate(values, 1)]
-    lines, failed = mismatch.table(mismatch_run(tmp_path, rows), [MONITOR_ROW])
+    lines, failed = mismatch.table(mismatch_run(tmp_path, values), [MONITOR_ROW])
     assert failed == 1 and "samples 2, 7 outside" in lines[0]
+    lines, failed = mismatch.table(mismatch_run(tmp_path / "other", list(reversed(values))), [MONITOR_ROW])
+    assert failed == 1 and "samples 4, 9 outside" in lines[0]
 
 
-def test_mismatch_table_fails_on_missing_samples_or_file(tmp_path):
-    rows = [("bias_monitor_matching", f"ss_cold sample {index}", 0.0) for index in range(1, 10)]
-    lines, failed = mismatch.table(mismatch_run(tmp_path, rows), [MONITOR_ROW])
+def test_mismatch_table_fails_on_missing_or_garbled_samples(tmp_path):
+    lines, failed = mismatch.table(mismatch_run(tmp_path, [0.0] * 9), [MONITOR_ROW])
+    assert failed == 1 and "FAILED" in lines[0]
+    lines, failed = mismatch.table(mismatch_run(tmp_path / "garbled", [0.0] * 10, garble="oops"), [MONITOR_ROW])
     assert failed == 1 and "FAILED" in lines[0]
     lines, failed = mismatch.table(campaign.Run("monitor at ff_hot", [], tmp_path / "none", returncode=1), [MONITOR_ROW])
     assert failed == 1 and "FAILED" in lines[0]

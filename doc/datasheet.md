@@ -59,13 +59,27 @@ Hold RST_N low while VDDA ramps. RST_N low forces the CCIA reset through the pha
 A release of RST_N, a rise of EN or a change of GAIN, MODE or LEN starts this sequence:
 
 1. The controller starts the phases at the next frame boundary and holds every analog reset for two frames. The CCIA's amplifier inputs are tied to VCMI, its outputs to each other and its CH1 inputs to VCM, so that CIN holds no signal charge, and the integrators and their common-mode feedback are reset.
-2. At tick 0 of the next frame the amplifier reset is released, at tick 1 the input short opens and at tick 2 the series switches close.
-3. At ticks 25 to 31 of that frame the incremental reset clears CF1, the second integrator and the CoI filter.
-4. The first of the N integrations is CS2's at tick 1 of the following frame.
+2. After RST_N or EN only, the ripple-reduction loop searches its DAC code over six frames and the reset is then held for one more frame (see below).
+3. At tick 0 of the next frame the amplifier reset is released, at tick 1 the input short opens and at tick 2 the series switches close.
+4. At ticks 25 to 31 of that frame the incremental reset clears CF1, the second integrator and the CoI filter.
+5. The first of the N integrations is CS2's at tick 1 of the following frame.
 
 After every conversion the sequence runs again with the reset held for one frame, so every conversion starts from the same state, and the pseudo-resistors' slow drift restarts each time. GAIN, MODE and LEN are latched at the start of the sequence. A change of any of them during a conversion abandons it without a DRDY and starts the sequence again. EN low returns every output to its idle level, with CODE at 0.
 
-DRDY comes N modulator periods after the incremental reset ends, so a conversion takes about 1.04 ms at N = 64 and 16.7 ms at N = 1024. The first one after RST_N rises adds the synchronisers, the wait for a frame boundary and the reset frames, and the conversion bench at tt saw DRDY 1.165 ms after RST_N rose at N = 64.
+DRDY comes N modulator periods after the incremental reset ends, so a conversion takes about 1.04 ms at N = 64 and 16.7 ms at N = 1024. The first one after RST_N rises or EN rises adds the synchronisers, the wait for a frame boundary, the reset frames and the search, 0.23 ms longer than before the search was added. In the benches, whose RST_N rises 5 us in, the first release comes at clock edge 326 (332 us), where it came at edge 102 without the search.
+
+### Ripple-reduction loop
+
+The CCIA's input pair lies outside its choppers, so its offset current leaves a square-wave ripple at the CCIA output that the pseudo-resistors let grow over a conversion, fastest at 125 C. A signed 6-bit current DAC injects into the folding nodes ahead of the NMOS chopper and cancels that current. Its unit is a copy of the CCIA tail current, about 0.08 mV of pair offset, and its range is plus and minus 31 units. A small auto-zeroed comparator decides, in each frame that follows a CCIA reset, the sign of the window-end difference (the CCIA output at the end of the CS1 window minus that at the end of the CS2 window), and the controller keeps the code.
+
+| Event | What the loop does |
+|---|---|
+| RST_N or EN rises | Code cleared, then a search of six frames before the first conversion: one for the sign and one for each magnitude bit, each with the CCIA reset for ticks 0 to 7 and the inputs shorted. The search and the frame of reset after it take 0.23 ms |
+| Every later reset sequence | One step towards the comparator's decision in the previous release frame |
+| GAIN, MODE or LEN changes | Code kept, tracking continues |
+| RST_N or EN low | Code cleared |
+
+The loop runs in every mode, because the CCIA does. The comparator samples on 0.17 pF a side, and the DAC and comparator draw a few microamperes.
 
 ## Results
 
@@ -149,4 +163,4 @@ Each mode is selected with MODE[1:0] and takes effect through the reset sequence
 
 ## Limits of this release
 
-The items that are measured and not met stand in `signoff/pending` with their figures, attempts and reasons. One is left: the CCIA's chopper ripple grows with the pseudo-resistors' time constant, which is 1.3 ms at 125 C, and after a conversion of N = 1,024 it can exceed the modulator's 300 mV spare range at gain 64, because the input pair's offset is larger than the design's budget. At 27 C the time constant is 1.8 s and the ripple stays where the reset leaves it. The ripple scales with the CCIA's noise gain, so at gain 16 it is about a quarter as large. The ripple-reduction loop that removes it is later work, and until then conversions at gain 64 and high temperature can overload the modulator.
+The items that are measured and not met stand in `signoff/pending` with their figures, attempts and reasons.

@@ -97,3 +97,27 @@ As a second attempt on the PMOS boosters, their NMOS input pair was drawn as the
 
 ## Controller flow failed under `make test`
 The first whole CI run of the finished design failed only its three flow rows: the stock flow stopped in its first synthesis step. `.ci/run` calls `make test PYTHON=build/venv/bin/python PYTHON_EXE=build/venv/bin/python`, and make passes such variables to every command below it, so the flow's own make ran the relative `build/venv/bin/python` from its work folder, where it does not exist. The flow command now starts the stock flow without the calling make's variables and with any relative interpreter path made absolute. Run by hand, the flow had not met this.
+
+## Ripple comparator's offset search read the simulator's tolerance
+The first offset searches of the ripple comparator's block bench, at tt without mismatch, gave -0.93 mV and then +1.47 mV after a small change to the latch's loads. ngspice's default relative tolerance of 1e-3 lets the 0.9 V input nodes move by about 0.9 mV, more than the sub-millivolt steps that the search compares. The same circuit gave 0.002 mV at a tolerance of 1e-4 and 0.0003 mV at 1e-5, so the bench runs at 1e-5.
+
+## One gain stage left the ripple comparator's latch offset in
+With a single auto-zeroed preamplifier (gain about 6.5) ahead of the StrongARM, ten samples gave -3.21 to +3.11 mV at ff_hot and -1.73 to +1.41 mV at ss_cold against 2 mV. The StrongARM with its hold switches needed about 12 mV rms at its own inputs, divided by only 6.5 x 0.89. A second auto-zeroed stage, coupled through 0.1 pF, and a stronger cross-coupled load brought the gain to 84 to 97 and the spread to -0.53 to +0.48 mV. What remained came mostly from the first stage's auto-zero switches, and doubling their width left -0.38 to +0.38 mV at ff_hot and -0.32 to +0.33 mV at ss_cold.
+
+## Ripple comparator's SR latch started at its balance point
+The operating point put the symmetric NAND latch at its balance, with its output near 0.9 V, where it drew 86 uA at ff_hot until the first decision. Making one pull-up half as wide did not move the operating point. The pull-ups now share a PMOS header mirrored from the CCIA's reference at a sixteenth, so a balanced latch draws about 0.3 uA, and the latch still settles within a tick.
+
+## Ripple comparator's bench ran past ten minutes
+The bench holds every phase low for 70 ms to show that nothing drifts between decisions, and with a 10 ns maximum step that stretch alone took longer than ten minutes. With a 10 us maximum step, where every source edge is still a breakpoint, a run takes about 12 s and the offsets moved by less than 1 uV.
+
+## Ripple DAC mirrored from the CCIA's bias diode was too noisy a source
+A DAC unit mirrored straight from `ib` runs at the inversion level of the CCIA's bias diode whatever its W/L, with a gm/Id of 8.1 per volt at tt and 11.4 at ss_cold. That puts the DAC's output transconductance at full scale near 2.5 % of the input pair's at ss_cold, against the 2 % that keeps its noise under 1 % of the density (operating points of scratch decks, not built as a cell). The DAC now has its own diode, fed by a copy of the sink reference, and each unit is two 0.42/20 devices in series, because the kit's models stop at L = 20.2 um. The units reach a gm/Id of 5.2, 7.1 and 3.7 per volt at tt, ss_cold and ff_hot, and the DAC's transconductance is 1.28, 1.56 and 1.05 % of the pair's.
+
+## Ripple DAC's reference in another model bin
+A single 3.13/20 NMOS on `vbn` as the DAC's reference gave 11 % less current than its width ratio, and its ratio to the tail moved from 1527 at ff_hot to 1688 at ss_cold. It lies in the kit's 3 to 5 um bin while the sink reference lies in the bin of 7 um and wider. Two 7/20 devices in series stay in the sink reference's bin, and the ratio now moves by 4 % over the corners.
+
+## Bias noise reached the CCIA through the ripple DAC
+With the DAC's unit gates tied straight to its diode, the full-scale code raised the CCIA's density at tt from 17.27 to 18.20 nV/rtHz, although the units' own transconductance was 1.3 % of the pair's. The beta multiplier's noise on `vbn` reaches the tail and the sinks as common mode, but the DAC feeds one folding node and scales it by its full-scale current over its reference. Eight transmission gates and a 4 pF gate capacitor filter the unit gates to about 4 kHz, and the full-scale code now adds 0.20 to 0.35 % to the density.
+
+## Ripple DAC's gate filter too slow for the search
+With the gate filter alone, the DAC's full-scale current was within 10 % of its final value only 133 us after EN, and within 0.1 % after 312 us, so the first frames of the search would have weighed too little current. A small transmission gate driven by the CCIA's reset bypasses the filter during every reset, and the current is now within 1 % 26 to 28 us after EN at every corner.
