@@ -4,6 +4,7 @@ hipsi is a bridge-to-digital front end for a pressure-sensor chip on SKY130 at 1
 
 ```
 INP/INN -> series switches -> CH1 -> CIN -> [CH2n, CH2p, CH2g gain-boosted folded-cascode OTA] -> VOP/VON -> CH3 -> CFB
+VOP/VON -> ripple comparator -> hipsi_ctrl (search, tracking) -> 6-bit ripple DAC -> OTA folding nodes
 VOP/VON or ATP/ATN -> CS1 | CS2 -> CCDS -> integ1 (CF1, CDAC) -> integ2 + passive sum -> StrongARM + SR -> decision
 bias (beta multiplier, decoupled VCM divider) -> currents to ccia, integ1, integ2
 hipsi_ctrl (SystemVerilog, Verilator in ngspice) -> drivers (transistors) -> phases;  decision -> hipsi_ctrl -> BS, CODE, DRDY
@@ -69,13 +70,14 @@ make test
 
 `make test` needs pytest, numpy, scipy and the `klayout` module. `.ci/run` installs them into `build/venv` with matplotlib and then runs `make test` with that Python. The model bench and the conversion bench's agreement always run under `build/venv/bin/python`, which `make sim`, `make signoff` and `make plots` create from `requirements.txt` when it is missing.
 
-Three longer runs are make targets outside CI, and each writes its record under `doc/`, with the command that made it:
+Four longer runs are make targets outside CI, and each writes its record under `doc/`, with the command that made it:
 
 | Target | What it runs | Record |
 |---|---|---|
 | `make crossed` | Each block's shortest bench at four crossings of the specification's ranges (slow transistors with low passives, cold and hot, at 1.7 V; fast and hot at 1.7 V; fast with high passives) | Crossed corners |
 | `make fullscale` | 64-cycle conversions at both full-scale ends at gain 64 and gain 16, typical corner | Full-scale conversions |
-| `make ripple` | The CCIA chopper ripple at the end of an N = 1,024 conversion at gain 64, from the pseudo-resistors' time constant at ff_hot and the window-end difference over ten mismatch samples | Chopper ripple at N = 1024 |
+| `make ripple` | The CCIA chopper ripple at the end of an N = 1,024 conversion at gain 64, from the pseudo-resistors' time constant at ff_hot and the window-end difference that the ripple-reduction loop leaves, over ten mismatch samples at ff_hot | Chopper ripple at N = 1024 |
+| `make mismatch` | The offset, bias-monitor, `rrl` and ripple-comparator benches over their ten fixed-seed samples at ss_cold and ff_hot, and the noise bench over its samples at ff_hot, each held to the limits of its rows | Mismatch samples at ss_cold and ff_hot |
 
 Three more targets run parts of the sign-off on their own: `make logic` (the controller's Icarus bench and reset test, 20 seconds), `make flow` (the controller through the stock OpenROAD flow on sky130hd, about 6 minutes on 2 cores, into `build/flow`) and `make plots` (the model bench at tt and the datasheet's curves from its block runs, into `doc/`).
 
@@ -85,7 +87,7 @@ The datasheet, `doc/datasheet.md`, is the user guide for integrating hipsi: its 
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One hand-written SPICE subcircuit a leaf block: `bias`, `ccia`, `integ1_ota`, `integ1_core`, `integ2`, `comparator`, `drivers` |
+| `cells/` | One hand-written SPICE subcircuit a leaf block: `bias`, `ccia` (with its ripple DAC), `rrl_comparator`, `integ1_ota`, `integ1_core`, `integ2`, `comparator`, `drivers` |
 | `layout/` | The `klayout.db` script that draws `integ1_core` (`make layout` writes `build/layout/integ1_core.gds`) and the script of its picture |
 | `levels/` | The levels above the leaves: `integ1`, `controller` (the d_cosim instance and its bridges), `hipsi_top` |
 | `rtl/` | The controller in SystemVerilog and its wrapper for d_cosim |
@@ -131,6 +133,7 @@ A change of GAIN, MODE or LEN, or a release of RST_N or EN, restarts the reset s
 The circuit follows the blocks, pins, timing and reset sequence of the document "hipsi architecture". Where it differs, the reason is given here.
 
 - The CCIA input pair is `pfet_01v8_lvt`, W/L = 800/1, with VCMI near 0.65 V. Its tail is 52.5 uA at tt rather than 45 uA, because the settling time constant at ss_cold came out at 1.75 us with the larger tail.
+- The ripple-reduction loop's search frames hold the CCIA reset for ticks 0 to 7 and then connect the inputs as the release frame does (short open at tick 9, series switches closed from tick 10 to 30). With the inputs shorted through the whole search frame, ten samples at ff_hot ended their search up to 1.7 DAC steps from the null of the release frame, because the bridge's common mode against VCM moves the window-end difference by about a step.
 - The CCIA reset shorts VOP to VON instead of tying each output to VCM. Tied to VCM, the output common-mode current flowed into the VCM divider and pulled VCM to 1.06 V.
 - Series switches between INP/INN and CH1 open one tick before the input short closes and close one tick after it opens, in every reset and in mode 01, so the bridge is never shorted through the input short.
 - The CCIA's cascodes are gain-boosted on both sides, because a plain folded cascode gave about 77 dB and a gain error of 0.64 to 1.09% at gain 64. The sinks (160/20) and PMOS sources (48/3) are sized for their saturation voltage at ss and 125 C, where the bias current is nearly twice its tt value, so that the output branch stays saturated at 0.9 V plus and minus 0.3 V on a 1.7 V supply. Each NMOS booster holds one fold node against a copy of the sink bias, inside the chopper, and a gate chopper (CH2g) switched with CH2n passes its output to the cascode that CH2n connects to that node. Boosters that sensed the cascode sources outside the chopper turned their mismatch into about 150 uV of input offset. The PMOS boosters' input pair is the thick-oxide `nfet_g5v0d10v5`, whose threshold stays above the lvt cascodes' source-gate voltage, so that the pair stays saturated at ss, -40 C and 1.7 V, where a core-oxide pair left the booster without loop gain.

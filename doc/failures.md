@@ -121,3 +121,6 @@ With the DAC's unit gates tied straight to its diode, the full-scale code raised
 
 ## Ripple DAC's gate filter too slow for the search
 With the gate filter alone, the DAC's full-scale current was within 10 % of its final value only 133 us after EN, and within 0.1 % after 312 us, so the first frames of the search would have weighed too little current. A small transmission gate driven by the CCIA's reset bypasses the filter during every reset, and the current is now within 1 % 26 to 28 us after EN at every corner.
+
+## Ripple loop's search ended more than a step from the release frame's null
+The first `rrl` run over ten fixed-seed samples at ff_hot searched with the inputs shorted for the whole search frame. Two samples ended their search at a window-end difference of 24.2 and 23.0 mV at gain 64, where one DAC step is 14.4 mV, and their first tracking step then brought them to 9.8 and 8.8 mV. A scratch copy of the deck that wrote the CCIA output of three samples showed that the search frames read the difference 12 to 13.5 mV away from the release frame at the same code, in either direction. The release frame connects the bridge, whose common mode is 0.95 V at 1.9 V against the 0.9 V that the input short holds, while the search frames kept the short. Which mismatch turns that common-mode step into a differential one was not traced. The search frames now open the short at tick 9 and close the series switches at tick 10, one tick after the OTA reset is released, as the release frame does one tick after its own. The same three samples then read 5 to 6 mV from the release frame, which is within half a step. The rest follows the time since the release, which is 8 ticks shorter in a search frame, and was not traced further.
