@@ -48,22 +48,87 @@ xcsn von 0 sky130_fd_pr__cap_mim_m3_1 w=54.7 l=54.7 mf=1
 cwp vop 0 0.5p
 cwn von 0 0.5p
 
+* balance current at the outputs, set by the search below
+* With the chopper held, nothing holds the OTA inputs apart at DC, so the pair's offset current drives the
+* outputs to their rails in a plain operating point. This current takes that offset current at the outputs,
+* where the chopped circuit holds it on the OTA inputs instead. The pair then carries it, which was at most
+* 0.8 % of its current over the ff_hot samples.
+ibalance vop von dc 0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* gain at the chopper frequency
-ac lin 1 30.72k 30.72k
-wrdata noise_gain.dat v(vop) v(von)
+* figures at DAC code 0, then the DAC's share at full scale
+foreach code 0 31
+  if $code = 31
+    alterparam dac_code = 31
+    reset
+  end
 
-* input-referred density and every source's output noise
-noise v(vop,von) vdiff lin 1 30.72k 30.72k 1
-setplot noise1
-wrdata noise.dat all
+  * bisect the balance current until the outputs meet within a few mV
+  let low = -10u
+  let high = 10u
+  alter ibalance dc = $&low
+  op
+  let output = v(vop) - v(von)
+  set low_side = $&output
+  destroy all
+  alter ibalance dc = $&high
+  op
+  let output = v(vop) - v(von)
+  set high_side = $&output
+  destroy all
+  if $low_side * $high_side > 0
+    echo "error: no balance current within 10 uA brings the outputs together"
+  end
+  repeat 30
+    let middle = (low + high) / 2
+    alter ibalance dc = $&middle
+    op
+    let output = v(vop) - v(von)
+    set middle_side = $&output
+    destroy all
+    if $middle_side * $low_side > 0
+      let low = middle
+    else
+      let high = middle
+    end
+  end
+  let middle = (low + high) / 2
+  alter ibalance dc = $&middle
+  op
+  let balance = 1e9 * middle
+  let output = 1e3 * (v(vop) - v(von))
+  if $code = 0
+    echo "balance_na = $&balance"
+    echo "balance_output_mv = $&output"
+  else
+    echo "dac_balance_na = $&balance"
+    echo "dac_balance_output_mv = $&output"
+  end
+  destroy all
 
-* check that the poly divider makes its thermal noise (about 30 nV/rtHz at vcm)
-noise v(vcm) vrp lin 1 30.72k 30.72k
-wrdata noise_vcm.dat onoise_spectrum
+  if $code = 0
+    * gain at the chopper frequency
+    ac lin 1 30.72k 30.72k
+    wrdata noise_gain.dat v(vop) v(von)
+
+    * input-referred density and every source's output noise
+    noise v(vop,von) vdiff lin 1 30.72k 30.72k 1
+    setplot noise1
+    wrdata noise.dat all
+
+    * check that the poly divider makes its thermal noise (about 30 nV/rtHz at vcm)
+    noise v(vcm) vrp lin 1 30.72k 30.72k
+    wrdata noise_vcm.dat onoise_spectrum
+    destroy all
+  else
+    noise v(vop,von) vdiff lin 1 30.72k 30.72k 1
+    setplot noise1
+    wrdata noise_dac.dat all
+  end
+end
 .endc
 .end

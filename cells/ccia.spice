@@ -74,11 +74,13 @@ xro_p vop orstb von vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=
 xm0 ib ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * tail
-xm5 tail_mid ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=172.8 l=4 nf=1 ad=50.11 as=50.11 pd=346.2 ps=346.2
+* 12 um long, so that its one-tenth monitor copy has the area to hold its ratio within 3 % over mismatch at ss_cold.
+* W is 9.6 % over the W/L of the 4 um device that it replaced, which kept the tail current within 0.6 % at every corner.
+xm5 tail_mid ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=568 l=12 nf=1 ad=164.72 as=164.72 pd=1136.6 ps=1136.6
 xm6 tail vpc tail_mid vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * tail monitor
-xm7 mon_mid ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=17.28 l=4 nf=1 ad=5.011 as=5.011 pd=35.14 ps=35.14
+xm7 mon_mid ib vdda vdda sky130_fd_pr__pfet_01v8_lvt w=56.8 l=12 nf=1 ad=16.472 as=16.472 pd=114.18 ps=114.18
 xm8 mon_drain vpc mon_mid vdda sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.5 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xmon_n atp mon mon_drain vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmon_p atp monb mon_drain vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -92,6 +94,9 @@ xm2 fold_b gate_n tail tail sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=1 ad=232 as
 * Long, because their flicker noise scales as I/L squared. W of 160 um holds their saturation voltage to 0.27 V at ss and 125 C, where the bias current nearly doubles, so that the NMOS cascodes stay saturated at the 0.61 V output.
 xm3 fold_a vbn vssa vssa sky130_fd_pr__nfet_01v8 w=160 l=20 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 xm4 fold_b vbn vssa vssa sky130_fd_pr__nfet_01v8 w=160 l=20 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+
+* ripple-reduction DAC
+xrrl vdda vssa fold_a fold_b vbn vnc orst orstb dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b ccia_rrl_dac
 
 * CH2n
 xch2n_1 fold_a chop ncs_n vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -216,4 +221,79 @@ xc mirror mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0
 xd out mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The gate capacitor keeps the loop's margin above 60 degrees at ff, 125 C and 1.9 V with high passives.
 xe vdda out vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.ends
+
+* Ripple-reduction DAC
+.subckt ccia_rrl_dac vdda vssa fold_a fold_b vbn vnc orst orstb dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b
+
+* reference current
+* Two 7/20 devices in series copy the sink reference at about a quarter of its current. A narrower single device
+* falls in another model bin, and its ratio to the tail then moved by 10 % between ss_cold and ff_hot.
+xrn ref_low vbn vssa vssa sky130_fd_pr__nfet_01v8 w=7 l=20 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xrm ref_mid vbn ref_low vssa sky130_fd_pr__nfet_01v8 w=7 l=20 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xrc dac_ref vnc ref_mid vssa sky130_fd_pr__nfet_01v8 w=7 l=5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* reference diode
+* Seventeen units, so that one unit is about 1/1460 of the tail, 0.08 mV of pair offset at tt.
+* Each unit is two 0.42/20 devices in series, because the kit's models stop at L of 20 um and a single device
+* sits too close to weak inversion at ss_cold to hold the DAC's transconductance under 2 % of the pair's.
+xrs ref_src dac_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd dac_ref dac_ref ref_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* gate filter
+* The DAC feeds one fold node only, so the bias generator's noise on vbn reaches the output through it.
+* Eight transmission gates of about 0.6 MOhm, xfc and the unit gates filter it to about 4 kHz.
+* Transmission gates hold their resistance within 30 % from ss_cold to ff_hot, where one NMOS moves by 3 times.
+xf0n dac_ref vdda filter_1 vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf0p dac_ref vssa filter_1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf1n filter_1 vdda filter_2 vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf1p filter_1 vssa filter_2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf2n filter_2 vdda filter_3 vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf2p filter_2 vssa filter_3 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf3n filter_3 vdda filter_4 vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf3p filter_3 vssa filter_4 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf4n filter_4 vdda filter_5 vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf4p filter_4 vssa filter_5 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf5n filter_5 vdda filter_6 vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf5p filter_5 vssa filter_6 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf6n filter_6 vdda filter_7 vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf6p filter_6 vssa filter_7 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf7n filter_7 vdda dac_gate vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xf7p filter_7 vssa dac_gate vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfc vdda dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=20 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* The filter is bypassed while the CCIA is in reset, so that the unit current settles within the reset after
+* enable instead of the 300 us that the filter alone needs, which would spoil the search.
+xbn dac_ref orst dac_gate vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbp dac_ref orstb dac_gate vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* binary units
+xu4s u4_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4d u4 dac_gate u4_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3s u3_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3d u3 dac_gate u3_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu2s u2_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu2d u2 dac_gate u2_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu1s u1_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu1d u1 dac_gate u1_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu0s u0_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu0d u0 dac_gate u0_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* magnitude steering
+* An off unit runs into vssa, so its source stays saturated and a code change does not glitch.
+* The switches are 1 um long, so that the off ones leak about 0.1 nA (0.002 LSB) at ff_hot.
+xk4 u4 d4 dac_sum vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xj4 u4 d4b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk3 u3 d3 dac_sum vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xj3 u3 d3b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk2 u2 d2 dac_sum vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xj2 u2 d2b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk1 u1 d1 dac_sum vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xj1 u1 d1b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk0 u0 d0 dac_sum vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xj0 u0 d0b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* sign steering
+* A positive code (dsg low) feeds fold_a, which makes the window-end difference more positive.
+xsa dac_sum dsgb fold_a vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsb dac_sum dsg fold_b vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends

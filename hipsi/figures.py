@@ -307,14 +307,54 @@ NOISE_SOURCES = {
                              ("xc", "pfet_01v8_lvt"), ("xd", "pfet_01v8_lvt"))],
 }
 BIAS_RESISTOR = "onoise_r.xbias.xrs.rbody"
+RIPPLE_DAC = "onoise.m.xdut.xrrl."
+# outputs apart by more than this after the balance search leave the noise bench's operating point unusable
+BALANCE_MV = 50.0
 
 
 def device_noise(instance, model, part=""):
     return f"onoise.m.xdut.{instance}.msky130_fd_pr__{model}{part}"
 
 
+def device_totals(path, prefix):
+    """Columns of a .noise table that hold a whole device's output noise, for every device under an instance prefix."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MissingValue(f"the deck wrote no readable {path.name}: {error.strerror}") from None
+    header = lines[0].lower().split() if lines else []
+    names = sorted({name for name in header
+                    if name.startswith(prefix) and name.rsplit(".", 1)[-1].startswith("msky130_fd_pr__")})
+    if not names:
+        raise MissingValue(f"{path.name} holds no device under {prefix}")
+    return names
+
+
+def dac_share(path):
+    """Input-referred noise of the ripple DAC's devices, and the percent that it adds to the rest of the density."""
+    names = device_totals(path, RIPPLE_DAC)
+    spectrum = {name: values[0] for name, values in read_table(path, ["inoise_spectrum", "onoise_spectrum"] + names).items()}
+    if spectrum["onoise_spectrum"] == 0:
+        raise MissingValue(f"the output noise in {path.name} is exactly 0")
+    density = spectrum["inoise_spectrum"]
+    dac = density / spectrum["onoise_spectrum"] * math.sqrt(sum(spectrum[name] ** 2 for name in names))
+    if not dac < density:
+        raise MissingValue(f"the DAC's {dac:.4g} V/rtHz is not below the whole density of {density:.4g} V/rtHz")
+    return dac, 100 * (density / math.sqrt(density ** 2 - dac ** 2) - 1)
+
+
 def noise(log):
-    """Input-referred density at the chopper frequency, and the share of each group of devices."""
+    """Input-referred density at the chopper frequency, the share of each group of devices, and the ripple DAC's share.
+
+    The density and the groups are taken at DAC code 0, the DAC's share at full scale (code 31).
+    """
+    try:
+        text = log.read_text()
+    except OSError as error:
+        raise MissingValue(f"the run left no readable log: {error.strerror}") from None
+    for name, value in read_values(text, ["balance_output_mv", "dac_balance_output_mv"]).items():
+        if abs(value) > BALANCE_MV:
+            raise MissingValue(f"{name} = {value:g}: the balance search left the outputs apart")
     gain = read_table(log.parent / "noise_gain.dat", ["v(vop)", "v(von)"])
     names = ["inoise_spectrum", "onoise_spectrum", BIAS_RESISTOR]
     for devices in NOISE_SOURCES.values():
@@ -337,6 +377,11 @@ def noise(log):
             figures[f"{group}{'_flicker' if part else ''}_nv"] = rounded(scale * math.sqrt(total))
     figures["bias_resistor_nv"] = rounded(scale * spectrum[BIAS_RESISTOR])
     figures["vcm_noise_nv"] = rounded(1e9 * vcm["onoise_spectrum"][0])
+
+    # ripple DAC at full scale
+    dac, share = dac_share(log.parent / "noise_dac.dat")
+    figures["dac_nv"] = rounded(1e9 * dac)
+    figures["dac_share_pct"] = rounded(share)
     return figures
 
 

@@ -244,13 +244,12 @@ def header_text(folder):
 
 
 def dac_runs(log):
-    """Window-end difference at DAC code 0 and its change per code, both at gain 64, from the DAC deck.
+    """Window-end difference at DAC code 0 and its change per code, both at gain 64, from the CCIA's step deck.
 
-    Runs 1 and 2 hold the chopper low (CS1's state) and high at code 0, runs 3 and 4 the same at code 8.
+    The deck holds the output 20 us after the release with no input, in each chopper state at codes 0 and 8,
+    and prints the difference at code 0, its step per code and the code that nulls it.
     """
-    held = [blocks.echoed(log, f"dac_run_{run}", 1)[0] for run in (1, 2, 3, 4)]
-    untrimmed = held[0] - held[1]
-    step = (held[2] - held[3] - untrimmed) / 8
+    untrimmed, step, _ = blocks.echoed(log, "dac_search", 3)
     if step == 0:
         raise MissingValue("the DAC moved the window-end difference by exactly nothing")
     return untrimmed, step
@@ -264,7 +263,6 @@ def rrl_comparator_offset(log):
 # block decks in the order that they run, each in a folder of its own name
 DECKS = (
     blocks.DECKS / "ccia_step.sp",
-    blocks.DECKS / "ccia_dac.sp",
     blocks.ROOT / "benches" / "rrl_comparator.sp",
     blocks.DECKS / "ccia_noise.sp",
     blocks.ROOT / "benches" / "ripple_tau.sp",
@@ -277,7 +275,7 @@ def read(folder, netlist, temperature, seed, high):
     """The model's parameters from the logs and data files that the block decks left in folder."""
     folder = Path(folder)
     amplifiers, swing, offset = amplifier_runs(blocks.read_log(folder / "ccia_step"))
-    untrimmed, step = dac_runs(blocks.read_log(folder / "ccia_dac"))
+    untrimmed, step = dac_runs(blocks.read_log(folder / "ccia_step"))
     loop_offset = rrl_comparator_offset(blocks.read_log(folder / "rrl_comparator"))
     amplifiers, codes = trimmed(amplifiers, untrimmed, step, loop_offset)
     frequency, density = noise_density(folder / "ccia_noise")

@@ -186,7 +186,19 @@ def test_startup_with_a_file_or_current_missing_fails(tmp_path):
         figures.startup(tmp_path / "run.log")
 
 
-def noise_run(tmp_path, sources, gain=64.0):
+def dac_table(path, density, dac_sources, gain=64.0):
+    """.noise output at the DAC's full scale: the density, and each DAC device's output noise with its parts."""
+    spectrum = {"frequency": [30.72e3], "inoise_spectrum": [density], "onoise_spectrum": [gain * density],
+                figures.device_noise("xm1", "pfet_01v8_lvt"): [gain * 5e-9]}
+    for device, value in dac_sources.items():
+        total = f"{figures.RIPPLE_DAC}{device}.msky130_fd_pr__pfet_01v8_lvt"
+        spectrum[total] = [gain * value]
+        spectrum[total + ".id"] = [gain * value / 2]
+        spectrum[total + ".1overf"] = [gain * value / 3]
+    return write_table(path, spectrum)
+
+
+def noise_run(tmp_path, sources, gain=64.0, dac_sources=None, dac_density=18e-9, balance_mv=(0.2, -0.3)):
     """One frequency of .noise output, with every device's output noise gain times its input-referred share."""
     spectrum = {"frequency": [30.72e3], "inoise_spectrum": [17e-9], "onoise_spectrum": [gain * 17e-9],
                 figures.BIAS_RESISTOR: [gain * 1e-9]}
@@ -197,7 +209,11 @@ def noise_run(tmp_path, sources, gain=64.0):
     write_table(tmp_path / "noise.dat", spectrum)
     write_table(tmp_path / "noise_gain.dat", {"frequency": [30.72e3], "v(vop)": [gain / 2 + 0j], "v(von)": [-gain / 2 + 0j]})
     write_table(tmp_path / "noise_vcm.dat", {"frequency": [30.72e3], "onoise_spectrum": [30e-9]})
-    return tmp_path / "run.log"
+    dac_table(tmp_path / "noise_dac.dat", dac_density, dac_sources or {"xu4s": 1e-9})
+    log = tmp_path / "run.log"
+    log.write_text(f"balance_na = 12.5\nbalance_output_mv = {balance_mv[0]}\n"
+                   f"dac_balance_na = -840\ndac_balance_output_mv = {balance_mv[1]}\n")
+    return log
 
 
 def test_noise_known_answer(tmp_path):
@@ -213,6 +229,61 @@ def test_noise_known_answer(tmp_path):
     assert found["boosters_nv"] == pytest.approx(10.0)
     assert found["bias_resistor_nv"] == pytest.approx(1.0)
     assert found["vcm_noise_nv"] == pytest.approx(30.0)
+
+
+def test_noise_dac_share_known_answer(tmp_path):
+    # DAC devices of 4.2 and 5.6 nV make 7 nV, and the other 24 nV of a 25 nV density are 1/24 below it.
+    found = figures.noise(noise_run(tmp_path, {}, dac_sources={"xu4s": 4.2e-9, "xu3d": 5.6e-9}, dac_density=25e-9))
+    assert found["density_nv"] == pytest.approx(17.0)
+    assert found["dac_nv"] == pytest.approx(7.0)
+    assert found["dac_share_pct"] == pytest.approx(100 / 24, abs=1e-4)
+
+
+def test_noise_dac_share_leaves_out_the_parts_of_each_device(tmp_path):
+    path = dac_table(tmp_path / "noise_dac.dat", 20e-9, {"xu0s": 1e-9})
+    dac, share = figures.dac_share(path)
+    assert dac == pytest.approx(1e-9)
+    assert share == pytest.approx(100 * (20 / math.sqrt(399) - 1))
+
+
+def test_noise_dac_share_fails_without_its_devices_or_file(tmp_path):
+    noise_run(tmp_path, {})
+    text = (tmp_path / "noise_dac.dat").read_text()
+    (tmp_path / "noise_dac.dat").write_text(text.replace(".xrrl.", ".xother."))
+    with pytest.raises(figures.MissingValue):
+        figures.noise(tmp_path / "run.log")
+    noise_run(tmp_path, {})
+    (tmp_path / "noise_dac.dat").unlink()
+    with pytest.raises(figures.MissingValue):
+        figures.noise(tmp_path / "run.log")
+    noise_run(tmp_path, {})
+    (tmp_path / "noise_dac.dat").write_text(text.replace("6.4000000000e-08", "nan", 1))
+    with pytest.raises(figures.MissingValue):
+        figures.noise(tmp_path / "run.log")
+    (tmp_path / "noise_dac.dat").write_text("")
+    with pytest.raises(figures.MissingValue):
+        figures.dac_share(tmp_path / "noise_dac.dat")
+
+
+def test_noise_dac_share_fails_when_the_dac_exceeds_the_density(tmp_path):
+    with pytest.raises(figures.MissingValue):
+        figures.dac_share(dac_table(tmp_path / "noise_dac.dat", 3e-9, {"xu4s": 2e-9, "xu3s": 3e-9}))
+
+
+def test_noise_fails_when_the_balance_search_left_the_outputs_apart(tmp_path):
+    for balance in ((60.0, 0.1), (0.1, -600.0)):
+        with pytest.raises(figures.MissingValue):
+            figures.noise(noise_run(tmp_path, {}, balance_mv=balance))
+    log = noise_run(tmp_path, {})
+    log.write_text("balance_output_mv = 0.2\n")
+    with pytest.raises(figures.MissingValue):
+        figures.noise(log)
+    log.write_text("balance_output_mv = 0.2\ndac_balance_output_mv = railed\n")
+    with pytest.raises(figures.MissingValue):
+        figures.noise(log)
+    log.unlink()
+    with pytest.raises(figures.MissingValue):
+        figures.noise(log)
 
 
 def test_noise_with_a_device_missing_fails(tmp_path):

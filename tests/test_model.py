@@ -272,17 +272,14 @@ def test_tracked_ripple_without_a_step_fails():
 
 
 def test_dac_runs_known_answer_and_sign():
-    log = "dac_run_1 = 0.020\ndac_run_2 = -0.010\ndac_run_3 = 0.012\ndac_run_4 = -0.002\n"
-    untrimmed, step = parameters.dac_runs(log)
+    untrimmed, step = parameters.dac_runs("run_1 = 1 2 3 4 5\ndac_search = 0.030 -0.002 15\n")
     assert untrimmed == pytest.approx(0.030)
     assert step == pytest.approx(-0.002)
-    swapped = "dac_run_1 = -0.010\ndac_run_2 = 0.020\ndac_run_3 = -0.002\ndac_run_4 = 0.012\n"
-    assert parameters.dac_runs(swapped) == (pytest.approx(-0.030), pytest.approx(0.002))
+    assert parameters.dac_runs("dac_search = -0.030 0.002 15\n") == (pytest.approx(-0.030), pytest.approx(0.002))
 
 
-@pytest.mark.parametrize("log", ["dac_run_1 = 0.02\ndac_run_2 = 0.01\ndac_run_3 = 0.01\n",
-                                 "dac_run_1 = 0.02\ndac_run_2 = x\ndac_run_3 = 0.01\ndac_run_4 = 0\n",
-                                 "dac_run_1 = 0.02\ndac_run_2 = 0.01\ndac_run_3 = 0.02\ndac_run_4 = 0.01\n"])
+@pytest.mark.parametrize("log", ["dac_search = 0.03 -0.002\n", "dac_search = 0.03 x 15\n", "dac_search = 0.03 0 0\n", "",
+                                 "dac_search = 0.03 -0.002 15\ndac_search = 0.03 -0.002 15\n"])
 def test_dac_runs_missing_garbled_or_flat_fails(log):
     with pytest.raises((blocks.BlockRunError, MissingValue)):
         parameters.dac_runs(log)

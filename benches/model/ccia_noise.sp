@@ -48,10 +48,55 @@ xcsn von 0 sky130_fd_pr__cap_mim_m3_1 w=54.7 l=54.7 mf=1
 cwp vop 0 0.5p
 cwn von 0 0.5p
 
+* balance current at the outputs, set by the search below
+* With the chopper held, nothing holds the OTA inputs apart at DC, so the pair's offset current drives the
+* outputs to their rails in a plain operating point. This current takes that offset current at the outputs,
+* where the chopped circuit holds it on the OTA inputs instead. The pair then carries it, which was at most
+* 0.8 % of its current over the ff_hot samples.
+ibalance vop von dc 0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* bisect the balance current until the outputs meet within a few mV
+let low = -10u
+let high = 10u
+alter ibalance dc = $&low
+op
+let output = v(vop) - v(von)
+set low_side = $&output
+destroy all
+alter ibalance dc = $&high
+op
+let output = v(vop) - v(von)
+set high_side = $&output
+destroy all
+if $low_side * $high_side > 0
+  echo "error: no balance current within 10 uA brings the outputs together"
+end
+repeat 30
+  let middle = (low + high) / 2
+  alter ibalance dc = $&middle
+  op
+  let output = v(vop) - v(von)
+  set middle_side = $&output
+  destroy all
+  if $middle_side * $low_side > 0
+    let low = middle
+  else
+    let high = middle
+  end
+end
+let middle = (low + high) / 2
+alter ibalance dc = $&middle
+op
+let balance = 1e9 * middle
+let output = 1e3 * (v(vop) - v(von))
+echo "balance_na = $&balance"
+echo "balance_output_mv = $&output"
+destroy all
 
 * closed-loop gain at 1 kHz, then the input-referred density
 ac lin 1 1k 1k

@@ -82,10 +82,58 @@ let t_negative = 115.9u
 let t_positive_clip = 159.9u
 let t_negative_clip = 203.9u
 
-* gain 64 in both chopper states, then gain 16; only the first run takes the swing steps
-* The settling times are taken against the window's own end, because the pseudo-resistors move
-* the final value by about 2 % over the stretched windows at 125 C with mismatch.
+* read the held output at DAC codes 0 and 8 in both chopper states, with no input
+* The runs below take the code that the ripple-reduction loop's search would leave. At code 0 the OTA inputs
+* hold the pair's offset after the release, which moved the output by up to 120 mV at ff_hot with mismatch.
+alterparam scale = 0
+foreach setting 1 2 3 4
+  if $setting = 1
+    alterparam chop_state = 0
+  end
+  if $setting = 2
+    alterparam chop_state = 1
+  end
+  if $setting = 3
+    alterparam chop_state = 0
+    alterparam dac_code = 8
+  end
+  if $setting = 4
+    alterparam chop_state = 1
+  end
+  reset
+  save v(vop) v(von)
+  tran 20n 30u 0 20n
+  let output = v(vop) - v(von)
+  meas tran held find output at=30u
+  set held$setting = $&held
+  destroy all
+end
+
+* take the code that nulls the difference between the chopper states, as the loop's search does
+let untrimmed = $held1 - $held2
+let dac_step = ($held3 - $held4) - untrimmed
+if dac_step = 0
+  echo "error: the ripple DAC does not move the output"
+  quit
+end
+let dac_step = dac_step / 8
+let code = floor(0.5 - untrimmed / dac_step)
+if code > 31
+  let code = 31
+end
+if code < -31
+  let code = -31
+end
+echo "dac_search = $&untrimmed $&dac_step $&code"
+alterparam dac_code = $&code
+alterparam scale = 1
+
+* gain 64 in both chopper states at that code, then gain 16; only the first run takes the swing steps
 foreach setting 1 2 3
+  if $setting = 1
+    alterparam chop_state = 1
+    reset
+  end
   if $setting = 2
     alterparam chop_state = 0
     reset
@@ -109,7 +157,13 @@ foreach setting 1 2 3
   meas tran window_end find output at=$&t_end
   meas tran final find output at=$&t_final
   meas tran negative find output at=$&t_negative
-  let error = abs(output / window_end - 1)
+
+  * take out the output's drift, then read the settling times against the window's own end
+  * The bridge's common mode of VDDA/2 lies 50 mV above VCM at 1.9 V, and at 125 C the pseudo-resistors drain
+  * that step from the two OTA inputs at rates that differ with mismatch. The drift of up to 0.5 V/ms that this
+  * leaves at the output moved the time constant at gain 64 from 0.84 us to as much as 1.42 us.
+  let drift = (final - window_end) / (t_final - t_end)
+  let error = abs((output - drift * (time - t_end)) / window_end - 1)
   meas tran t_tenth when error=0.1 fall=last from=$&t_start to=$&t_end
   meas tran t_hundredth when error=0.01 fall=last from=$&t_start to=$&t_end
   if $setting = 1

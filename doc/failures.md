@@ -124,3 +124,9 @@ With the gate filter alone, the DAC's full-scale current was within 10 % of its 
 
 ## Ripple loop's search ended more than a step from the release frame's null
 The first `rrl` run over ten fixed-seed samples at ff_hot searched with the inputs shorted for the whole search frame. Two samples ended their search at a window-end difference of 24.2 and 23.0 mV at gain 64, where one DAC step is 14.4 mV, and their first tracking step then brought them to 9.8 and 8.8 mV. A scratch copy of the deck that wrote the CCIA output of three samples showed that the search frames read the difference 12 to 13.5 mV away from the release frame at the same code, in either direction. The release frame connects the bridge, whose common mode is 0.95 V at 1.9 V against the 0.9 V that the input short holds, while the search frames kept the short. Which mismatch turns that common-mode step into a differential one was not traced. The search frames now open the short at tick 9 and close the series switches at tick 10, one tick after the OTA reset is released, as the release frame does one tick after its own. The same three samples then read 5 to 6 mV from the release frame, which is within half a step. The rest follows the time since the release, which is 8 ticks shorter in a search frame, and was not traced further.
+
+## Bias monitor ratio spread 1.5 % at ss_cold
+The monitor copy of the CCIA tail was a 17.28/4 device against the tail's 172.8/4. Over the ten fixed-seed samples its ratio to one tenth of the tail read -2.96 to +1.84 % at ss_cold (sigma 1.53 %), where the tail runs at a gm/Id of 11 per volt. A copy built as a series stack of four 4 um units had the area (sigma 0.51 %) but read 5.3 % low, because the single 4 um tail carries more channel-length modulation than the stack. The tail and its copy are now both single devices 12 um long, 568/12 and 56.8/12. W is 9.6 % over the old W/L, which keeps the tail current within 0.6 % of its old value at every corner (52.40, 35.84 and 80.70 uA at tt, ss_cold and ff_hot). The samples now read -0.94 to +0.83 % at ss_cold (sigma 0.62 %), -0.67 to +0.49 % at tt and -0.43 to +0.39 % at ff_hot.
+
+## Block runs with the chopper held moved with mismatch
+Over the ten fixed-seed samples at ff_hot the noise bench read a gain at 30.72 kHz of 26.6 to 35.4 instead of 63.1, and a density of 22.0 to 27.9 nV/rtHz instead of 18.6. Its operating point had the outputs at 0.30 to 0.33 V and 1.51 to 1.58 V in every sample, one NMOS cascode 0.26 to 0.35 V and one PMOS cascode 0.04 to 0.12 V short of saturation, and the two OTA inputs within 0.1 uV of each other. With the chopper held, CFB is open at DC and the pseudo-resistors tie both OTA inputs to VCMI, so the pair's offset current can only go to the outputs. One code of the ripple DAC, 0.1 mV of pair offset, swings them from one rail to the other, so no DAC code alone gives a usable operating point. `noise.sp` and `model/ccia_noise.sp` now search a bench current at the outputs that takes the offset current, and read 63.1 to 63.3 and 17.9 to 19.1 nV/rtHz over the same samples. `model/ccia_step.sp` is a transient from the reset, so its operating point was sound, but its time constant at gain 64 still read 0.84 to 1.42 us. The bridge's common mode (0.95 V at 1.9 V) lies 50 mV above the VCM that the input short holds, and at 125 C the pseudo-resistors drain that step from the two OTA inputs at rates that differ with mismatch. The output then drifts by up to 0.5 V/ms, with opposite signs in the two chopper states, and the model takes the larger time constant of the two. With the bridge at 0.9 V the drift of one sample fell from 22.8 to 0.2 mV over 44 us. The deck now takes the drift out before it reads the settling, and runs at the DAC code that its own search finds, which leaves 0.78 to 0.88 us. `ripple_tau.sp` has the same railed operating point, but a balanced one moved its time constant by at most 0.4 %, so it was left as it is.
