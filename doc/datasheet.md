@@ -74,7 +74,7 @@ The CCIA's input pair lies outside its choppers, so its offset current leaves a 
 
 | Event | What the loop does |
 |---|---|
-| RST_N or EN rises | Code cleared, then a search of six frames before the first conversion: one for the sign and one for each magnitude bit, each with the CCIA reset for ticks 0 to 7 and the inputs shorted. The search and the frame of reset after it take 0.23 ms |
+| RST_N or EN rises | Code cleared, then a search of six frames before the first conversion: one for the sign and one for each magnitude bit, each with the CCIA reset for ticks 0 to 7 and the inputs connected from tick 10 as in the release frame (in mode 01 they stay shorted). The search and the frame of reset after it take 0.23 ms |
 | Every later reset sequence | One step towards the comparator's decision in the previous release frame |
 | GAIN, MODE or LEN changes | Code kept, tracking continues |
 | RST_N or EN low | Code cleared |
