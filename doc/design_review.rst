@@ -146,7 +146,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A continuous-time ripple-reduction loop sees the pseudo-resistors' pole at 765 rad/s and a zero at 3,980 rad/s (gain 64) or 15,300 rad/s (gain 16) at ff_hot. An integrator that crosses over between them keeps 25 to 31 degrees at gain 16, and after EN the window-end difference climbs to 126 Vos before it undershoots.
      - major
      - The loop updates only from release frames, where the difference is a flat 2 G Vos/gm at every temperature: an auto-zeroed comparator on the window-end difference, a signed 6-bit current DAC into the folding nodes, a search of six frames after RST_N or EN and one step of tracking in every later reset sequence.
-     - ``logic`` checks the search and the tracking against its reference model, with a comparator stand-in whose threshold is known, at thresholds of +5.5, -20.5, +40, -0.5, +13.5, -45 and -7.5 codes. ``rrl`` runs the loop on transistors from RST_N and EN at every corner, held by ``rrl_difference_gain64`` and ``rrl_difference_gain16``, and over ten fixed-seed samples at ff_hot by ``rrl_difference_gain64_matching`` and ``rrl_difference_gain16_matching``. The model's ``model_ripple``, ``model_resolution_matching`` and ``model_linearity_matching`` run over ten samples at ff_hot. ``make ripple`` runs the offset bench over ten samples at ff_hot.
+     - ``logic`` checks the search and the tracking against its reference model, with a comparator stand-in whose threshold is known, at thresholds of +5.5, -20.5, +40, -0.5, +13.5, -45 and -7.5 codes. ``rrl`` runs the loop on transistors from RST_N and EN at every corner, held by ``rrl_difference_gain64`` and ``rrl_difference_gain16``, and ``make mismatch`` runs it over ten fixed-seed samples at ss_cold and ff_hot against the same limits (not yet run with the final search). The model's ``model_ripple``, ``model_resolution_matching`` and ``model_linearity_matching`` run over ten samples at ff_hot. ``make ripple`` runs the offset bench over ten samples at ff_hot.
    * - X4
      - CI already took 28 to 29 minutes, and loops that settle from EN over several time constants would add 110 core-minutes or more at three corners and two gains.
      - major
@@ -166,4 +166,4 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - At gain 64 the release frame shows 146 Vos, so an 18 mV comparator offset passes a gain-64 row at 29.7 mV, while at gain 16 the loop then tracks to 0.55 mV of pair offset, which grows to 420 mV at 125 C.
      - major
      - The ``rrl`` bench searches at both gains and holds the gain-16 difference within 8 mV, and the comparator's own offset is held within 2 mV.
-     - ``rrl_difference_gain16`` at every corner and ``rrl_difference_gain16_matching`` over ten samples at ff_hot. ``rrl_comparator_offset`` holds the comparator's offset referred to the difference over ten fixed-seed samples at ss_cold and at ff_hot.
+     - ``rrl_difference_gain16`` at every corner, and its samples in ``make mismatch``. ``rrl_comparator_offset`` holds the comparator's offset referred to the difference at every corner, and ``make mismatch`` over ten fixed-seed samples at ss_cold and at ff_hot (-0.32 to +0.33 mV and -0.38 to +0.38 mV in its record).

@@ -48,7 +48,7 @@ The table gives each row of the specification and the project's own rows from th
 | model_ripple | mV | -171.1 to 82.91 (10 samples) |  |  | -300 to 300 | met | model, block runs on schematic, integ1_core extracted |
 | integrator1_stability (drawn core alone) | deg | 88.92 | 88.61 | 89.01 | at least 60 | met | extracted layout |
 
-What was not run in CI: the crossed corners, the full-scale conversions and the ripple estimate, which are make targets with records of their own (see Getting started), mismatch beyond the ten fixed-seed samples at tt of the offset, bias-monitor and model rows, and the model over mismatch at ss_cold and ff_hot. The controller's flow is judged by its own reports at its slow and fast corners, not by a sign-off of its layout.
+What was not run in CI: the crossed corners, the full-scale conversions, the ripple estimate and the mismatch samples at ss_cold and ff_hot, which are make targets with records of their own (see Getting started). The samples of the `rrl` bench and of the ripple comparator are in `make mismatch` rather than in CI, because an `rrl` run takes about 8 minutes on one thread. `make mismatch` was last run for the ripple comparator, monitor and noise benches only, so the offset samples at ss_cold and the `rrl` samples at ss_cold and ff_hot with the final search were not run. The crossed corners and the full-scale conversions were not run again on the design with the ripple-reduction loop. The controller's flow is judged by its own reports at its slow and fast corners, not by a sign-off of its layout.
 
 ## Getting started
 
