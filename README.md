@@ -12,7 +12,7 @@ hipsi_ctrl (SystemVerilog, Verilator in ngspice) -> drivers (transistors) -> pha
 
 ## Results
 
-The table gives each row of the specification and the project's own rows from the design review, with its figure at each corner. The figures come from one run of `.ci/run` on a clean clone of commit b68ebd9 with 8 cores and an empty HOME, which took 29 minutes, and the table was made from the two configurations' `spec/values.csv` by `python3 -m hipsi.results`. The first-integrator core is drawn, and every bench that holds it simulates its capacitance extraction inside the whole circuit, the model's block runs among them. The other blocks are schematics with estimated wire loads. The 64-cycle conversion of +10.0 mV at gain 16 gave D = 1225 and the 11-bit result 273 at all three corners, and the model, from its own block runs at each corner, gave the same result. Both configurations ended SIGNOFF PASS: the drawn core's own (DRC, LVS, extraction, its loop's margin and its layout fault) and the whole design's (28 of 28 rows and its three faults). The one item still open, the chopper ripple at 125 C, is measured outside CI and stands in `signoff/pending` with its three attempts.
+The table gives each row of the specification and the project's own rows from the design review, with its figure at each corner. It comes from one run of `.ci/run` on a clean clone of commit b68ebd9 with 8 cores and an empty HOME, which took 29 minutes, before the ripple-reduction loop was added, and was made from the two configurations' `spec/values.csv` by `python3 -m hipsi.results`. A whole CI run of commit b30e82b, which adds the loop, was started on a clean clone and had not ended when this was written, after more than 45 minutes on 8 cores with other runs on the machine, so its figures are not in the table. The rows that the loop added or moved are given after the table with figures from `signoff sim` runs of the same benches, each named. The first-integrator core is drawn, and every bench that holds it simulates its capacitance extraction inside the whole circuit, the model's block runs among them. The other blocks are schematics with estimated wire loads. The 64-cycle conversion of +10.0 mV at gain 16 gave D = 1225 and the 11-bit result 273 at all three corners, and the model, from its own block runs at each corner, gave the same result. Both configurations ended SIGNOFF PASS in that run: the drawn core's own (DRC, LVS, extraction, its loop's margin and its layout fault) and the whole design's (28 of 28 rows and its three faults).
 
 | Row | Unit | tt | ss_cold | ff_hot | Limit | Status | From |
 |---|---|---|---|---|---|---|---|
@@ -47,6 +47,23 @@ The table gives each row of the specification and the project's own rows from th
 | model_resolution_matching | bits | 15.37 to 15.5 (10 samples) |  |  | at least 14.5 | met | model, block runs on schematic, integ1_core extracted |
 | model_ripple | mV | -171.1 to 82.91 (10 samples) |  |  | -300 to 300 | met | model, block runs on schematic, integ1_core extracted |
 | integrator1_stability (drawn core alone) | deg | 88.92 | 88.61 | 89.01 | at least 60 | met | extracted layout |
+
+Rows that the ripple-reduction loop added or changed, from `signoff sim` runs of commit b30e82b or of the commits just before it, on the schematic with the drawn core extracted where a bench holds it:
+
+| Row | Unit | tt | ss_cold | ff_hot | Limit | Run |
+|---|---|---|---|---|---|---|
+| conversion_tt, model_agreement | codes | -0.0667, 0 |  |  | -3 to 3 | `conversion` at tt after the re-timing: D = 1225, result 273, supply 128.6 uA |
+| rrl_difference_gain64 | mV | -0.0005 | -0.0006 | -0.03 | -30 to 30 | `rrl` at each corner (earlier search, inputs shorted in the search frames) |
+| rrl_difference_gain16 | mV | -0.0001 | -0.0002 | -0.0077 | -8 to 8 | the same runs |
+| rrl_comparator_offset | mV | -0.0001 | -0.0001 | 0.0002 | -2 to 2 | `rrl_comparator` at each corner |
+| rrl_comparator samples | mV |  | -0.32 to 0.33 (10 samples) | -0.38 to 0.38 (10 samples) | -2 to 2 | `make mismatch` |
+| noise | nV/rtHz | 17.22 |  | 18.64 | at most 30 | `noise` with the balanced operating point |
+| noise samples | nV/rtHz |  |  | 17.95 to 19.11 (10 samples) | at most 30 | `make mismatch` |
+| bias_monitor_matching | % |  | -0.94 to 0.83 (10 samples, sigma 0.62) |  | -3 to 3 | `monitor` over samples |
+| model_resolution_matching | bits | 15.42 to 15.60 (10 samples) |  | 15.08 to 15.41 (10 samples) | at least 14.5 | `model` over samples, before the step deck ran at its own DAC code |
+| model_ripple | mV | -12.75 to 8.08 (10 samples) |  | -114.1 to 103.1 (10 samples) | -300 to 300 | the same runs |
+| model_linearity_matching | ppm |  |  | 1.6 to 3.4 (10 samples) | at most 20 | the same runs |
+| resolution | bits |  |  | 15.40 | at least 14.5 | `model` at ff_hot on b30e82b's step deck |
 
 What was not run in CI: the crossed corners, the full-scale conversions, the ripple estimate and the mismatch samples at ss_cold and ff_hot, which are make targets with records of their own (see Getting started). The samples of the `rrl` bench and of the ripple comparator are in `make mismatch` rather than in CI, because an `rrl` run takes about 8 minutes on one thread. `make mismatch` was last run for the ripple comparator, monitor and noise benches only, so the offset samples at ss_cold and the `rrl` samples at ss_cold and ff_hot with the final search were not run. The crossed corners and the full-scale conversions were not run again on the design with the ripple-reduction loop. The controller's flow is judged by its own reports at its slow and fast corners, not by a sign-off of its layout.
 
