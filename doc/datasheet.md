@@ -83,7 +83,7 @@ The loop runs in every mode, because the CCIA does. The comparator samples on 0.
 
 ## Results
 
-The table gives every row of the specification and the project's own rows at tt, ss_cold and ff_hot. The figures come from one CI run (`.ci/run` on a clean clone of commit b68ebd9, which ended SIGNOFF PASS for both configurations). The From column says where each figure comes from: the transistor schematics with the first-integrator core extracted from its layout, the schematics alone, the extracted core on its own, the model with its parameters from block runs on those netlists, the RTL in Icarus, or the stock OpenROAD flow. Rows with samples give the range over ten fixed-seed mismatch samples at tt. Each row's conditions are those of the specification's row of the same name.
+The table gives every row of the specification and the project's own rows at tt, ss_cold and ff_hot. The figures come from one CI run (`.ci/run` on a clean clone of commit b68ebd9, which ended SIGNOFF PASS for both configurations). That run came before the ripple-reduction loop. With the loop, `signoff sim` runs of the `rrl` bench left a window-end difference within 0.03 mV at gain 64 and 0.008 mV at gain 16 after the search at every corner without mismatch, the ripple comparator's offset over ten samples stayed within 0.38 mV at ss_cold and ff_hot, the conversion at tt still gave D = 1225 and the result 273 with 128.6 uA of supply current, and `make ripple` put the worst of ten samples at ff_hot at 58.9 mV at the end of an N = 1,024 conversion. The From column says where each figure comes from: the transistor schematics with the first-integrator core extracted from its layout, the schematics alone, the extracted core on its own, the model with its parameters from block runs on those netlists, the RTL in Icarus, or the stock OpenROAD flow. Rows with samples give the range over ten fixed-seed mismatch samples at tt. Each row's conditions are those of the specification's row of the same name.
 
 | Row | Unit | tt | ss_cold | ff_hot | Limit | Status | From |
 |---|---|---|---|---|---|---|---|
