@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import campaign, results
-from .figures import LINE
+from .figures import MissingValue, read_values
 
 CONFIG = campaign.CONFIGS[1]
 SAMPLES = 10
@@ -32,31 +32,21 @@ def runs(benches, root, cores):
     return found
 
 
-def printed(folder):
-    """Every 'name = number' that a sample's run printed, its post script's figures over the deck's."""
-    found = {}
-    for name in ("run.log", "post.log"):
-        path = folder / name
-        if path.exists():
-            for line in path.read_text(errors="replace").splitlines():
-                match = LINE.match(line)
-                if match:
-                    found[match[1].lower()] = match[2]
-    return found
-
-
 def sample_figures(run, bench, figure):
-    """A figure over the samples of a run, in sample order; a sample without it fails."""
+    """A figure over the samples of a run, in sample order; a sample without it fails.
+
+    Each sample's post script prints after its deck, so its figure is the last one read.
+    """
     folders = sorted((run.out / "spec" / bench).glob("*_sample_*"), key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
     if len(folders) != SAMPLES:
         raise ValueError(f"{len(folders)} samples of {bench} under {run.out}, not {SAMPLES}")
     numbers = []
     for folder in folders:
-        text = printed(folder).get(figure)
+        text = "\n".join(path.read_text(errors="replace") for path in (folder / "run.log", folder / "post.log") if path.exists())
         try:
-            numbers.append(float(text))
-        except (TypeError, ValueError):
-            raise ValueError(f"{folder.name} printed {figure} as {text!r}") from None
+            numbers.append(read_values(text, [figure])[figure])
+        except MissingValue as error:
+            raise ValueError(f"{folder.name}: {error}") from None
     return numbers
 
 
