@@ -34,9 +34,10 @@ crossed: rtl layout
 fullscale: rtl layout
 	$(PYTHON) -m hipsi.fullscale -j $(CORES) $(if $(CASES),--cases $(CASES)) --command "make fullscale$(if $(CASES), CASES=$(CASES))"
 
-# chopper ripple at the end of an N = 1024 conversion at gain 64, from two measured figures, outside CI
+# chopper ripple through an N = 4096 conversion at gain 64 and ff_hot, in mode 00 over the mismatch samples, outside CI
 ripple: rtl layout
-	$(PYTHON) -m hipsi.ripple -j $(CORES) $(if $(PIECES),--pieces $(PIECES)) --command "make ripple$(if $(PIECES), PIECES=$(PIECES))"
+	$(PYTHON) -m hipsi.ripple -j $(CORES) $(if $(CONDITIONS),--conditions $(CONDITIONS)) $(if $(SIGNALS),--signals $(SIGNALS)) \
+		--command "make ripple$(if $(CONDITIONS), CONDITIONS=$(CONDITIONS))$(if $(SIGNALS), SIGNALS=$(SIGNALS))"
 
 # fixed-seed mismatch samples of the offset, monitor, ripple-loop and noise benches at ss_cold and ff_hot, outside CI
 mismatch: rtl layout

@@ -23,6 +23,8 @@ vorst orst 0 0
 vorstb orstb 0 {vdd}
 vshort short 0 0
 vshortb shortb 0 {vdd}
+vtie tie 0 0
+vtieb tieb 0 {vdd}
 vconn conn 0 {vdd}
 vconnb connb 0 0
 vg64 g64 0 {vdd}
@@ -40,7 +42,7 @@ xload2 ib_int2 ib_int2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.
 
 * circuit
 xbias vdda 0 ena enab vrefp vrefn vcm ib ib_int1 ib_int2 bias
-xdut vdda 0 inp inn vop von vcm ib atp chop chopb orst orstb short shortb conn connb g64 g64b mon monb dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b ccia
+xdut vdda 0 inp inn vop von vcm ib atp chop chopb orst orstb short shortb tie tieb conn connb g64 g64b mon monb dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b ccia
 
 * sampling capacitor and wiring of the next stage
 xcsp vop 0 sky130_fd_pr__cap_mim_m3_1 w=54.7 l=54.7 mf=1

@@ -31,13 +31,13 @@ rrrl rrl_source rrl_cmp 50
 
 * circuit
 .include ../levels/controller.spice
-xcontroller vdda 0 clk rst_n en gain mode1 mode0 len1 len0 cmp rrl_cmp c_chop c_orst_n c_short_n c_conn
+xcontroller vdda 0 clk rst_n en gain mode1 mode0 len1 len0 cmp rrl_cmp c_zero c_chop c_orst_n c_short_n c_conn
 + c_irst_n c_p11 c_p12 c_p21 c_p22 c_p1 c_p2 c_p31 c_p32 c_pdp c_pdn c_latch c_g64 c_byp c_mon bs
 + drdy c_raz c_rsmp c_rlat c_dneg c_d4 c_d3 c_d2 c_d1 c_d0 code23 code22 code21 code20 code19 code18 code17 code16 code15 code14 code13 code12 code11
 + code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 controller
 xdrivers vdda_drivers 0 rst_n en c_chop c_orst_n c_short_n c_conn c_irst_n c_p11 c_p12
 + c_p1 c_p2 c_p31 c_p32 c_pdp c_pdn c_latch c_g64 c_byp c_mon c_raz c_rsmp c_rlat c_dneg c_d4 c_d3
-+ c_d2 c_d1 c_d0 chop chopb orst orstb short shortb
++ c_d2 c_d1 c_d0 c_zero chop chopb orst orstb short shortb tie tieb
 + conn connb irst irstb p11 p11b p12 p12b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb
 + pdn pdnb latch latchb g64 g64b byp bypb mon monb ena enab raz razb rsmp rsmpb rlat rlatb
 + dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b drivers
@@ -51,6 +51,8 @@ xload_orst_n vcm orst vcm 0 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 ad=14.5 as=
 xload_orst_p vcm orstb vcm vdda sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
 xload_short_n vcm short vcm 0 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
 xload_short_p vcm shortb vcm vdda sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xload_tie_n vcm tie vcm 0 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xload_tie_p vcm tieb vcm vdda sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
 xload_conn_n vcm conn vcm 0 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
 xload_conn_p vcm connb vcm vdda sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
 xload_irst_n vcm irst vcm 0 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
@@ -106,7 +108,7 @@ xload_d0_p vcm d0b vcm vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1
 set num_threads=1
 * The bridges would lower trtol to 1 for the whole circuit; keep the analog default.
 set xtrtol=7
-save vdda chop p11 p12 irst orst short conn i(vdrivers)
+save vdda chop p11 p12 irst orst tie conn i(vdrivers)
 tran 10n 433u 0 20n
 let tick = 1 / 983.04k
 meas tran supply find v(vdda) at=1u
@@ -114,7 +116,8 @@ let half = supply / 2
 
 * reset sequence
 meas tran t_irst_release when v(irst)=$&half fall=1
-meas tran t_short_open when v(short)=$&half fall=1
+* Outside mode 01 the input short is the tie of the two inputs.
+meas tran t_short_open when v(tie)=$&half fall=1
 meas tran t_conn_close when v(conn)=$&half rise=1
 meas tran t_irst_rise when v(irst)=$&half rise=1
 let release_tick = t_irst_release / tick

@@ -11,12 +11,6 @@ vrn vrefn_src 0 0.6
 rrn vrefn_src vrefn 100
 crn vrefn 0 100n
 
-* Thevenin bridge of 2.5 kOhm a side at zero difference
-vbridge bridge 0 {vdd / 2}
-rbp bridge inp 2.5k
-rbn bridge inn 2.5k
-vatp atp 0 0.6
-
 * clock and digital pins, 5 ns edges through 50 Ohm
 * Gain 64 from RST_N; LEN changes once after the first release, which restarts the reset sequence and
 * takes the tracking step; EN falls with GAIN, and rises again at gain 16 for a second search.
@@ -41,16 +35,27 @@ rlen1 low_s len1 50
 * The modulator's comparator is not in this bench; its input is held low.
 rcmp low_s cmp 50
 
+* Thevenin bridge of 2.5 kOhm a side around VDDA/2
+* +9.0 mV through the search and tracking at gain 64, so that a signal still settling in a search frame shows,
+* and zero difference for the search at gain 16, where the comparator's offset shows most. It falls while EN is low.
+.param signal = 9m
+vbridge bridge 0 {vdd / 2}
+vdiffp bridgep bridge pwl(0 {signal / 2} {(off_edge + 4) * tick} {signal / 2} {(off_edge + 4) * tick + 5n} 0)
+vdiffn bridge bridgen pwl(0 {signal / 2} {(off_edge + 4) * tick} {signal / 2} {(off_edge + 4) * tick + 5n} 0)
+rbp bridgep inp 2.5k
+rbn bridgen inn 2.5k
+vatp atp 0 0.6
+
 * controller and phase drivers
 .include ../levels/controller.spice
-xctrl vdda 0 clk rst_n en gain mode1 mode0 len1 len0 cmp rrl_decision
+xctrl vdda 0 clk rst_n en gain mode1 mode0 len1 len0 cmp rrl_decision c_zero
 + c_chop c_orst_n c_short_n c_conn c_irst_n c_p11 c_p12 c_p21 c_p22 c_p1 c_p2 c_p31 c_p32 c_pdp c_pdn c_latch c_g64 c_byp c_mon
 + bs drdy c_raz c_rsmp c_rlat c_dneg c_d4 c_d3 c_d2 c_d1 c_d0 code23 code22 code21 code20 code19 code18 code17 code16
 + code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 controller
 xdrv vdda 0 rst_n en
 + c_chop c_orst_n c_short_n c_conn c_irst_n c_p11 c_p12 c_p1 c_p2 c_p31 c_p32 c_pdp c_pdn c_latch c_g64 c_byp c_mon
-+ c_raz c_rsmp c_rlat c_dneg c_d4 c_d3 c_d2 c_d1 c_d0
-+ chop chopb orst orstb short shortb conn connb irst irstb p11 p11b p12 p12b p1 p1b p2 p2b p31 p31b p32 p32b
++ c_raz c_rsmp c_rlat c_dneg c_d4 c_d3 c_d2 c_d1 c_d0 c_zero
++ chop chopb orst orstb short shortb tie tieb conn connb irst irstb p11 p11b p12 p12b p1 p1b p2 p2b p31 p31b p32 p32b
 + pdp pdpb pdn pdnb latch latchb g64 g64b byp bypb mon monb ena enab
 + raz razb rsmp rsmpb rlat rlatb dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b drivers
 
@@ -60,7 +65,7 @@ xload2 ib_int2 ib_int2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.
 
 * circuit
 xbias vdda 0 ena enab vrefp vrefn vcm ib ib_int1 ib_int2 bias
-xccia vdda 0 inp inn vop von vcm ib atp chop chopb orst orstb short shortb conn connb g64 g64b mon monb
+xccia vdda 0 inp inn vop von vcm ib atp chop chopb orst orstb short shortb tie tieb conn connb g64 g64b mon monb
 + dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b ccia
 xrrl vdda_rrl 0 vop von ib raz razb rsmp rsmpb rlat rlatb rrl_decision rrl_comparator
 

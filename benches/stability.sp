@@ -25,6 +25,8 @@ vorst orst 0 0
 vorstb orstb 0 {vdd}
 vshort short 0 0
 vshortb shortb 0 {vdd}
+vtie tie 0 0
+vtieb tieb 0 {vdd}
 vconn conn 0 {vdd}
 vconnb connb 0 0
 vg64 g64 0 {vdd}
@@ -43,7 +45,7 @@ xload2 ib_int2 ib_int2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.
 * CCIA with a common-mode test signal in series with its vcm pin
 xbias vdda 0 ena enab vrefp vrefn vcm ib ib_int1 ib_int2 bias
 vcmtest vcm vcm_ccia dc 0 ac 0
-xccia vdda 0 inp inn vop von vcm_ccia ib atp chop chopb orst orstb short shortb conn connb g64 g64b mon monb dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b ccia
+xccia vdda 0 inp inn vop von vcm_ccia ib atp chop chopb orst orstb short shortb tie tieb conn connb g64 g64b mon monb dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b ccia
 * test currents into the references of the gain-boost loops, which each booster follows
 itest_bref_n 0 xccia.bref_n dc 0 ac 0
 itest_bref_p 0 xccia.pco_mid dc 0 ac 0

@@ -1,7 +1,7 @@
 Bias start-up from supply ramps and enable
 
 * Each case has its own supply and its own copy of the bias, the CCIA and the integrator bias loads.
-* The CCIA is held in reset as RST_N holds it through the drivers while VDDA ramps.
+* The CCIA is held in reset, with its inputs tied, as RST_N holds it through the drivers while VDDA ramps.
 .subckt front_end vdda ena enab vrefp vrefn vop von
 xbias vdda 0 ena enab vrefp vrefn vcm ib_ccia ib_int1 ib_int2 bias
 vccia ib_ccia ib 0
@@ -13,7 +13,7 @@ rbp vdda inp 5k
 rbp0 inp 0 5k
 rbn vdda inn 5k
 rbn0 inn 0 5k
-xdut vdda 0 inp inn vop von vcm ib atp vdda 0 vdda 0 vdda 0 0 vdda vdda 0 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda ccia
+xdut vdda 0 inp inn vop von vcm ib atp vdda 0 vdda 0 0 vdda vdda 0 0 vdda vdda 0 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda ccia
 ratp atp 0 1meg
 xcsp vop 0 sky130_fd_pr__cap_mim_m3_1 w=54.7 l=54.7 mf=1
 xcsn von 0 sky130_fd_pr__cap_mim_m3_1 w=54.7 l=54.7 mf=1

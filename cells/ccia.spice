@@ -1,6 +1,6 @@
 * Chopped CCIA
 
-.subckt ccia vdda vssa inp inn vop von vcm ib atp chop chopb orst orstb short shortb conn connb g64 g64b mon monb
+.subckt ccia vdda vssa inp inn vop von vcm ib atp chop chopb orst orstb short shortb tie tieb conn connb g64 g64b mon monb
 + dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b
 
 * input connect
@@ -9,11 +9,33 @@ xcon_pp in_p connb inp vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6
 xcon_nn in_n conn inn vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcon_np in_n connb inn vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* input short
+* input short to vcm, mode 01
 xsh_pn in_p short vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsh_pp in_p shortb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsh_nn in_n short vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsh_np in_n shortb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input tie, every other mode
+* The reset ties the two inputs together with the series switches open, so that CIN keeps no signal charge
+* and the bridge's difference is not shorted. The tied node takes the bridge's own common mode rather than vcm,
+* because a bridge on VDDA sits 50 mV from vcm at 1.7 and 1.9 V, and that step at every release is drained
+* by the pseudo-resistors at rates that differ with mismatch.
+* The bridge's difference across the tie is its resistance over that of the two paths below. At w 2/4 it left
+* 0.33 DAC steps of window-end difference at +9.0 mV at ss_cold, so the tie is four times wider.
+xtie_n in_p tie in_n vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtie_p in_p tieb in_n vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* common-mode paths from the bridge
+* 0.54 MOhm a side settles the tied plates (about 33 pF) to within 20 uV of a 50 mV step in the two frames of
+* the first reset hold.
+xrcm_p1 inp rcm_p1 vssa sky130_fd_pr__res_high_po w=0.35 l=270
+xrcm_p2 rcm_p1 rcm_p vssa sky130_fd_pr__res_high_po w=0.35 l=270
+xrcm_n1 inn rcm_n1 vssa sky130_fd_pr__res_high_po w=0.35 l=270
+xrcm_n2 rcm_n1 rcm_n vssa sky130_fd_pr__res_high_po w=0.35 l=270
+xscm_pn rcm_p tie in_p vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xscm_pp rcm_p tieb in_p vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xscm_nn rcm_n tie in_n vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xscm_np rcm_n tieb in_n vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * CH1
 * Wide low-threshold gates keep conn and CH1 below about 1 kOhm a side at ss_cold, because their resistance adds to the input noise.

@@ -2,7 +2,7 @@
 
 .subckt drivers vdda vssa rst_n en c_chop c_orst_n c_short_n c_conn c_irst_n c_p11 c_p12
 + c_p1 c_p2 c_p31 c_p32 c_pdp c_pdn c_latch c_g64 c_byp c_mon c_raz c_rsmp c_rlat c_dneg c_d4 c_d3
-+ c_d2 c_d1 c_d0 chop chopb orst orstb short shortb
++ c_d2 c_d1 c_d0 c_zero chop chopb orst orstb short shortb tie tieb
 + conn connb irst irstb p11 p11b p12 p12b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb
 + pdn pdnb latch latchb g64 g64b byp bypb mon monb ena enab raz razb rsmp rsmpb rlat rlatb
 + dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b
@@ -50,11 +50,17 @@ xchop vdda vssa chop_late2 chop chopb pair
 xorst_gate vdda vssa c_orst_n rst_n orst_raw nand
 xorst vdda vssa orst_raw orst orstb pair
 xshort_gate vdda vssa c_short_n rst_n short_raw nand
-xshort vdda vssa short_raw short shortb pair
 xirst_gate vdda vssa c_irst_n rst_n irst_raw nand
 xirst vdda vssa irst_raw irst irstb pair
 xconn_gate vdda vssa c_conn rst_n connb_raw nand
 xconn vdda vssa connb_raw connb conn pair
+
+* input short to vcm in mode 01, input tie in every other mode
+xzero vdda vssa c_zero zero zerob pair
+xvcm_gate vdda vssa short_raw zero vcm_raw nand
+xshort vdda vssa vcm_raw shortb short pair
+xtie_gate vdda vssa short_raw zerob tie_raw nand
+xtie vdda vssa tie_raw tieb tie pair
 
 * late bottom-plate sampling
 xp11_delay vdda vssa c_p11 p11_late delay

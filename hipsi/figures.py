@@ -161,6 +161,49 @@ def rrl(text):
     }
 
 
+def release_signal(text):
+    """Shift of the release frame's window-end difference between zero and +9.0 mV, in ripple DAC steps.
+
+    The three release frames run at one DAC code with zero bridge difference, at the same code with the
+    signal, and one code up with zero difference, which gives the step. A positive step raises the difference.
+    """
+    names = [f"{window}_{case}" for case in ("zero", "signal", "step") for window in ("cs1", "cs2")]
+    values = read_values(text, names)
+    difference = {case: values[f"cs1_{case}"] - values[f"cs2_{case}"] for case in ("zero", "signal", "step")}
+    step = difference["step"] - difference["zero"]
+    if step <= 0:
+        raise MissingValue(f"one DAC step up moved the window-end difference by {1e3 * step:.4g} mV, not up")
+    return {
+        "shift_steps": round((difference["signal"] - difference["zero"]) / step, 4),
+        "step_mv": round(1e3 * step, 4),
+        "zero_mv": round(1e3 * difference["zero"], 4),
+        "signal_mv": round(1e3 * difference["signal"], 4),
+    }
+
+
+# frames after the release whose window ends the ripple growth deck prints
+GROWTH_FRAMES = (0, 1, 2, 4, 8, 12, 16, 24, 32, 40, 48, 56, 62)
+
+
+def ripple_growth(text):
+    """Window-end differences of chosen frames of a long conversion, against the time from the release.
+
+    Frame k of the list ends its CS2 window 32 (k + 1) ticks after the release; its difference is CS1's window
+    end minus CS2's. The first frame's difference is the one the ripple loop nulls.
+    """
+    names = ["supply", "release_edge"]
+    for index in range(len(GROWTH_FRAMES)):
+        names += [f"cs1_end{index}", f"cs2_end{index}"]
+    values = read_values(text, names)
+    check_release(values)
+    figures = {}
+    for index, frame in enumerate(GROWTH_FRAMES):
+        figures[f"time{index}_us"] = round(1e6 * 32 * (frame + 1) * clock.TICK, 4)
+        figures[f"diff{index}_mv"] = round(1e3 * (values[f"cs1_end{index}"] - values[f"cs2_end{index}"]), 4)
+    figures["last_mv"] = figures[f"diff{len(GROWTH_FRAMES) - 1}_mv"]
+    return figures
+
+
 def chopper_in_window(edges, windows):
     """How many chopper edges fall strictly inside a sampling window (start, end)."""
     for start, end in windows:
@@ -628,6 +671,8 @@ BENCHES = {
     "offset": on_log(offset),
     "phases": on_log(phases),
     "rrl": on_log(rrl),
+    "release_signal": on_log(release_signal),
+    "ripple_growth": on_log(ripple_growth),
     "monitor": monitor,
     "startup": startup,
     "noise": noise,

@@ -1,4 +1,4 @@
-"""Chopper ripple estimate"""
+"""Chopper ripple through a long conversion"""
 
 import argparse
 import math
@@ -7,18 +7,21 @@ import sys
 from pathlib import Path
 
 from . import campaign, clock
-from .figures import MissingValue, check_release, read_values, tau_figures
+from .figures import GROWTH_FRAMES, MissingValue, ripple_growth, tau_figures
 
 # CCIA at gain 64: noise gain (CIN + CFB + CP)/CFB and open-loop ripple gain gm/(4 fch CL)
 NOISE_GAIN = 73
 OPEN_LOOP_GAIN = 380
-LENGTH = 1024
-CONVERSION_SECONDS = LENGTH * 16 * clock.TICK
+LENGTH = 4096
+# The last integration ends N modulator periods after the release frame.
+CONVERSION_SECONDS = (LENGTH + 2) * 16 * clock.TICK
 # modulator full scale less the CCIA's full-scale output, differential
 SPARE_VOLTS = 0.9 - 0.6
 SAMPLES = 10
-# The samples run where the pseudo-resistors' time constant is taken, so their offsets and the loop's residual are the hot ones.
 CORNER = "ff_hot"
+# The bridge sits at VDDA/2, so each supply gives the reset a common mode of its own.
+CONDITIONS = {"ff_hot": [], "ff_hot_1v7": ["vdd=1.7"]}
+SIGNALS = {"zero": "0", "plus9mv": "9m"}
 
 
 def finite(name, value):
@@ -28,7 +31,7 @@ def finite(name, value):
 
 
 def ripple_at(seconds, after_reset, tau, noise_gain=NOISE_GAIN, open_loop_gain=OPEN_LOOP_GAIN):
-    """Window-end difference a time after the reset.
+    """Window-end difference a time after the reset, for an untrimmed pair offset.
 
     It starts at after_reset, the noise gain times the offset, and grows towards the open-loop
     value gm Vos/(4 fch CL) as the pseudo-resistors discharge the input nodes with their R C.
@@ -41,6 +44,35 @@ def ripple_at(seconds, after_reset, tau, noise_gain=NOISE_GAIN, open_loop_gain=O
     return final + (after_reset - final) * math.exp(-seconds / tau)
 
 
+def fit_growth(times, differences, tau):
+    """Start and final value of d(t) = final + (start - final) exp(-t / tau), by least squares.
+
+    The pseudo-resistors' R C sets the only time constant, so a record of a few milliseconds fixes the final
+    value even where it is far from reached.
+    """
+    tau = finite("tau", tau)
+    if tau <= 0:
+        raise MissingValue("the time constant must be positive")
+    if len(times) != len(differences) or len(times) < 3:
+        raise MissingValue(f"{len(times)} times and {len(differences)} differences, not three or more pairs")
+    decays = [math.exp(-finite("time", time) / tau) for time in times]
+    values = [finite("difference", value) for value in differences]
+    count = len(values)
+    mean_decay, mean_value = sum(decays) / count, sum(values) / count
+    spread = sum((decay - mean_decay) ** 2 for decay in decays)
+    if spread < 1e-6 * count:
+        raise MissingValue("the record is too short against the time constant to tell the growth")
+    slope = sum((decay - mean_decay) * (value - mean_value) for decay, value in zip(decays, values)) / spread
+    final = mean_value - slope * mean_decay
+    return final + slope, final
+
+
+def extrapolate(times, differences, tau, seconds=CONVERSION_SECONDS):
+    """The window-end difference at a later time, from the fitted growth."""
+    start, final = fit_growth(times, differences, tau)
+    return final + (start - final) * math.exp(-finite("time", seconds) / tau)
+
+
 def worst(values):
     """The value of largest magnitude, and its index."""
     if not values:
@@ -49,17 +81,17 @@ def worst(values):
     return index, values[index]
 
 
-def window_difference(text):
-    """CS1 window end minus CS2 window end, in volts, from an offset run's log."""
-    values = read_values(text, ["release_edge", "cs1_end", "cs2_end"])
-    check_release(values)
-    return values["cs1_end"] - values["cs2_end"]
-
-
 def config_text():
     return "\n".join([
-        'include = "signoff/hipsi.toml"', "", "[[bench]]", 'name = "ripple_tau"', 'deck = "benches/ripple_tau.sp"',
-        'post = "python3 -m hipsi.post ripple_tau"', ""])
+        'include = "signoff/hipsi.toml"', "",
+        "[[bench]]", 'name = "ripple_tau"', 'deck = "benches/ripple_tau.sp"', 'post = "python3 -m hipsi.post ripple_tau"', "",
+        "[[bench]]", 'name = "ripple_growth"', 'deck = "benches/ripple_growth.sp"',
+        'post = "python3 -m hipsi.post ripple_growth"', "minutes = 90", "",
+        "[[spec]]", 'name = "ripple_growth_record"', 'figure = "ripple_growth.last_mv"', "min = -300", "max = 300",
+        'unit = "mV"', f"samples = {SAMPLES}", f'corners = ["{CORNER}"]',
+        'reason = "the growth of the ripple follows each sample\'s own offsets"',
+        'about = "transistors, fixed-seed mismatch: window-end difference 2 ms after the release in mode 00 at gain 64"',
+        ""])
 
 
 def read_tau(run):
@@ -76,118 +108,157 @@ def natural(name):
 
 
 def read_samples(run, samples):
-    logs = sorted((run.out / "spec" / "offset").glob("*/run.log"), key=lambda log: natural(log.parent.name))
+    """Each sample's times (s) and window-end differences (V), or the reason it has none."""
+    logs = sorted((run.out / "spec" / "ripple_growth").glob("*/run.log"), key=lambda log: natural(log.parent.name))
     if len(logs) != samples:
-        raise MissingValue(f"{len(logs)} offset runs under {run.out}, not {samples}")
+        raise MissingValue(f"{len(logs)} ripple_growth runs under {run.out}, not {samples}")
     found = []
     for log in logs:
         try:
-            found.append((log.parent.name, window_difference(log.read_text(errors="replace"))))
+            figures = ripple_growth(log.read_text(errors="replace"))
+            times = [1e-6 * figures[f"time{index}_us"] for index in range(len(GROWTH_FRAMES))]
+            differences = [1e-3 * figures[f"diff{index}_mv"] for index in range(len(GROWTH_FRAMES))]
+            found.append((log.parent.name, (times, differences)))
         except (OSError, MissingValue) as error:
             found.append((log.parent.name, f"FAILED: {error}"))
     return found
 
 
-def document(command, tau, tau_error, samples, samples_error, runs=()):
-    facts = [
-        f"The estimate is the CCIA's chopper ripple at the end of a conversion of N = {LENGTH} at gain 64,",
-        f"{1e3 * CONVERSION_SECONDS:.2f} ms after the reset, from two measured figures.",
-        "The pseudo-resistors' time constant comes from the `ripple_tau` bench at ff_hot, which drives both OTA",
-        "inputs with the same small-signal current and takes R C from the pole of their impedance.",
-        f"The window-end difference (CS1 minus CS2) comes from the `offset` bench at {CORNER} with {SAMPLES} fixed-seed",
-        "mismatch samples, two frames after the reset release, with the ripple-reduction loop's DAC at the code",
-        "that its search after RST_N left.", campaign.netlists(runs),
-    ]
-    lines = campaign.header("Chopper ripple at N = 1024", command, facts)
-    model = [
-        "Right after the reset the window-end difference is the noise gain times the OTA offset. It then grows",
-        "towards the open-loop value gm Vos/(4 fch CL) with the time constant R C, so that after a time t it is",
-    ]
-    terms = [
-        f"where d0 is the measured difference, G = {NOISE_GAIN} the noise gain and A = {OPEN_LOOP_GAIN} the open-loop",
-        "ripple gain at gain 64 (`hipsi.ripple.ripple_at`). The worst sample must stay within the modulator's spare",
-        f"range of {1e3 * SPARE_VOLTS:.0f} mV, which is its 0.9 V full scale less the CCIA's 0.6 V full-scale output.",
-    ]
-    lines += [" ".join(model), "", "    d(t) = d0 A/G + (d0 - d0 A/G) exp(-t / (R C))", "", " ".join(terms), "",
-              "## Time constant at ff_hot", ""]
+def judge(samples, tau):
+    """Each sample's extrapolated difference at the end of the conversion, and the verdict of the set."""
+    ends, failed = [], []
+    for name, record in samples:
+        if isinstance(record, str):
+            failed.append(name)
+            continue
+        ends.append((name, extrapolate(*record, tau)))
+    if failed or not ends:
+        return ends, f"FAILED: {len(failed)} of {len(samples)} samples printed no record"
+    index, value = worst([end for _, end in ends])
+    inside = abs(value) <= SPARE_VOLTS
+    return ends, (f"{'inside' if inside else 'OUTSIDE'}: the worst sample, {ends[index][0]}, ends at "
+                  f"{1e3 * value:.4g} mV against {1e3 * SPARE_VOLTS:.0f} mV")
+
+
+def section(condition, signal, tau, tau_error, samples, samples_error):
+    lines = [f"## {condition}, bridge difference {SIGNALS[signal]}V", ""]
     if tau is None:
-        lines.append(f"**FAILED**: {tau_error}")
-    else:
-        lines += ["| Figure | Value |", "|---|---|", f"| R C | {tau['tau_ms']:.4g} ms |",
-                  f"| R | {tau['resistance_gohm']:.4g} GOhm |", f"| C | {tau['capacitance_pf']:.4g} pF |"]
-    lines += ["", f"## Window-end difference at {CORNER}", ""]
-    verdict = "FAILED: no estimate"
+        return lines + [f"**FAILED**: no time constant, {tau_error}", ""], "FAILED: no time constant"
     if samples is None:
-        lines.append(f"**FAILED**: {samples_error}")
-    else:
-        lines += ["| Sample | After the reset (mV) | At the end (mV) |", "|---|---|---|"]
-        numbers = []
-        for name, value in samples:
-            if isinstance(value, str):
-                lines.append(f"| {name} | **{value}** | |")
-                continue
-            numbers.append(value)
-            end = f"{1e3 * ripple_at(CONVERSION_SECONDS, value, tau['tau_ms'] / 1e3):.4g}" if tau else "no time constant"
-            lines.append(f"| {name} | {1e3 * value:.4g} | {end} |")
-        if len(numbers) == len(samples) and tau is not None:
-            index, value = worst(numbers)
-            end = ripple_at(CONVERSION_SECONDS, value, tau["tau_ms"] / 1e3)
-            inside = abs(end) <= SPARE_VOLTS
-            verdict = (f"{'inside' if inside else 'OUTSIDE'}: the worst sample, {samples[index][0]}, ends at "
-                       f"{1e3 * end:.4g} mV against {1e3 * SPARE_VOLTS:.0f} mV")
-        elif tau is not None:
-            verdict = "FAILED: a sample printed no window ends"
-    lines += ["", "## Verdict", "", verdict if verdict.startswith("inside") else f"**{verdict}**"]
-    return "\n".join(lines) + "\n", verdict
+        return lines + [f"**FAILED**: {samples_error}", ""], "FAILED: no samples"
+    seconds = tau["tau_ms"] / 1e3
+    ends, verdict = judge(samples, seconds)
+    ended = dict(ends)
+    lines += ["| Sample | After the release (mV) | After 2 ms (mV) | At the end of N = 4096 (mV) |", "|---|---|---|---|"]
+    for name, record in samples:
+        if isinstance(record, str):
+            lines.append(f"| {name} | **{record}** | | |")
+        else:
+            lines.append(f"| {name} | {1e3 * record[1][0]:.4g} | {1e3 * record[1][-1]:.4g} | {1e3 * ended[name]:.4g} |")
+    if not verdict.startswith("FAILED"):
+        index, _ = worst([end for _, end in ends])
+        name = ends[index][0]
+        times, differences = dict(samples)[name]
+        lines += ["", f"The worst sample, {name}, against the time from the release:", "",
+                  "| Time (ms) | Difference (mV) | Fitted (mV) |", "|---|---|---|"]
+        start, final = fit_growth(times, differences, seconds)
+        for time, difference in zip(times, differences):
+            fitted = final + (start - final) * math.exp(-time / seconds)
+            lines.append(f"| {1e3 * time:.3f} | {1e3 * difference:.4g} | {1e3 * fitted:.4g} |")
+    lines += ["", verdict if verdict.startswith("inside") else f"**{verdict}**", ""]
+    return lines, verdict
+
+
+def document(command, taus, groups, runs=()):
+    facts = [
+        "Each sample runs the CCIA with the ripple comparator, the controller and the phase drivers, loaded by 6 pF",
+        "a side, from RST_N through the ripple loop's search into a conversion of N = 4096 in mode 00 at gain 64,",
+        "with a bridge of 2.5 kOhm a side at VDDA/2. It records the window-end difference (CS1 minus CS2) in 13 frames",
+        f"up to 2 ms after the release, over {SAMPLES} fixed-seed mismatch samples at {CORNER}, at 1.9 V and at 1.7 V",
+        "(`--at vdd=1.7`), with zero bridge difference and with +9.0 mV. The pseudo-resistors' time constant R C of",
+        "each supply comes from the `ripple_tau` bench, which drives both OTA inputs with the same small-signal",
+        "current and takes R C from the pole of their impedance.", campaign.netlists(runs),
+    ]
+    lines = campaign.header("Chopper ripple through a conversion of N = 4096", command, facts)
+    lines += [" ".join([
+        "The difference follows d(t) = d1 + (d0 - d1) exp(-t / (R C)) as the pseudo-resistors drain the OTA inputs.",
+        "d0 and d1 are fitted to each record by least squares with the measured R C, and the difference at the end of",
+        f"the conversion, {1e3 * CONVERSION_SECONDS:.2f} ms after the release, is extrapolated from them",
+        "(`hipsi.ripple.extrapolate`). Every sample must stay within the modulator's spare range of",
+        f"{1e3 * SPARE_VOLTS:.0f} mV, its 0.9 V full scale less the CCIA's 0.6 V full-scale output."]), ""]
+    lines += ["## Time constants", "", "| Supply | R C (ms) | R (GOhm) | C (pF) |", "|---|---|---|---|"]
+    for condition, (tau, error) in taus.items():
+        if tau is None:
+            lines.append(f"| {condition} | **FAILED: {error}** | | |")
+        else:
+            lines.append(f"| {condition} | {tau['tau_ms']:.4g} | {tau['resistance_gohm']:.4g} | {tau['capacitance_pf']:.4g} |")
+    lines.append("")
+    verdicts = []
+    for (condition, signal), (samples, error) in groups.items():
+        tau, tau_error = taus.get(condition, (None, "not run"))
+        part, verdict = section(condition, signal, tau, tau_error, samples, error)
+        lines += part
+        verdicts.append(f"{condition} {signal}: {verdict}")
+    inside = bool(verdicts) and all(": inside" in verdict for verdict in verdicts)
+    lines += ["## Verdict", ""] + [f"- {verdict}" for verdict in verdicts]
+    return "\n".join(lines) + "\n", inside, verdicts
 
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m hipsi.ripple")
     parser.add_argument("-j", "--cores", type=int, default=1)
-    parser.add_argument("--pieces", default="tau,samples")
+    parser.add_argument("--conditions", default=",".join(CONDITIONS))
+    parser.add_argument("--signals", default=",".join(SIGNALS))
     parser.add_argument("--out", type=Path, default=Path("build/ripple"))
     parser.add_argument("--doc", type=Path, default=Path("doc/ripple.md"))
     parser.add_argument("--command", default="make ripple")
     options = parser.parse_args(arguments)
-    pieces = [piece for piece in options.pieces.split(",") if piece]
-    if not pieces or set(pieces) - {"tau", "samples"}:
-        parser.error("pieces are tau and samples")
+    conditions = [name for name in options.conditions.split(",") if name]
+    signals = [name for name in options.signals.split(",") if name]
+    if not conditions or set(conditions) - set(CONDITIONS):
+        parser.error(f"conditions are {', '.join(CONDITIONS)}")
+    if not signals or set(signals) - set(SIGNALS):
+        parser.error(f"signals are {', '.join(SIGNALS)}")
     if options.cores < 1:
         parser.error("at least one core is needed")
 
-    # run the time constant on one core and the samples on the rest
+    # the time constant of each supply on one core, the samples on the rest
     options.out.mkdir(parents=True, exist_ok=True)
     config = options.out / "ripple.toml"
     config.write_text(config_text())
-    runs = {}
-    if "tau" in pieces:
-        out = options.out / "tau"
-        runs["tau"] = campaign.Run("tau", campaign.signoff_sim(config, "ripple_tau", "ff_hot", out), out)
-    if "samples" in pieces:
-        cores = max(1, options.cores - 1) if "tau" in pieces else options.cores
-        out = options.out / "samples"
-        command = campaign.signoff_sim(campaign.CONFIGS[1], "offset", CORNER, out, samples=SAMPLES, cores=cores)
-        runs["samples"] = campaign.Run("samples", command, out, cores=min(cores, SAMPLES))
-    campaign.run_all(list(runs.values()), options.cores, "ripple")
+    tau_runs, sample_runs = {}, {}
+    for condition in conditions:
+        out = options.out / condition / "tau"
+        command = campaign.signoff_sim(config, "ripple_tau", CORNER, out, at=CONDITIONS[condition])
+        tau_runs[condition] = campaign.Run(f"{condition} tau", command, out)
+        for signal in signals:
+            out = options.out / condition / signal
+            at = CONDITIONS[condition] + [f"signal={SIGNALS[signal]}"]
+            command = campaign.signoff_sim(config, "ripple_growth", CORNER, out, at=at, samples=SAMPLES,
+                                           cores=options.cores)
+            sample_runs[condition, signal] = campaign.Run(f"{condition} {signal}", command, out,
+                                                          cores=min(options.cores, SAMPLES))
+    runs = list(tau_runs.values()) + list(sample_runs.values())
+    campaign.run_all(runs, options.cores, "ripple")
 
-    # estimate
-    tau = samples = None
-    tau_error = samples_error = "not run"
-    if "tau" in runs:
+    # extrapolate each sample
+    taus, groups = {}, {}
+    for condition, run in tau_runs.items():
         try:
-            tau = read_tau(runs["tau"])
+            taus[condition] = (read_tau(run), "")
         except (OSError, ValueError) as error:
-            tau_error = str(error)
-    if "samples" in runs:
+            taus[condition] = (None, str(error))
+    for key, run in sample_runs.items():
         try:
-            samples = read_samples(runs["samples"], SAMPLES)
+            groups[key] = (read_samples(run, SAMPLES), "")
         except (OSError, ValueError) as error:
-            samples_error = str(error)
-    text, verdict = document(options.command, tau, tau_error, samples, samples_error, list(runs.values()))
+            groups[key] = (None, str(error))
+    text, inside, verdicts = document(options.command, taus, groups, runs)
     options.doc.write_text(text)
     print(text, end="")
-    print(f"ripple: {verdict}", flush=True)
-    return 0 if verdict.startswith("inside") else 1
+    for verdict in verdicts:
+        print(f"ripple: {verdict}", flush=True)
+    return 0 if inside else 1
 
 
 if __name__ == "__main__":

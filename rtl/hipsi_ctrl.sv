@@ -28,6 +28,7 @@ module hipsi_ctrl (
   output logic        g64,
   output logic        byp,
   output logic        mon,
+  output logic        zero,
   output logic        bs,
   output logic        drdy,
   output logic        rrl_az,
@@ -235,47 +236,67 @@ module hipsi_ctrl (
     end
 
   // drive the analog resets
+  logic orst_next;
+  logic short_next;
+  logic conn_next;
+  logic irst_next;
+
+  always_comb begin
+    {orst_next, short_next, conn_next, irst_next} = '0;
+    case (next_state)
+      RELEASE: begin
+        orst_next  = 1'b1;
+        short_next = !shorted && next_tick >= 5'd1;
+        conn_next  = !shorted && next_tick >= 5'd2;
+        irst_next  = next_tick <= 5'd24;
+      end
+      CONVERT: begin
+        orst_next  = 1'b1;
+        short_next = !shorted;
+        conn_next  = !shorted;
+        irst_next  = 1'b1;
+      end
+      // Reset the CCIA and tie its inputs on ticks 0 and 1 of each search frame, connect the inputs from tick 3
+      // and keep them connected until the frame ends, so that both comparator samples come 12 ticks or more
+      // after the connection and the second is taken before the inputs open.
+      SEARCH: begin
+        orst_next  = next_tick >= 5'd2;
+        short_next = !shorted && next_tick >= 5'd2;
+        conn_next  = !shorted && next_tick >= 5'd3;
+      end
+      // Open the input switches one tick before the resets close.
+      ENTER: begin
+        orst_next  = orst_n;
+        short_next = short_n;
+        irst_next  = irst_n;
+      end
+      default: ;
+    endcase
+  end
+
+  // Close the input short only after the input switches have been open for a tick, and the reverse, so that the
+  // bridge is never shorted. After a search frame this moves the short's closing to tick 1.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       {orst_n, short_n, conn, irst_n} <= '0;
     end else begin
-      case (next_state)
-        RELEASE: begin
-          orst_n  <= 1'b1;
-          short_n <= !shorted && next_tick >= 5'd1;
-          conn    <= !shorted && next_tick >= 5'd2;
-          irst_n  <= next_tick <= 5'd24;
-        end
-        CONVERT: begin
-          orst_n  <= 1'b1;
-          short_n <= !shorted;
-          conn    <= !shorted;
-          irst_n  <= 1'b1;
-        end
-        // Reset the CCIA for the first ticks of each search frame, then connect the inputs as in the release
-        // frame, because the input's common mode against VCM moves the window-end difference by about a DAC step.
-        SEARCH: begin
-          orst_n  <= next_tick >= 5'd8;
-          short_n <= !shorted && next_tick >= 5'd9;
-          conn    <= !shorted && next_tick >= 5'd10 && next_tick <= 5'd30;
-          irst_n  <= 1'b0;
-        end
-        // Open the input switches one tick before the resets close.
-        ENTER: conn <= 1'b0;
-        default: {orst_n, short_n, conn, irst_n} <= '0;
-      endcase
+      orst_n  <= orst_next;
+      short_n <= short_next || conn;
+      conn    <= conn_next && short_n;
+      irst_n  <= irst_next;
     end
 
   // apply the gain and mode only while the reset is held
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      {g64, byp, mon} <= '0;
+      {g64, byp, mon, zero} <= '0;
     end else if (next_state == IDLE) begin
-      {g64, byp, mon} <= '0;
+      {g64, byp, mon, zero} <= '0;
     end else if (next_state == HOLD) begin
-      g64 <= next_settings[4];
-      byp <= next_settings[3:2] == MODE_BYPASS;
-      mon <= next_settings[3:2] == MODE_MONITOR;
+      g64  <= next_settings[4];
+      byp  <= next_settings[3:2] == MODE_BYPASS;
+      mon  <= next_settings[3:2] == MODE_MONITOR;
+      zero <= next_settings[3:2] == MODE_SHORTED;
     end
 
   // sample the window ends of each search and release frame on the ripple comparator
@@ -295,7 +316,8 @@ module hipsi_ctrl (
       rrl_lat <= next_tick == 5'd0 && !restart && (state == SEARCH || state == RELEASE);
     end
 
-  // Remember which frame the comparator decides on, and read it two ticks into the next frame.
+  // Remember which frame the comparator decides on, and read it one tick into the next frame, while a search
+  // frame's reset still holds the CCIA.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       decision_due    <= 1'b0;
@@ -305,7 +327,7 @@ module hipsi_ctrl (
       decision_due    <= 1'b1;
       decision_search <= state == SEARCH;
       decision_step   <= search_step;
-    end else if (next_tick == 5'd2 || next_state == IDLE) begin
+    end else if (next_tick == 5'd1 || next_state == IDLE) begin
       decision_due    <= 1'b0;
     end
 
@@ -341,12 +363,12 @@ module hipsi_ctrl (
       dac_code  <= '0;
       dac_sign  <= 1'b0;
       track_due <= 1'b0;
-    end else if (decision_due && next_tick == 5'd2 && decision_search && decision_step == 3'd0) begin
+    end else if (decision_due && next_tick == 5'd1 && decision_search && decision_step == 3'd0) begin
       dac_sign <= rrl_cmp;
       dac_code <= rrl_cmp ? 6'sd16 : -6'sd16;
-    end else if (decision_due && next_tick == 5'd2 && decision_search) begin
+    end else if (decision_due && next_tick == 5'd1 && decision_search) begin
       dac_code <= dac_trial;
-    end else if (decision_due && next_tick == 5'd2) begin
+    end else if (decision_due && next_tick == 5'd1) begin
       track_due <= 1'b1;
       track_up  <= rrl_cmp;
     end else if (track_due && state == ENTER && next_state == HOLD) begin

@@ -5,7 +5,7 @@
 // model orders its ports by width class and keeps the declaration order within a class.
 module hipsi_ctrl_cosim (
   input  logic [9:0]  inputs,
-  output logic [29:0] controls,
+  output logic [30:0] controls,
   output logic [23:0] code
 );
 
@@ -18,6 +18,7 @@ module hipsi_ctrl_cosim (
     .len     (inputs[3:2]),
     .cmp     (inputs[1]),
     .rrl_cmp (inputs[0]),
+    .zero    (controls[30]),
     .chop    (controls[29]),
     .orst_n  (controls[28]),
     .short_n (controls[27]),

@@ -7,11 +7,11 @@ module hipsi_ctrl_reset_tb;
   localparam realtime TICK      = 1017.253;
   localparam int      HELD      = 40;
   localparam int      RELEASED  = 12 * 32;
-  localparam int      OUTPUTS   = 31;
+  localparam int      OUTPUTS   = 32;
 
   // Keep the names in the order of the wrapper's controls, from the top bit down, and CODE last.
   string names [OUTPUTS] = '{
-    "chop", "orst_n", "short_n", "conn", "irst_n",
+    "zero", "chop", "orst_n", "short_n", "conn", "irst_n",
     "p11", "p12", "p21", "p22", "p1", "p2", "p31", "p32", "pdp", "pdn", "latch",
     "g64", "byp", "mon", "bs", "drdy", "rrl_az", "rrl_smp", "rrl_lat", "dac_neg",
     "dac_mag[4]", "dac_mag[3]", "dac_mag[2]", "dac_mag[1]", "dac_mag[0]", "code"
@@ -21,7 +21,7 @@ module hipsi_ctrl_reset_tb;
   logic        clk = 1'b0, rst_n = 1'b0, en = 1'b1, gain = 1'b0, cmp = 1'b0, rrl_cmp = 1'b0;
   logic [1:0]  mode = 2'b00, len = 2'b00;
 
-  logic [29:0] controls;
+  logic [30:0] controls;
   logic [23:0] code;
 
   // Reach every output of the controller through the wrapper of the ngspice runs, so its wiring is covered too.

@@ -6,14 +6,14 @@ module hipsi_ctrl_tb;
 
   localparam realtime TICK        = 1017.253;
   localparam int      CYCLE_LIMIT = 700000;
-  localparam int      CONTROLS    = 24;
+  localparam int      CONTROLS    = 25;
   localparam int      RULES       = 11;
   localparam logic [15:0] SEED    = 16'hACE1;
 
   typedef struct packed {
     logic chop, orst_n, short_n, conn, irst_n;
     logic p11, p12, p21, p22, p1, p2, p31, p32, pdp, pdn, latch;
-    logic g64, byp, mon, bs, drdy;
+    logic g64, byp, mon, zero, bs, drdy;
     logic rrl_az, rrl_smp, rrl_lat;
   } controls_t;
 
@@ -24,7 +24,7 @@ module hipsi_ctrl_tb;
   string control_names [CONTROLS] = '{
     "chop", "orst_n", "short_n", "conn", "irst_n",
     "p11", "p12", "p21", "p22", "p1", "p2", "p31", "p32", "pdp", "pdn", "latch",
-    "g64", "byp", "mon", "bs", "drdy", "rrl_az", "rrl_smp", "rrl_lat"
+    "g64", "byp", "mon", "zero", "bs", "drdy", "rrl_az", "rrl_smp", "rrl_lat"
   };
 
   string rule_names [RULES] = '{
@@ -46,7 +46,7 @@ module hipsi_ctrl_tb;
 
   logic        chop, orst_n, short_n, conn, irst_n;
   logic        p11, p12, p21, p22, p1, p2, p31, p32, pdp, pdn, latch;
-  logic        g64, byp, mon, bs, drdy;
+  logic        g64, byp, mon, zero, bs, drdy;
   logic        rrl_az, rrl_smp, rrl_lat, dac_neg;
   logic [4:0]  dac_mag;
   logic [23:0] code;
@@ -55,7 +55,7 @@ module hipsi_ctrl_tb;
   hipsi_ctrl dut (.*);
 
   assign actual = {chop, orst_n, short_n, conn, irst_n, p11, p12, p21, p22, p1, p2, p31, p32,
-                   pdp, pdn, latch, g64, byp, mon, bs, drdy, rrl_az, rrl_smp, rrl_lat};
+                   pdp, pdn, latch, g64, byp, mon, zero, bs, drdy, rrl_az, rrl_smp, rrl_lat};
 
   always #(TICK / 2) clk = !clk;
 
@@ -175,6 +175,7 @@ module hipsi_ctrl_tb;
     expected.g64 = latched[4];
     expected.byp = latched[3:2] == 2'b10;
     expected.mon = latched[3:2] == 2'b11;
+    expected.zero = latched[3:2] == 2'b01;
   endtask
 
   // The CoI weighs decision j of N by N - j + 1.
@@ -186,6 +187,8 @@ module hipsi_ctrl_tb;
     logic [5:0] seen;
     logic       decision_before;
     logic       inputs_open;
+    logic       conn_before;
+    logic       short_n_before;
     bit         running;
     step_t      step_before;
     int         frame_before;
@@ -203,6 +206,8 @@ module hipsi_ctrl_tb;
 
     tick            = (tick + 1) % 32;
     decision_before = expected.bs;
+    conn_before     = expected.conn;
+    short_n_before  = expected.short_n;
     expected.drdy   = 1'b0;
     step_before     = step;
     frame_before    = search_frame;
@@ -283,13 +288,15 @@ module hipsi_ctrl_tb;
     case (step)
       OFF: begin
         {expected.orst_n, expected.short_n, expected.conn, expected.irst_n} = '0;
-        {expected.g64, expected.byp, expected.mon} = '0;
+        {expected.g64, expected.byp, expected.mon, expected.zero} = '0;
         expected_code = '0;
       end
+      HOLDING:
+        {expected.orst_n, expected.short_n, expected.conn, expected.irst_n} = '0;
       SEARCHING: begin
-        expected.orst_n  = tick >= 8;
-        expected.short_n = inputs_open && tick >= 9;
-        expected.conn    = inputs_open && tick >= 10 && tick <= 30;
+        expected.orst_n  = tick >= 2;
+        expected.short_n = inputs_open && tick >= 2;
+        expected.conn    = inputs_open && tick >= 3;
         expected.irst_n  = 1'b0;
       end
       RELEASING: begin
@@ -306,6 +313,10 @@ module hipsi_ctrl_tb;
       end
       default: ;
     endcase
+
+    // The short closes only a tick after the input switches open, and the reverse.
+    expected.short_n = expected.short_n || conn_before;
+    expected.conn    = expected.conn && short_n_before;
 
     // take the phases of this tick
     running      = step != OFF;
@@ -331,14 +342,14 @@ module hipsi_ctrl_tb;
       expected_dac = 0;
       dac_sign     = 1'b0;
       track_due    = 1'b0;
-    end else if (decision_due && tick == 2 && decision_search && decision_frame == 0) begin
+    end else if (decision_due && tick == 1 && decision_search && decision_frame == 0) begin
       dac_sign     = rrl_cmp;
       expected_dac = rrl_cmp ? 16 : -16;
-    end else if (decision_due && tick == 2 && decision_search) begin
+    end else if (decision_due && tick == 1 && decision_search) begin
       if (rrl_cmp != dac_sign) magnitude -= trial_bit;
       if (decision_frame != 5) magnitude += trial_bit / 2;
       expected_dac = dac_sign ? magnitude : -magnitude;
-    end else if (decision_due && tick == 2) begin
+    end else if (decision_due && tick == 1) begin
       track_due = 1'b1;
       track_up  = rrl_cmp;
     end else if (track_due && entered_hold) begin
@@ -351,7 +362,7 @@ module hipsi_ctrl_tb;
       decision_due    = 1'b1;
       decision_search = step_before == SEARCHING;
       decision_frame  = frame_before;
-    end else if (tick == 2 || step == OFF) begin
+    end else if (tick == 1 || step == OFF) begin
       decision_due = 1'b0;
     end
   endtask
@@ -424,6 +435,7 @@ module hipsi_ctrl_tb;
   int          release_cycle = -1;
   logic [31:0] release_irst, release_short, release_conn;
   bit          inputs_touched = 1'b0;
+  int          connected = 0;
 
   task automatic compare();
     if (actual === expected && code === expected_code && dac_value() === expected_dac) return;
@@ -479,7 +491,21 @@ module hipsi_ctrl_tb;
     if (!actual.orst_n && previous.orst_n) inputs_touched = 1'b0;
     inputs_touched |= actual.short_n || actual.conn;
 
-    // Search frames release the OTA reset at tick 8 and are followed by a frame of reset.
+    // Each ripple comparator sample of a search or release frame comes 12 ticks or more after the inputs connect,
+    // and the inputs stay connected through the tick after it.
+    if ((step == SEARCHING || step == RELEASING) && latched[3:2] != 2'b01) begin
+      if (previous.rrl_az && !actual.rrl_az)
+        check(actual.conn && connected >= 12,
+              $sformatf("first ripple comparator sample %0d ticks after the inputs connected, inputs %s after it",
+                        connected, actual.conn ? "connected" : "open"));
+      if (previous.rrl_smp && !actual.rrl_smp)
+        check(actual.conn && connected >= 12,
+              $sformatf("second ripple comparator sample %0d ticks after the inputs connected, inputs %s after it",
+                        connected, actual.conn ? "connected" : "open"));
+    end
+    connected = actual.conn ? connected + 1 : 0;
+
+    // Search frames are followed by a frame of reset.
     if (step == SEARCHING) begin
       release_cycle = -1;
       return;
@@ -631,6 +657,32 @@ module hipsi_ctrl_tb;
     end_case();
   endtask
 
+  // A new setting during the search after EN starts the search again from a cleared code.
+  task automatic change_during_search(input string name, input logic new_gain, input logic [1:0] new_mode,
+                                      input logic [1:0] new_len, input int frame, input real threshold);
+    int waited;
+
+    begin_case(name);
+    set_pattern(ONES);
+    await_release();
+    cycles(32 + 100);
+    en = 1'b0;
+    cycles(24);
+    rrl_threshold = threshold;
+    en     = 1'b1;
+    waited = 0;
+    do begin
+      cycles(1);
+      waited += 1;
+    end while (!(step == SEARCHING && search_frame == frame && tick == 20) && waited < 400);
+    check(waited < 400, $sformatf("search frame %0d not reached within 400 ticks", frame));
+    gain = new_gain;
+    mode = new_mode;
+    len  = new_len;
+    await_results(1, limit(64 << (2 * new_len)) + 400);
+    end_case();
+  endtask
+
   initial begin
     $display("hipsi_ctrl_tb: hipsi_ctrl against its reference model");
 
@@ -687,6 +739,12 @@ module hipsi_ctrl_tb;
     restart_enable("EN low in the release frame, GAIN and LEN set while low", 5, 16, 1'b1, 2'b01, -0.5);
     restart_enable("EN low during a conversion, start at tick 21", 32 + 90, 21, 1'b0, 2'b00, 13.5);
     restart_enable("EN low during a conversion, below the DAC's range", 32 + 300, 3, 1'b0, 2'b00, -45.0);
+
+    // restart during the search
+    change_during_search("GAIN 0 to 1 in the third search frame", 1'b1, 2'b00, 2'b00, 2, 9.5);
+    change_during_search("LEN 00 to 01 in the last search frame", 1'b1, 2'b00, 2'b01, 5, -3.5);
+    change_during_search("MODE 00 to 01 in the first search frame", 1'b1, 2'b01, 2'b00, 0, 21.5);
+    change_during_search("MODE 01 to 00 in the second search frame", 1'b0, 2'b00, 2'b00, 1, -12.5);
 
     // reset during a conversion
     begin_case("RST_N low during a conversion");

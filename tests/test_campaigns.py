@@ -2,6 +2,7 @@
 
 import cmath
 import math
+from pathlib import Path
 
 import pytest
 
@@ -18,10 +19,10 @@ def test_ripple_starts_at_the_measured_difference_and_grows_to_the_open_loop_val
 
 
 def test_ripple_catches_a_time_constant_off_by_two():
-    right = ripple.ripple_at(ripple.CONVERSION_SECONDS, 0.03, 0.02)
+    right = ripple.ripple_at(16.6667e-3, 0.03, 0.02)
     assert right == pytest.approx(0.03 * 380 / 73 + (0.03 - 0.03 * 380 / 73) * math.exp(-16.6667e-3 / 0.02), rel=1e-4)
-    assert abs(ripple.ripple_at(ripple.CONVERSION_SECONDS, 0.03, 0.04) / right - 1) > 0.2
-    assert abs(ripple.ripple_at(ripple.CONVERSION_SECONDS, 0.03, 0.01) / right - 1) > 0.1
+    assert abs(ripple.ripple_at(16.6667e-3, 0.03, 0.04) / right - 1) > 0.2
+    assert abs(ripple.ripple_at(16.6667e-3, 0.03, 0.01) / right - 1) > 0.1
 
 
 @pytest.mark.parametrize("arguments", [(None, 0.01, 0.1), (0.01, math.nan, 0.1), (0.01, 0.01, None),
@@ -31,8 +32,8 @@ def test_ripple_without_a_valid_input_fails(arguments):
         ripple.ripple_at(*arguments)
 
 
-def test_conversion_lasts_1024_modulator_periods():
-    assert ripple.CONVERSION_SECONDS == pytest.approx(16.667e-3, rel=1e-4)
+def test_conversion_lasts_4096_modulator_periods_after_the_release_frame():
+    assert ripple.CONVERSION_SECONDS == pytest.approx(4098 * 16 / 983.04e3, rel=1e-6)
     assert ripple.SPARE_VOLTS == pytest.approx(0.3)
 
 
@@ -81,27 +82,83 @@ def test_time_constant_from_the_data_file(tmp_path):
         figures.tau_figures(tmp_path)
 
 
-def test_window_difference_is_cs1_minus_cs2():
-    assert ripple.window_difference("release_edge = 326.0\ncs1_end = 0.03\ncs2_end = -0.01\n") == pytest.approx(0.04)
-    assert ripple.window_difference("release_edge = 326.0\ncs1_end = -0.01\ncs2_end = 0.03\n") == pytest.approx(-0.04)
-    with pytest.raises(MissingValue):
-        ripple.window_difference("release_edge = 326.0\ncs1_end = 0.03\n")
-    with pytest.raises(MissingValue):
-        ripple.window_difference("release_edge = 134.0\ncs1_end = 0.03\ncs2_end = 0.01\n")
+def growth(start, final, tau, times):
+    return [final + (start - final) * math.exp(-time / tau) for time in times]
 
 
-def test_ripple_document_marks_the_verdict(tmp_path):
-    tau = {"tau_ms": 50.0, "resistance_gohm": 2.5, "capacitance_pf": 20.0}
-    small = [(f"s{index}", 0.001 * index) for index in range(10)]
-    text, verdict = ripple.document("make ripple", tau, "", small, "")
-    assert verdict.startswith("inside") and "`make ripple`" in text.splitlines()[2]
-    large = small[:9] + [("s9", -0.15)]
-    text, verdict = ripple.document("make ripple", tau, "", large, "")
-    assert verdict.startswith("OUTSIDE") and "s9" in verdict
-    text, verdict = ripple.document("make ripple", None, "no run", small, "")
-    assert "FAILED" in verdict and "**FAILED**: no run" in text
-    text, verdict = ripple.document("make ripple", tau, "", small[:9] + [("s9", "FAILED: no value")], "")
-    assert "FAILED" in verdict
+TIMES = [32 * (frame + 1) / 983.04e3 for frame in figures.GROWTH_FRAMES]
+
+
+def test_fit_growth_finds_start_and_final_value():
+    start, final = ripple.fit_growth(TIMES, growth(0.004, 0.090, 1.3e-3, TIMES), 1.3e-3)
+    assert start == pytest.approx(0.004, abs=1e-9)
+    assert final == pytest.approx(0.090, abs=1e-9)
+    start, final = ripple.fit_growth(TIMES, growth(-0.004, -0.090, 1.3e-3, TIMES), 1.3e-3)
+    assert (start, final) == (pytest.approx(-0.004, abs=1e-9), pytest.approx(-0.090, abs=1e-9))
+
+
+def test_extrapolation_catches_a_time_constant_off_by_two():
+    record = growth(0.0, 0.2, 1.3e-3, TIMES)
+    right = ripple.extrapolate(TIMES, record, 1.3e-3)
+    assert right == pytest.approx(0.2, rel=1e-6)
+    assert abs(ripple.extrapolate(TIMES, record, 2.6e-3) / right - 1) > 0.2
+    assert abs(ripple.extrapolate(TIMES, record, 0.65e-3) / right - 1) > 0.1
+
+
+@pytest.mark.parametrize("arguments", [(TIMES[:2], [0.0, 0.1], 1e-3), (TIMES, [0.0] * 12, 1e-3),
+                                       (TIMES, [0.0] * 12 + [math.nan], 1e-3), (TIMES, [0.0] * 13, 0.0),
+                                       (TIMES, [0.0] * 13, 1e3)])
+def test_fit_growth_without_a_valid_record_fails(arguments):
+    with pytest.raises(MissingValue):
+        ripple.fit_growth(*arguments)
+
+
+def growth_log(start, final, tau, release_edge=326.0):
+    lines = ["supply = 1.9", f"release_edge = {release_edge}"]
+    for index, value in enumerate(growth(start, final, tau, TIMES)):
+        lines += [f"cs1_end{index} = {0.5 + value / 2}", f"cs2_end{index} = {0.5 - value / 2}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_ripple_growth_reads_cs1_minus_cs2_in_frame_order():
+    found = figures.ripple_growth(growth_log(0.001, 0.05, 1.3e-3))
+    assert found["time0_us"] == pytest.approx(32.5521, abs=1e-3)
+    assert found["time12_us"] == pytest.approx(63 * 32.5521, abs=1e-2)
+    assert found["diff0_mv"] == pytest.approx(1e3 * growth(0.001, 0.05, 1.3e-3, TIMES)[0], abs=1e-3)
+    assert found["last_mv"] == found["diff12_mv"] > found["diff0_mv"] > 0
+    assert figures.ripple_growth(growth_log(-0.001, -0.05, 1.3e-3))["last_mv"] < 0
+
+
+def test_ripple_growth_missing_value_or_wrong_release_fails():
+    text = "\n".join(line for line in growth_log(0.0, 0.05, 1e-3).splitlines() if not line.startswith("cs2_end7"))
+    with pytest.raises(MissingValue):
+        figures.ripple_growth(text)
+    with pytest.raises(MissingValue):
+        figures.ripple_growth(growth_log(0.0, 0.05, 1e-3, release_edge=102.0))
+
+
+def test_ripple_growth_deck_prints_the_listed_frames():
+    deck = (Path(__file__).parent.parent / "benches" / "ripple_growth.sp").read_text()
+    for index, frame in enumerate(figures.GROWTH_FRAMES):
+        assert f"let a{index} = t_release + {32 * frame + 16} * t_edge - 20n" in deck
+        assert f"let b{index} = t_release + {32 * frame + 32} * t_edge - 20n" in deck
+
+
+def test_ripple_document_marks_the_verdict():
+    tau = {"tau_ms": 1.3, "resistance_gohm": 0.09, "capacitance_pf": 14.8}
+    small = [(f"s{index}", (TIMES, growth(0.001, 0.01 * index, 1.3e-3, TIMES))) for index in range(10)]
+    text, inside, verdicts = ripple.document("make ripple", {"ff_hot": (tau, "")}, {("ff_hot", "zero"): (small, "")})
+    assert inside and "`make ripple`" in text.splitlines()[2] and "s9" in text
+    large = small[:9] + [("s9", (TIMES, growth(0.001, -0.35, 1.3e-3, TIMES)))]
+    text, inside, verdicts = ripple.document("make ripple", {"ff_hot": (tau, "")}, {("ff_hot", "zero"): (large, "")})
+    assert not inside and "OUTSIDE" in verdicts[0] and "s9" in verdicts[0]
+    text, inside, verdicts = ripple.document("make ripple", {"ff_hot": (None, "no run")}, {("ff_hot", "zero"): (small, "")})
+    assert not inside and "FAILED" in verdicts[0] and "no run" in text
+    broken = small[:9] + [("s9", "FAILED: no value")]
+    text, inside, verdicts = ripple.document("make ripple", {"ff_hot": (tau, "")}, {("ff_hot", "zero"): (broken, "")})
+    assert not inside and "FAILED" in verdicts[0]
+    text, inside, verdicts = ripple.document("make ripple", {"ff_hot": (tau, "")}, {})
+    assert not inside
 
 
 ROW = {"name": "noise", "figure": "noise.density_nv", "max": 30, "unit": "nV/rtHz"}
@@ -192,13 +249,15 @@ def test_runs_report_their_exit_and_stay_within_the_cores(tmp_path, capsys):
 def test_samples_in_order_with_a_broken_one_marked(tmp_path):
     run = campaign.Run("samples", ["true"], tmp_path / "samples")
     for index in range(1, 11):
-        folder = run.out / "spec" / "offset" / f"tt_sample_{index}"
+        folder = run.out / "spec" / "ripple_growth" / f"ff_hot_sample_{index}"
         folder.mkdir(parents=True)
-        text = f"release_edge = 326.0\ncs1_end = {0.001 * index}\ncs2_end = 0.0\n" if index != 7 else "ngspice crashed\n"
+        text = growth_log(0.001 * index, 0.01 * index, 1.3e-3) if index != 7 else "ngspice crashed\n"
         (folder / "run.log").write_text(text)
     found = ripple.read_samples(run, 10)
-    assert [name for name, _ in found][:3] == ["tt_sample_1", "tt_sample_2", "tt_sample_3"]
-    assert found[9] == ("tt_sample_10", pytest.approx(0.010))
+    assert [name for name, _ in found][:3] == ["ff_hot_sample_1", "ff_hot_sample_2", "ff_hot_sample_3"]
+    name, (times, differences) = found[9]
+    assert name == "ff_hot_sample_10" and times == pytest.approx(TIMES, rel=1e-5)
+    assert differences == pytest.approx(growth(0.010, 0.10, 1.3e-3, TIMES), abs=1e-6)
     assert found[6][1].startswith("FAILED")
     with pytest.raises(MissingValue):
         ripple.read_samples(run, 11)

@@ -209,3 +209,37 @@ def test_rrl_missing_value_fails():
     text = "\n".join(line for line in rrl_log().splitlines() if not line.startswith("cs2_end3"))
     with pytest.raises(figures.MissingValue):
         figures.rrl(text)
+
+
+def release_log(zero=(0.003, -0.003), signal=(0.579, 0.575), step=(0.009, -0.009)):
+    return log(cs1_zero=zero[0], cs2_zero=zero[1], cs1_signal=signal[0], cs2_signal=signal[1],
+               cs1_step=step[0], cs2_step=step[1])
+
+
+def test_release_signal_known_answer():
+    found = figures.release_signal(release_log())
+    assert found["zero_mv"] == pytest.approx(6.0)
+    assert found["signal_mv"] == pytest.approx(4.0)
+    assert found["step_mv"] == pytest.approx(12.0)
+    assert found["shift_steps"] == pytest.approx(-1 / 6, abs=1e-4)
+
+
+def test_release_signal_takes_the_sign_of_the_shift():
+    up = figures.release_signal(release_log(signal=(0.585, 0.573)))
+    down = figures.release_signal(release_log(signal=(0.573, 0.585)))
+    assert up["shift_steps"] == pytest.approx(0.5, abs=1e-4)
+    assert down["shift_steps"] == pytest.approx(-1.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("step", [(-0.009, 0.009), (0.003, -0.003)])
+def test_release_signal_without_an_upward_step_fails(step):
+    with pytest.raises(figures.MissingValue):
+        figures.release_signal(release_log(step=step))
+
+
+def test_release_signal_missing_or_garbled_value_fails():
+    text = "\n".join(line for line in release_log().splitlines() if not line.startswith("cs2_signal"))
+    with pytest.raises(figures.MissingValue):
+        figures.release_signal(text)
+    with pytest.raises(figures.MissingValue):
+        figures.release_signal(release_log().replace("cs1_step = 0.009", "cs1_step = nan"))

@@ -33,8 +33,10 @@ vchop chop 0 {vdd * chop_state}
 vchopb chopb 0 {vdd * (1 - chop_state)}
 vorst orst 0 pwl(0 {vdd} 10u {vdd} 10.005u 0)
 vorstb orstb 0 pwl(0 0 10u 0 10.005u {vdd})
-vshort short 0 pwl(0 {vdd} 11u {vdd} 11.005u 0)
-vshortb shortb 0 pwl(0 0 11u 0 11.005u {vdd})
+vshort short 0 0
+vshortb shortb 0 {vdd}
+vtie tie 0 pwl(0 {vdd} 11u {vdd} 11.005u 0)
+vtieb tieb 0 pwl(0 0 11u 0 11.005u {vdd})
 vconn conn 0 pwl(0 0 12u 0 12.005u {vdd})
 vconnb connb 0 pwl(0 {vdd} 12u {vdd} 12.005u 0)
 vg64 g64 0 {vdd * gain64}
@@ -62,7 +64,7 @@ xload2 ib_int2 ib_int2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.
 
 * circuit
 xbias vdda 0 ena enab vrefp vrefn vcm ib ib_int1 ib_int2 bias
-xdut vdda 0 inp inn vop von vcm ib atp chop chopb orst orstb short shortb conn connb g64 g64b mon monb dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b ccia
+xdut vdda 0 inp inn vop von vcm ib atp chop chopb orst orstb short shortb tie tieb conn connb g64 g64b mon monb dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b ccia
 
 * The core samples on its bottom plates with both top plates parked at vcm, and its integrator
 * nodes are held at vcm in place of the OTA.

@@ -58,9 +58,9 @@ Hold RST_N low while VDDA ramps. RST_N low forces the CCIA reset through the pha
 
 A release of RST_N, a rise of EN or a change of GAIN, MODE or LEN starts this sequence:
 
-1. The controller starts the phases at the next frame boundary and holds every analog reset for two frames. The CCIA's amplifier inputs are tied to VCMI, its outputs to each other and its CH1 inputs to VCM, so that CIN holds no signal charge, and the integrators and their common-mode feedback are reset.
+1. The controller starts the phases at the next frame boundary and holds every analog reset for two frames. The CCIA's amplifier inputs are tied to VCMI and its outputs to each other. The series switches are open and the two CH1 inputs are tied together, so that CIN holds no signal charge and the bridge's difference is not shorted. The tied inputs take the bridge's own common mode through two matched 0.54 MOhm paths from INP and INN, so that a release steps only the differential signal, whatever the supply. In mode 01 they are tied to VCM instead. The integrators and their common-mode feedback are reset too.
 2. After RST_N or EN only, the ripple-reduction loop searches its DAC code over six frames and the reset is then held for one more frame (see below).
-3. At tick 0 of the next frame the amplifier reset is released, at tick 1 the input short opens and at tick 2 the series switches close.
+3. At tick 0 of the next frame (the release frame) the amplifier reset is released, at tick 1 the input tie opens and at tick 2 the series switches close.
 4. At ticks 25 to 31 of that frame the incremental reset clears CF1, the second integrator and the CoI filter.
 5. The first of the N integrations is CS2's at tick 1 of the following frame.
 
@@ -70,16 +70,30 @@ DRDY comes N modulator periods after the incremental reset ends, so a conversion
 
 ### Ripple-reduction loop
 
-The CCIA's input pair lies outside its choppers, so its offset current leaves a square-wave ripple at the CCIA output that the pseudo-resistors let grow over a conversion, fastest at 125 C. A signed 6-bit current DAC injects into the folding nodes ahead of the NMOS chopper and cancels that current. Its unit is a copy of the CCIA tail current, about 0.08 mV of pair offset, and its range is plus and minus 31 units. A small auto-zeroed comparator decides, in each frame that follows a CCIA reset, the sign of the window-end difference (the CCIA output at the end of the CS1 window minus that at the end of the CS2 window), and the controller keeps the code.
+The CCIA's input pair lies outside its choppers, so its offset current leaves a square-wave ripple at the CCIA output that the pseudo-resistors let grow over a conversion, fastest at 125 C. A signed 6-bit current DAC injects into the folding nodes ahead of the NMOS chopper and cancels that current. Its unit is a copy of the CCIA tail current, about 0.08 mV of pair offset, and its range is plus and minus 31 units. A small auto-zeroed comparator decides, in each frame that follows a CCIA reset, the sign of the window-end difference (the CCIA output at the end of the CS1 window minus that at the end of the CS2 window), and the controller keeps the code. The comparator takes its first sample at the end of tick 15 and its second at the end of tick 31, and the controller reads its decision at tick 1 of the next frame.
 
 | Event | What the loop does |
 |---|---|
-| RST_N or EN rises | Code cleared, then a search of six frames before the first conversion: one for the sign and one for each magnitude bit, each with the CCIA reset for ticks 0 to 7 and the inputs connected from tick 10 as in the release frame (in mode 01 they stay shorted). The search and the frame of reset after it take 0.23 ms |
+| RST_N or EN rises | Code cleared, then a search of six frames before the first conversion: one for the sign and one for each magnitude bit. The search and the frame of reset after it take 0.23 ms |
 | Every later reset sequence | One step towards the comparator's decision in the previous release frame |
-| GAIN, MODE or LEN changes | Code kept, tracking continues |
+| GAIN, MODE or LEN changes after the search | Code kept, tracking continues |
+| GAIN, MODE or LEN changes during the search | Code cleared, and the search starts again after the reset sequence's two frames |
 | RST_N or EN low | Code cleared |
 
-The loop runs in every mode, because the CCIA does. The comparator samples on 0.17 pF a side, and the DAC and comparator draw a few microamperes.
+A search frame must reset the CCIA inside itself, after the decision on the frame before, while a release frame takes its reset in the frame before it. The two are therefore timed differently, but in both the comparator's samples come 12 ticks or more after the inputs connect, about seven time constants of the CCIA at ss_cold, and the inputs stay connected until after the second sample.
+
+| Tick | Search frame | Release frame |
+|---|---|---|
+| 0 | Amplifier reset held, series switches open | Amplifier reset released |
+| 1 | Input tie closed, DAC takes the new trial code | Input tie opens |
+| 2 | Amplifier reset and input tie released | Series switches close |
+| 3 | Series switches close | |
+| 9 to 15 | Comparator auto-zero, first sample at the end of tick 15 | The same |
+| 31 | Second sample at the end of the tick, series switches still closed | The same |
+
+In the first search frame the input tie is held from tick 0, because it follows the reset hold. In every later one it closes at tick 1, a tick after the series switches open, so that the bridge is never shorted. In mode 01 the inputs stay tied to VCM through the whole search.
+
+The loop runs in every mode, because the CCIA does. The comparator samples on 0.17 pF a side, and the DAC and comparator draw a few microamperes. Tracking toggles between two codes, so up to one DAC step (0.08 mV of pair offset) and the comparator's offset remain. The CoI filter leaves d/(2(N+1)) of the window-end difference d as an input offset, which for one step and the comparator's offset, about 19 mV at the output at gain 64, is 2.3 uV at N = 64 right after a reset.
 
 ## Results
 
