@@ -37,7 +37,7 @@ fullscale: rtl layout
 # chopper ripple through an N = 4096 conversion at gain 64 and ff_hot, in mode 00 over the mismatch samples, outside CI
 ripple: rtl layout
 	$(PYTHON) -m hipsi.ripple -j $(CORES) $(if $(CONDITIONS),--conditions $(CONDITIONS)) $(if $(SIGNALS),--signals $(SIGNALS)) \
-		--command "make ripple$(if $(CONDITIONS), CONDITIONS=$(CONDITIONS))$(if $(SIGNALS), SIGNALS=$(SIGNALS))"
+		$(if $(REUSE),--reuse) --command "make ripple$(if $(CONDITIONS), CONDITIONS=$(CONDITIONS))$(if $(SIGNALS), SIGNALS=$(SIGNALS))$(if $(REUSE), REUSE=1)"
 
 # fixed-seed mismatch samples of the offset, monitor, ripple-loop and noise benches at ss_cold and ff_hot, outside CI
 mismatch: rtl layout

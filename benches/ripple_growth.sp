@@ -76,7 +76,6 @@ save v(vop) v(von) v(irst) v(vdda)
 tran 100n 2390u 0 100n
 let t_edge = 1.0172526u
 meas tran supply find v(vdda) at=1u
-meas tran bridge_common find v(bridge) at=1u
 meas tran t_release when v(irst)=0.9 fall=1
 let release_edge = t_release / t_edge - 0.5
 echo "release_edge = $&release_edge"

@@ -212,6 +212,7 @@ def main(arguments):
     parser.add_argument("--out", type=Path, default=Path("build/ripple"))
     parser.add_argument("--doc", type=Path, default=Path("doc/ripple.md"))
     parser.add_argument("--command", default="make ripple")
+    parser.add_argument("--reuse", action="store_true", help="keep the runs that an earlier call finished under --out")
     options = parser.parse_args(arguments)
     conditions = [name for name in options.conditions.split(",") if name]
     signals = [name for name in options.signals.split(",") if name]
@@ -239,7 +240,14 @@ def main(arguments):
             sample_runs[condition, signal] = campaign.Run(f"{condition} {signal}", command, out,
                                                           cores=min(options.cores, SAMPLES))
     runs = list(tau_runs.values()) + list(sample_runs.values())
-    campaign.run_all(runs, options.cores, "ripple")
+    pending = []
+    for run in runs:
+        if options.reuse and (run.out / "spec" / "values.csv").exists() and run.log.exists():
+            run.returncode, run.text = 0, run.log.read_text(errors="replace")
+            print(f"ripple: {run.name} kept from {run.out}", flush=True)
+        else:
+            pending.append(run)
+    campaign.run_all(pending, options.cores, "ripple")
 
     # extrapolate each sample
     taus, groups = {}, {}

@@ -150,9 +150,10 @@ A change of GAIN, MODE or LEN, or a release of RST_N or EN, restarts the reset s
 The circuit follows the blocks, pins, timing and reset sequence of the document "hipsi architecture". Where it differs, the reason is given here.
 
 - The CCIA input pair is `pfet_01v8_lvt`, W/L = 800/1, with VCMI near 0.65 V. Its tail is 52.5 uA at tt rather than 45 uA, because the settling time constant at ss_cold came out at 1.75 us with the larger tail.
-- The ripple-reduction loop's search frames hold the CCIA reset for ticks 0 to 7 and then connect the inputs as the release frame does (short open at tick 9, series switches closed from tick 10 to 30). With the inputs shorted through the whole search frame, ten samples at ff_hot ended their search up to 1.7 DAC steps from the null of the release frame, because the bridge's common mode against VCM moves the window-end difference by about a step.
+- Outside mode 01 the CCIA reset ties the two CH1 inputs together with the series switches open, and the tied inputs take the bridge's own common mode through two matched 0.54 MOhm `res_high_po` paths from INP and INN. Only mode 01 ties them to VCM. A bridge on VDDA sits 50 mV from VCM at 1.7 and 1.9 V, and with the inputs tied to VCM that step at every release was drained by the pseudo-resistors at rates that differ with mismatch, which acted as a pair offset that the ripple DAC could not follow at 125 C. The controller has a static output, `zero`, for mode 01, and the drivers choose the tie or the short to VCM from it.
+- The ripple-reduction loop's search frames reset the CCIA and tie its inputs on ticks 0 and 1, close the series switches from tick 3 to the end of the frame, and read the comparator at tick 1 of the next frame. Both comparator samples then come 12 ticks or more after the inputs connect, and the second is taken before they open. With the first sample 5 ticks after the connection, a +9.0 mV bridge at ss_cold ended the search two DAC steps away from the release frame's null.
 - The CCIA reset shorts VOP to VON instead of tying each output to VCM. Tied to VCM, the output common-mode current flowed into the VCM divider and pulled VCM to 1.06 V.
-- Series switches between INP/INN and CH1 open one tick before the input short closes and close one tick after it opens, in every reset and in mode 01, so the bridge is never shorted through the input short.
+- Series switches between INP/INN and CH1 open one tick before the input short or tie closes and close one tick after it opens, in every reset and in mode 01, so the bridge is never shorted. The controller enforces that gap on its registered outputs.
 - The CCIA's cascodes are gain-boosted on both sides, because a plain folded cascode gave about 77 dB and a gain error of 0.64 to 1.09% at gain 64. The sinks (160/20) and PMOS sources (48/3) are sized for their saturation voltage at ss and 125 C, where the bias current is nearly twice its tt value, so that the output branch stays saturated at 0.9 V plus and minus 0.3 V on a 1.7 V supply. Each NMOS booster holds one fold node against a copy of the sink bias, inside the chopper, and a gate chopper (CH2g) switched with CH2n passes its output to the cascode that CH2n connects to that node. Boosters that sensed the cascode sources outside the chopper turned their mismatch into about 150 uV of input offset. The PMOS boosters' input pair is the thick-oxide `nfet_g5v0d10v5`, whose threshold stays above the lvt cascodes' source-gate voltage, so that the pair stays saturated at ss, -40 C and 1.7 V, where a core-oxide pair left the booster without loop gain.
 - CS1 and CS2 integrate through their hold switches, on P12 and P11, and their top-plate switches, on P31 and P32, and the CDAC's timing comes from P1, P11, P12, PDP and PDN. So `integ1_core` has no P21, P22 or P2 port, and `drivers` makes no pair for P21 and P22. The controller still makes P21 and P22, and they end at its output bridge. Driving the hold switches from P21 and P22 instead would leave each bottom plate floating from the end of the integration to the start of the next sampling window, eight ticks.
 - VCM is decoupled by 20 pF in `bias`. Without it the switched capacitors kicked VCM by about 55 mV at the window-end edges, while the late bottom-plate switches were still opening.
@@ -161,7 +162,7 @@ The circuit follows the blocks, pins, timing and reset sequence of the document 
 - CF1's left plate is on the OTA input during P1 and on the summing node T during the rest of the period, so it leaves the OTA input at the same edge that releases T. With CF1 fixed on the OTA input, the charge passed through CCDS came back out when P1 tied T to VCM. Moved only during P2, it left T floating in the gap before P2, and the switch charge that shifted T there made the modulator read its input 1% high.
 - The CCIA's loop gains (differential and common mode) are computed from its closed-loop response as T = G/(G∞ - G), because both loops lie wholly inside the `ccia` cell and no probe can be inserted there. The DC loop gain is the OTA's gain at 10 mHz times the feedback factor, and each booster loop is taken in an analysis of its own from a test current into its reference. The integrator loops use a Middlebrook double injection, and the first integrator's margin is the worst of P1, P2 and the gap between them, where its loop closes through CF1 and CCDS.
 - The first-integrator core is drawn by `layout/integ1_core.py` from a common-centroid grid at the top of the script. Its 56 MIM units lie in a 6 by 10 array with a ring of dummies and four more dummies at the inner corners, because an array of 7 by 8 cannot centre every group and mirror the p and n halves at once. Each top plate is strapped by two met4 stripes rather than covered, because Magic counts met4 over the top plate as coupling to the bottom plate. The ports gp, gn, outp and outn leave the top edge towards the OTA, and the 30 um routes to it are estimated at 5 fF each in `levels/integ1.spice`.
-- The controller's d_cosim wrapper has two output vectors (`controls[20:0]` and `code[23:0]`), because ngspice's `vlnggen` shim reads bits above 31 of one vector wrongly.
+- The controller's d_cosim wrapper has two output vectors (`controls[30:0]` and `code[23:0]`), because ngspice's `vlnggen` shim reads bits above 31 of one vector wrongly.
 - The controller starts the phases only at a frame boundary. Started in the second half of a frame, CHOP rose on the same edge as P12, and its driver's delay put the chopper edge inside the CS2 window during the reset hold. The release still comes at the same tick.
 - The chopper driver has two extra delay stages, so each chopper edge falls about 4 ns after the late bottom-plate switch of the closing window has opened.
 - Every simulation uses Gear integration. The transient decks with the controller use KLU and keep trtol at 7 (`set xtrtol=7`), because the XSPICE bridges would otherwise lower it to 1 for the whole circuit.

@@ -130,3 +130,12 @@ The monitor copy of the CCIA tail was a 17.28/4 device against the tail's 172.8/
 
 ## Block runs with the chopper held moved with mismatch
 Over the ten fixed-seed samples at ff_hot the noise bench read a gain at 30.72 kHz of 26.6 to 35.4 instead of 63.1, and a density of 22.0 to 27.9 nV/rtHz instead of 18.6. Its operating point had the outputs at 0.30 to 0.33 V and 1.51 to 1.58 V in every sample, one NMOS cascode 0.26 to 0.35 V and one PMOS cascode 0.04 to 0.12 V short of saturation, and the two OTA inputs within 0.1 uV of each other. With the chopper held, CFB is open at DC and the pseudo-resistors tie both OTA inputs to VCMI, so the pair's offset current can only go to the outputs. One code of the ripple DAC, 0.1 mV of pair offset, swings them from one rail to the other, so no DAC code alone gives a usable operating point. `noise.sp` and `model/ccia_noise.sp` now search a bench current at the outputs that takes the offset current, and read 63.1 to 63.3 and 17.9 to 19.1 nV/rtHz over the same samples. `model/ccia_step.sp` is a transient from the reset, so its operating point was sound, but its time constant at gain 64 still read 0.84 to 1.42 us. The bridge's common mode (0.95 V at 1.9 V) lies 50 mV above the VCM that the input short holds, and at 125 C the pseudo-resistors drain that step from the two OTA inputs at rates that differ with mismatch. The output then drifts by up to 0.5 V/ms, with opposite signs in the two chopper states, and the model takes the larger time constant of the two. With the bridge at 0.9 V the drift of one sample fell from 22.8 to 0.2 mV over 44 us. The deck now takes the drift out before it reads the settling, and runs at the DAC code that its own search finds, which leaves 0.78 to 0.88 us. `ripple_tau.sp` has the same railed operating point, but a balanced one moved its time constant by at most 0.4 %, so it was left as it is.
+
+## Reset stepped the CCIA inputs' common mode at every release
+The reset tied both CH1 inputs to VCM, 0.9 V, while a bridge supplied from VDDA sits at VDDA/2, so every release connected a common-mode step of plus or minus 50 mV at 1.9 or 1.7 V, about 44 mV on the OTA gates. At 125 C the pseudo-resistors drain that step with an R C of 1.3 ms, at rates that differ with mismatch, and the difference acts as a pair offset inside the conversion that the ripple DAC, fixed at the release, cannot follow. The landed design's `rrl` circuit in mode 00 at gain 64 and ff_hot, on two fixed-seed samples, went from -14.8 and +0.3 mV after the search to -552 and +531 mV 2.1 ms later, where with the bridge at 0.9 V it went only to -13.9 and -30.0 mV. Closing the series switches onto tied inputs would not do, because through the tie's resistance the plates keep about 12 % of the bridge's difference, which the search would null as offset. The reset now keeps the series switches open, ties the two CH1 inputs together and takes their common mode from INP and INN through two matched 0.54 MOhm `res_high_po` paths, switched with the tie. VCM stays for mode 01 only, chosen by a new static line from the controller (`zero`). `make ripple` runs the whole conversion in mode 00 at ff_hot (record "Chopper ripple through a conversion of N = 4096").
+
+## Input tie as narrow as the input short left signal charge on CIN
+With the tie drawn as the input short (2 um NMOS and 4 um PMOS), the bridge's difference across it is its resistance over the 1.08 MOhm of the two common-mode paths. The new `release_signal` bench, which runs three release frames at one DAC code, moved the window-end difference by 0.10, 0.33 and 0.02 DAC steps between 0 and +9.0 mV at tt, ss_cold and ff_hot. A tie four times wider left 0.02, 0.05 and -0.03 steps (schematic, `signoff sim` at each corner).
+
+## Search frame sampled the CCIA before the signal settled
+In a search frame the CCIA reset ended at tick 8 and the series switches closed at tick 10, so the ripple comparator's first sample, at the end of tick 15, came 5 ticks after the inputs connected, where the release frame gives 13. With +9.0 mV on the bridge at ss_cold the output had not settled, and the search ended at code 2 with 21.2 mV left in the release frame at gain 64, where zero input ends at code 0. The series switches also opened on the edge that took the second sample. A search frame now resets the CCIA and ties its inputs on ticks 0 and 1, closes the series switches at tick 3 and keeps them closed to the end of tick 31, so both samples come 12 ticks or more after the connection. The controller reads the comparator at tick 1 instead of tick 2, so that the new trial code is applied while the reset still holds. The controller closes the input tie only a tick after the series switches open, and the reverse, so after a search frame the tie closes at tick 1. The `rrl` bench now searches at gain 64 with +9.0 mV on the bridge and ends at code 0 with 0.50 mV left at ss_cold and -0.54 mV at ff_hot (schematic, `signoff sim` of `rrl` at each corner).
