@@ -259,8 +259,40 @@ xrc dac_ref vnc ref_mid vssa sky130_fd_pr__nfet_01v8 w=7 l=5 nf=1 ad=2.03 as=2.0
 * Seventeen units, so that one unit is about 1/1460 of the tail, 0.08 mV of pair offset at tt.
 * Each unit is two 0.42/20 devices in series, because the kit's models stop at L of 20 um and a single device
 * sits too close to weak inversion at ss_cold to hold the DAC's transconductance under 2 % of the pair's.
-xrs ref_src dac_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrd dac_ref dac_ref ref_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs_0 ref_src dac_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd_0 dac_ref dac_ref ref_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs_1 ref_src dac_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd_1 dac_ref dac_ref ref_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs_2 ref_src dac_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd_2 dac_ref dac_ref ref_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs_3 ref_src dac_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd_3 dac_ref dac_ref ref_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs_4 ref_src dac_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd_4 dac_ref dac_ref ref_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs_5 ref_src dac_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd_5 dac_ref dac_ref ref_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs_6 ref_src dac_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd_6 dac_ref dac_ref ref_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs_7 ref_src dac_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd_7 dac_ref dac_ref ref_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs_8 ref_src dac_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd_8 dac_ref dac_ref ref_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs_9 ref_src dac_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd_9 dac_ref dac_ref ref_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs_10 ref_src dac_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd_10 dac_ref dac_ref ref_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs_11 ref_src dac_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd_11 dac_ref dac_ref ref_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs_12 ref_src dac_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd_12 dac_ref dac_ref ref_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs_13 ref_src dac_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd_13 dac_ref dac_ref ref_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs_14 ref_src dac_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd_14 dac_ref dac_ref ref_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs_15 ref_src dac_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd_15 dac_ref dac_ref ref_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs_16 ref_src dac_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrd_16 dac_ref dac_ref ref_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * gate filter
 * The DAC feeds one fold node only, so the bias generator's noise on vbn reaches the output through it.
@@ -289,16 +321,69 @@ xbn dac_ref orst dac_gate vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad
 xbp dac_ref orstb dac_gate vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * binary units
-xu4s u4_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xu4d u4 dac_gate u4_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xu3s u3_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xu3d u3 dac_gate u3_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xu2s u2_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xu2d u2 dac_gate u2_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xu1s u1_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xu1d u1 dac_gate u1_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xu0s u0_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xu0d u0 dac_gate u0_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Written out a device an instance, as is the reference diode, because copies made with m share one mismatch draw.
+xu4s_0 u4_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4d_0 u4 dac_gate u4_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4s_1 u4_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4d_1 u4 dac_gate u4_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4s_2 u4_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4d_2 u4 dac_gate u4_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4s_3 u4_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4d_3 u4 dac_gate u4_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4s_4 u4_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4d_4 u4 dac_gate u4_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4s_5 u4_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4d_5 u4 dac_gate u4_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4s_6 u4_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4d_6 u4 dac_gate u4_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4s_7 u4_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4d_7 u4 dac_gate u4_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4s_8 u4_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4d_8 u4 dac_gate u4_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4s_9 u4_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4d_9 u4 dac_gate u4_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4s_10 u4_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4d_10 u4 dac_gate u4_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4s_11 u4_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4d_11 u4 dac_gate u4_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4s_12 u4_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4d_12 u4 dac_gate u4_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4s_13 u4_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4d_13 u4 dac_gate u4_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4s_14 u4_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4d_14 u4 dac_gate u4_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4s_15 u4_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu4d_15 u4 dac_gate u4_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3s_0 u3_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3d_0 u3 dac_gate u3_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3s_1 u3_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3d_1 u3 dac_gate u3_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3s_2 u3_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3d_2 u3 dac_gate u3_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3s_3 u3_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3d_3 u3 dac_gate u3_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3s_4 u3_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3d_4 u3 dac_gate u3_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3s_5 u3_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3d_5 u3 dac_gate u3_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3s_6 u3_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3d_6 u3 dac_gate u3_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3s_7 u3_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3d_7 u3 dac_gate u3_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu2s_0 u2_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu2d_0 u2 dac_gate u2_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu2s_1 u2_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu2d_1 u2 dac_gate u2_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu2s_2 u2_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu2d_2 u2 dac_gate u2_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu2s_3 u2_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu2d_3 u2 dac_gate u2_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu1s_0 u1_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu1d_0 u1 dac_gate u1_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu1s_1 u1_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu1d_1 u1 dac_gate u1_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu0s_0 u0_src dac_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu0d_0 u0 dac_gate u0_src vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * magnitude steering
 * An off unit runs into vssa, so its source stays saturated and a code change does not glitch.
