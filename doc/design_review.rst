@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. A second reading of the plan added S1 and S2. The first landing was then read as a designer would, which gave C1 to C6, and a last reading of the remaining work gave W1 to W5. With every row of the specification met, the additions (the ripple-reduction loop, system chopping, the impedance-boosting loop and the blocks still to draw) were reviewed the same way, which gave X1 to X5 and, on the work that builds them, Y1 to Y5. The rows of the parts built so far are given here. Each row gives the case that failed, its severity, the fix, and the test or run that now covers it. Where a figure is still unmet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. A second reading of the plan added S1 and S2. The first landing was then read as a designer would, which gave C1 to C6, and a last reading of the remaining work gave W1 to W5. With every row of the specification met, the additions (the ripple-reduction loop, system chopping, the impedance-boosting loop and the blocks still to draw) were reviewed the same way, which gave X1 to X5 and, on the work that builds them, Y1 to Y5. The ripple-reduction loop as built was then read with cases that no bench ran, which gave Z1 to Z5, and a reading of the repairs gave V1 to V5. The rows of the parts built so far are given here. Each row gives the case that failed, its severity, the fix, and the test or run that now covers it. Where a figure is still unmet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R1
      - The CCIA reset cleared the OTA nodes but left CIN charged to the input, so after release the output alternated between 0 and twice the signal. A 64-cycle conversion of +10 mV at gain 16 read 278 or 269.
      - blocker
-     - The reset also ties the CH1 inputs to VCM. The OTA switches open at tick 0 and the input short at tick 1.
+     - The reset also ties the CH1 inputs, to each other with the bridge's common mode outside mode 01 (Z1) and to VCM in mode 01. The OTA switches open at tick 0 and the input tie or short at tick 1.
      - ``conversion`` runs with the input present through the reset. ``settling`` prints ``window_diff_mv``, the CS1 against CS2 window-end difference, held by the project's row ``settling_ripple``.
    * - R2
      - Once the pseudo-resistors drift, the chopper ripple grows to gm Vos/(4 fch CL), about 380 Vos, which is beyond the modulator's full scale at gain 64 for a 0.3 mV offset.
@@ -156,7 +156,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A loop that starts from zero at EN leaves a decaying ripple in the first conversion: at gain 64, N = 64 and 1 mV of pair offset, 13.5 uV of offset in the first result.
      - minor
      - The search runs before the first conversion after RST_N or EN, and the reset is held for one more frame after it.
-     - ``logic`` checks the sequence after RST_N and after EN: the six search frames with the OTA reset released at tick 8, one frame of reset, the release at tick 0, and the DAC code at that release against the known answer.
+     - ``logic`` checks the sequence after RST_N and after EN: the six search frames with the OTA reset released at tick 2, one frame of reset, the release at tick 0, and the DAC code at that release against the known answer.
    * - Y1
      - The search comes between RST_N and the first conversion, so every bench that starts from RST_N moves: the conversion deck stopped before DRDY, and the offset and settling decks sampled fixed clock edges after a release at edge 102.
      - blocker
@@ -167,3 +167,38 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - major
      - The ``rrl`` bench searches at both gains and holds the gain-16 difference within 8 mV, and the comparator's own offset is held within 2 mV.
      - ``rrl_difference_gain16`` at every corner, and its samples in ``make mismatch``. ``rrl_comparator_offset`` holds the comparator's offset referred to the difference at every corner, and ``make mismatch`` over ten fixed-seed samples at ss_cold and at ff_hot (-0.32 to +0.33 mV and -0.38 to +0.38 mV in its record).
+   * - Z1
+     - The reset tied both CH1 inputs to VCM, while a bridge on VDDA sits at VDDA/2, so every release connected a common-mode step of plus or minus 50 mV at 1.9 or 1.7 V. At 125 C the pseudo-resistors drain it at rates that differ with mismatch, which acts as a pair offset inside the conversion that the DAC cannot follow. Two fixed-seed samples at ff_hot in mode 00 went from -14.8 and +0.3 mV after the search to -552 and +531 mV 2.1 ms later.
+     - blocker
+     - Outside mode 01 the reset keeps the series switches open, ties the two CH1 inputs together and takes their common mode from INP and INN through two matched 0.54 MOhm paths. VCM stays for mode 01, chosen by the controller's static output ``zero``.
+     - ``make ripple`` in mode 00 with the bridge at VDDA/2, at zero difference and at +9.0 mV, over ten fixed-seed samples at ff_hot through 2 ms of an N = 4096 conversion, each sample extrapolated to the end of the conversion with the measured R C (record "Chopper ripple through a conversion of N = 4096"). The same at 1.7 V was not run yet.
+   * - Z2
+     - In a search frame the comparator's first sample came 5 ticks after the inputs connected, where a release frame gives 13, and the inputs opened on the edge of the second sample. With +9.0 mV at ss_cold the search ended two DAC steps off, leaving 21.2 mV in the release frame at gain 64.
+     - major
+     - A search frame resets the CCIA and ties its inputs on ticks 0 and 1, closes the series switches from tick 3 to the end of the frame, and the controller reads the comparator at tick 1 of the next frame.
+     - ``logic`` checks, apart from its reference model, that both comparator samples of every search and release frame come 12 ticks or more after the inputs connect and that the inputs stay connected through the tick after each, and it restarts the search on a GAIN, MODE or LEN change in four search frames. ``rrl`` searches at gain 64 with +9.0 mV on the bridge at every corner: 0.50 mV at code 0 at ss_cold and -0.54 mV at ff_hot (schematic, ``signoff sim``).
+   * - Z5
+     - Smaller faults of the loop: the DAC's units made with m shared one mismatch draw, the drivers raised ``smpb`` before ``smp`` fell while the comparator's block bench drove ideal complements, the whole-circuit decks decided the comparator at the default ``reltol``, and the plan gave 0.3 uV of residual offset where its formula gives 2.3 uV.
+     - minor
+     - Every DAC unit and reference-diode device is its own instance. The datasheet gives 2.3 uV at gain 64 and N = 64.
+     - The ``rrl`` and model samples draw each unit's mismatch.
+   * - V1
+     - A first fix of Z1 that closed the series switches onto tied CH1 inputs would leave about 12 % of the bridge's difference on the plates through the tie's resistance, 144 mV of window-end difference at +9.0 mV and gain 64, which the search nulls as offset, and it would discharge an input filter at every reset.
+     - blocker
+     - The series switches stay open through the reset, and the tie is four times as wide as the input short, so the difference left across it is its resistance over the 1.08 MOhm of the common-mode paths.
+     - ``release_signal`` runs three release frames of the CCIA through the drivers at one DAC code, at zero difference, at +9.0 mV and one step up, and the project's row ``release_signal`` holds the shift between 0 and +9.0 mV within one DAC step at every corner: 0.02, 0.05 and -0.03 steps at tt, ss_cold and ff_hot (schematic, ``signoff sim``). ``make ripple`` runs at +9.0 mV too.
+   * - V2
+     - The model could not take its ripple from ``make ripple``, which runs outside CI and has no tt figures.
+     - blocker
+     - The model keeps the common-mode drift that its step deck measures as a term of its ripple, grown with the pseudo-resistors' R C.
+     - ``model_ripple`` over ten samples at tt and ff_hot.
+   * - V3
+     - A 2 ms window at ff_hot shows only 78 % of the growth (R C of 1.31 ms), so a sample judged at one instant could pass at 250 mV and end near 316 mV.
+     - major
+     - ``make ripple`` measures R C at each supply and fits each sample's record to its growth with it, then judges the difference extrapolated to the end of N = 4096 (``hipsi.ripple.extrapolate``).
+     - Unit tests of the fit with known start and final values, a time constant off by two, and short or garbled records.
+   * - V4
+     - A search frame cannot be timed exactly as a release frame, because it must reset the CCIA inside itself after the decision on the frame before.
+     - major
+     - Each comparator sample comes 12 ticks or more after the inputs connect in both frames, and the datasheet gives both frames' ticks.
+     - ``logic``, as for Z2.

@@ -93,7 +93,7 @@ Four longer runs are make targets outside CI, and each writes its record under `
 |---|---|---|
 | `make crossed` | Each block's shortest bench at four crossings of the specification's ranges (slow transistors with low passives, cold and hot, at 1.7 V; fast and hot at 1.7 V; fast with high passives) | Crossed corners |
 | `make fullscale` | 64-cycle conversions at both full-scale ends at gain 64 and gain 16, typical corner | Full-scale conversions |
-| `make ripple` | The CCIA chopper ripple at the end of an N = 1,024 conversion at gain 64, from the pseudo-resistors' time constant at ff_hot and the window-end difference that the ripple-reduction loop leaves, over ten mismatch samples at ff_hot | Chopper ripple at N = 1024 |
+| `make ripple` | The CCIA with the ripple comparator, the controller and the drivers from RST_N through the loop's search and 2 ms of an N = 4096 conversion in mode 00 at gain 64, with the bridge at VDDA/2 at zero and at +9.0 mV, over ten mismatch samples at ff_hot and at ff_hot with VDDA at 1.7 V. Each sample's window-end difference is extrapolated to the end of the conversion with the pseudo-resistors' R C of its supply (`CONDITIONS=ff_hot` or `SIGNALS=zero` run a part, and `REUSE=1` keeps the runs that an earlier call finished) | Chopper ripple through a conversion of N = 4096 |
 | `make mismatch` | The offset, bias-monitor, `rrl` and ripple-comparator benches over their ten fixed-seed samples at ss_cold and ff_hot, and the noise bench over its samples at ff_hot, each held to the limits of its rows | Mismatch samples at ss_cold and ff_hot |
 
 Three more targets run parts of the sign-off on their own: `make logic` (the controller's Icarus bench and reset test, 20 seconds), `make flow` (the controller through the stock OpenROAD flow on sky130hd, about 6 minutes on 2 cores, into `build/flow`) and `make plots` (the model bench at tt and the datasheet's curves from its block runs, into `doc/`).
