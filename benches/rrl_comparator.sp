@@ -25,22 +25,37 @@ vddb vddb 0 {vdd}
 xbias vbp vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 ibias vbp 0 4u
 
-* phases, each the sum of the sign-check frames and the search frames, with ideal complements
-vaz1 az az_m pulse(0 {vdd} {9 * tick} 5n 5n {6 * tick - 5n} {frame} 2)
+* controller phases into the drivers, each the sum of the sign-check frames and the search frames
+vaz1 az_s az_m pulse(0 {vdd} {9 * tick} 5n 5n {6 * tick - 5n} {frame} 2)
 vaz2 az_m 0 pulse(0 {vdd} {tsar + 9 * tick} 5n 5n {6 * tick - 5n} {frame} {nsar})
-vazb1 azb azb_m pulse(0 {-vdd} {9 * tick} 5n 5n {6 * tick - 5n} {frame} 2)
-vazb2 azb_m azb_n pulse(0 {-vdd} {tsar + 9 * tick} 5n 5n {6 * tick - 5n} {frame} {nsar})
-vazb3 azb_n 0 {vdd}
-vsmp1 smp smp_m pulse(0 {vdd} {9 * tick} 5n 5n {22 * tick - 5n} {frame} 2)
+raz az_s c_raz 50
+vsmp1 smp_s smp_m pulse(0 {vdd} {9 * tick} 5n 5n {22 * tick - 5n} {frame} 2)
 vsmp2 smp_m 0 pulse(0 {vdd} {tsar + 9 * tick} 5n 5n {22 * tick - 5n} {frame} {nsar})
-vsmpb1 smpb smpb_m pulse(0 {-vdd} {9 * tick} 5n 5n {22 * tick - 5n} {frame} 2)
-vsmpb2 smpb_m smpb_n pulse(0 {-vdd} {tsar + 9 * tick} 5n 5n {22 * tick - 5n} {frame} {nsar})
-vsmpb3 smpb_n 0 {vdd}
-vlat1 lat lat_m pulse(0 {vdd} {32 * tick} 5n 5n {tick - 5n} {frame} 2)
+rsmp smp_s c_rsmp 50
+vlat1 lat_s lat_m pulse(0 {vdd} {32 * tick} 5n 5n {tick - 5n} {frame} 2)
 vlat2 lat_m 0 pulse(0 {vdd} {tsar + 32 * tick} 5n 5n {tick - 5n} {frame} {nsar})
-vlatb1 latb latb_m pulse(0 {-vdd} {32 * tick} 5n 5n {tick - 5n} {frame} 2)
-vlatb2 latb_m latb_n pulse(0 {-vdd} {tsar + 32 * tick} 5n 5n {tick - 5n} {frame} {nsar})
-vlatb3 latb_n 0 {vdd}
+rlat lat_s c_rlat 50
+
+* static driver inputs
+* Out of reset and enabled, with the CCIA's resets released and every other phase low, as in a conversion.
+vhigh high_s 0 {vdd}
+rrst high_s rst_n 50
+ren high_s en 50
+rorst high_s c_orst_n 50
+rshort high_s c_short_n 50
+rirst high_s c_irst_n 50
+vlow low_s 0 0
+rlow low_s c_low 50
+
+* phase drivers
+* They have their own source, so that supply_ua stays the comparator's alone.
+vdrivers vdda_drivers 0 {vdd}
+xdrivers vdda_drivers 0 rst_n en c_low c_orst_n c_short_n c_low c_irst_n c_low c_low
++ c_low c_low c_low c_low c_low c_low c_low c_low c_low c_low c_raz c_rsmp c_rlat c_low c_low c_low
++ c_low c_low c_low chop chopb orst orstb short shortb
++ conn connb irst irstb p11 p11b p12 p12b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb
++ pdn pdnb latch latchb g64 g64b byp bypb mon monb ena enab az azb smp smpb lat latb
++ dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b drivers
 
 * input timing: the step settles between ticks 18 and 19 and leaves at tick 31.3, when the jump arrives until tick 33.3
 vwin1 win win_m pulse(0 1 {18 * tick} {tick} {0.2 * tick} {12.3 * tick} {frame} 2)
@@ -78,10 +93,11 @@ xdut vdda 0 inp inn vbp az azb smp smpb lat latb out rrl_comparator
 .csparam t_plus = {34 * tick}
 .csparam t_minus = {frame + 34 * tick}
 .csparam half = {vdd / 2}
+.csparam tenth = {vdd / 10}
 
 .control
 set num_threads=1
-save v(out) v(search) i(vdd)
+save v(out) v(search) i(vdd) v(smp) v(smpb)
 * Steps of up to 10 us keep the idle stretch short to run; every edge of the sources is a breakpoint.
 tran 1u $&t_stop 0 10u
 * sign checks, read two ticks after each lat rose
@@ -93,6 +109,15 @@ print sign_check
 meas tran offset_v find v(search) at=$&t_stop
 let offset_mv = offset_v * 1000
 print offset_mv
+* hold order
+* smp_lead_ns is how far the last fall of smp leads the rise of smpb at half the supply, and smp_clear_ns the
+* time from smp reaching a tenth of the supply to smpb leaving it.
+meas tran smp_lead trig v(smp) val=$&half fall=last targ v(smpb) val=$&half rise=last
+let smp_lead_ns = smp_lead * 1e9
+print smp_lead_ns
+meas tran smp_clear trig v(smp) val=$&tenth fall=last targ v(smpb) val=$&tenth rise=last
+let smp_clear_ns = smp_clear * 1e9
+print smp_clear_ns
 * the comparator's mean current over the search, a decision in every frame
 meas tran supply_a avg i(vdd) from=$&t_search to=$&t_stop
 let supply_ua = -supply_a * 1e6

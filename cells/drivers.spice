@@ -33,6 +33,21 @@ xm7 vssa out vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4
 xm8 vdda out vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
+.subckt lagging_pair vdda vssa in x xb
+* true path
+xm1 mid in vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2 mid in vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm3 x mid vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 x mid vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* complement path
+* Taken from mid through a delay, so that xb moves about 3 ns after x on both edges, the reverse of pair.
+xdelay vdda vssa mid mid_late delay
+xm5 sharp mid_late vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm6 sharp mid_late vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm7 xb sharp vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm8 xb sharp vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+.ends
+
 .subckt nand vdda vssa a b y
 xm1 y a vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xm2 y b vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -84,10 +99,11 @@ xmon vdda vssa c_mon mon monb pair
 xena vdda vssa en ena enab pair
 
 * ripple comparator phases
-* The sampling switch opens on the delayed edge, after the auto-zero switch.
+* The sampling switch opens on the delayed edge, after the auto-zero switch. Its complement lags, because the
+* comparator's hold switches must open on the fall of rsmp before rsmpb closes the auto-zero switches.
 xraz vdda vssa c_raz raz razb pair
 xrsmp_delay vdda vssa c_rsmp rsmp_late delay
-xrsmp vdda vssa rsmp_late rsmp rsmpb pair
+xrsmp vdda vssa rsmp_late rsmp rsmpb lagging_pair
 xrlat vdda vssa c_rlat rlat rlatb pair
 
 * ripple DAC code
