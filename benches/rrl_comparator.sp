@@ -36,26 +36,12 @@ vlat1 lat_s lat_m pulse(0 {vdd} {32 * tick} 5n 5n {tick - 5n} {frame} 2)
 vlat2 lat_m 0 pulse(0 {vdd} {tsar + 32 * tick} 5n 5n {tick - 5n} {frame} {nsar})
 rlat lat_s c_rlat 50
 
-* static driver inputs
-* Out of reset and enabled, with the CCIA's resets released and every other phase low, as in a conversion.
-vhigh high_s 0 {vdd}
-rrst high_s rst_n 50
-ren high_s en 50
-rorst high_s c_orst_n 50
-rshort high_s c_short_n 50
-rirst high_s c_irst_n 50
-vlow low_s 0 0
-rlow low_s c_low 50
-
-* phase drivers
-* They have their own source, so that supply_ua stays the comparator's alone.
+* phase drivers of the ripple comparator, as in the whole circuit
+* They have their own source, so that supply_ua stays the comparator's alone. The deck includes the drivers'
+* schematic itself, because it instances only their ripple comparator part, which signoff does not look for.
+.include ../cells/drivers.spice
 vdrivers vdda_drivers 0 {vdd}
-xdrivers vdda_drivers 0 rst_n en c_low c_orst_n c_short_n c_low c_irst_n c_low c_low
-+ c_low c_low c_low c_low c_low c_low c_low c_low c_low c_low c_raz c_rsmp c_rlat c_low c_low c_low
-+ c_low c_low c_low chop chopb orst orstb short shortb
-+ conn connb irst irstb p11 p11b p12 p12b p1 p1b p2 p2b p31 p31b p32 p32b pdp pdpb
-+ pdn pdnb latch latchb g64 g64b byp bypb mon monb ena enab az azb smp smpb lat latb
-+ dsg dsgb d4 d4b d3 d3b d2 d2b d1 d1b d0 d0b drivers
+xdrivers vdda_drivers 0 c_raz c_rsmp c_rlat az azb smp smpb lat latb drivers_rrl
 
 * input timing: the step settles between ticks 18 and 19 and leaves at tick 31.3, when the jump arrives until tick 33.3
 vwin1 win win_m pulse(0 1 {18 * tick} {tick} {0.2 * tick} {12.3 * tick} {frame} 2)
