@@ -73,6 +73,51 @@ def extrapolate(times, differences, tau, seconds=CONVERSION_SECONDS):
     return final + (start - final) * math.exp(-finite("time", seconds) / tau)
 
 
+# time constants tried by the free fit, from a third of R C up to this many record lengths
+LONGEST_FIT = 15
+FIT_STEPS = 200
+
+
+def fit_time_constant(times, differences, shortest):
+    """The time constant, start and final value of the first-order growth that fits the record best.
+
+    The growth after the loop's search was seen to be slower than the pseudo-resistors' R C, so the time constant
+    is fitted too, over a logarithmic grid from a third of R C up to LONGEST_FIT record lengths. A best fit at the
+    top of the grid means that the record cannot tell the final value, and is returned as None.
+    """
+    shortest = finite("tau", shortest) / 3
+    longest = LONGEST_FIT * max(finite("time", time) for time in times)
+    if shortest <= 0 or longest <= shortest:
+        raise MissingValue("the time constant and the record length must be positive")
+    best = None
+    for step in range(FIT_STEPS + 1):
+        tau = shortest * (longest / shortest) ** (step / FIT_STEPS)
+        start, final = fit_growth(times, differences, tau)
+        error = sum((final + (start - final) * math.exp(-time / tau) - value) ** 2
+                    for time, value in zip(times, differences))
+        if best is None or error < best[0]:
+            best = (error, step, tau, start, final)
+    error, step, tau, start, final = best
+    if step == FIT_STEPS:
+        return None
+    return tau, start, final, math.sqrt(error / len(times))
+
+
+def end_value(times, differences, tau, seconds=CONVERSION_SECONDS):
+    """The larger in magnitude of the two extrapolations, with R C and with the fitted time constant.
+
+    Returns the value, the fitted time constant and the rms misfit, or None for the value when the fitted time
+    constant is beyond what the record can tell.
+    """
+    with_rc = extrapolate(times, differences, tau, seconds)
+    fitted = fit_time_constant(times, differences, tau)
+    if fitted is None:
+        return None, None, None
+    fit_tau, start, final, misfit = fitted
+    with_fit = final + (start - final) * math.exp(-finite("time", seconds) / fit_tau)
+    return (with_rc if abs(with_rc) > abs(with_fit) else with_fit), fit_tau, misfit
+
+
 def worst(values):
     """The value of largest magnitude, and its index."""
     if not values:
@@ -125,16 +170,26 @@ def read_samples(run, samples):
 
 
 def judge(samples, tau):
-    """Each sample's extrapolated difference at the end of the conversion, and the verdict of the set."""
-    ends, failed = [], []
+    """Each sample's extrapolated difference at the end of the conversion, and the verdict of the set.
+
+    A sample whose record cannot tell its final value fails, as does one that printed no record.
+    """
+    ends, failed, unresolved = [], [], []
     for name, record in samples:
         if isinstance(record, str):
             failed.append(name)
             continue
-        ends.append((name, extrapolate(*record, tau)))
+        value, fit_tau, misfit = end_value(*record, tau)
+        if value is None:
+            unresolved.append(name)
+        else:
+            ends.append((name, value, fit_tau, misfit))
     if failed or not ends:
         return ends, f"FAILED: {len(failed)} of {len(samples)} samples printed no record"
-    index, value = worst([end for _, end in ends])
+    index, value = worst([end for _, end, _, _ in ends])
+    if unresolved:
+        return ends, (f"FAILED: the 2 ms record cannot tell the final value of {', '.join(unresolved)}; "
+                      f"the worst of the others, {ends[index][0]}, ends at {1e3 * value:.4g} mV")
     inside = abs(value) <= SPARE_VOLTS
     return ends, (f"{'inside' if inside else 'OUTSIDE'}: the worst sample, {ends[index][0]}, ends at "
                   f"{1e3 * value:.4g} mV against {1e3 * SPARE_VOLTS:.0f} mV")
@@ -148,22 +203,30 @@ def section(condition, signal, tau, tau_error, samples, samples_error):
         return lines + [f"**FAILED**: {samples_error}", ""], "FAILED: no samples"
     seconds = tau["tau_ms"] / 1e3
     ends, verdict = judge(samples, seconds)
-    ended = dict(ends)
-    lines += ["| Sample | After the release (mV) | After 2 ms (mV) | At the end of N = 4096 (mV) |", "|---|---|---|---|"]
+    ended = {name: (value, fit_tau, misfit) for name, value, fit_tau, misfit in ends}
+    lines += ["| Sample | After the release (mV) | After 2 ms (mV) | Fitted time constant (ms) | Misfit rms (mV) "
+              "| At the end of N = 4096 (mV) |", "|---|---|---|---|---|---|"]
     for name, record in samples:
         if isinstance(record, str):
-            lines.append(f"| {name} | **{record}** | | |")
+            lines.append(f"| {name} | **{record}** | | | | |")
+        elif name not in ended:
+            lines.append(f"| {name} | {1e3 * record[1][0]:.4g} | {1e3 * record[1][-1]:.4g} | beyond the record | "
+                         "| **not told** |")
         else:
-            lines.append(f"| {name} | {1e3 * record[1][0]:.4g} | {1e3 * record[1][-1]:.4g} | {1e3 * ended[name]:.4g} |")
-    if not verdict.startswith("FAILED"):
-        index, _ = worst([end for _, end in ends])
-        name = ends[index][0]
-        times, differences = dict(samples)[name]
-        lines += ["", f"The worst sample, {name}, against the time from the release:", "",
+            value, fit_tau, misfit = ended[name]
+            lines.append(f"| {name} | {1e3 * record[1][0]:.4g} | {1e3 * record[1][-1]:.4g} | {1e3 * fit_tau:.3g} "
+                         f"| {1e3 * misfit:.3g} | {1e3 * value:.4g} |")
+    worst_name = None
+    if ends:
+        worst_name = ends[worst([end for _, end, _, _ in ends])[0]][0]
+    if worst_name is not None:
+        times, differences = dict(samples)[worst_name]
+        _, fit_tau, _ = ended[worst_name]
+        start, final = fit_growth(times, differences, fit_tau)
+        lines += ["", f"The worst sample, {worst_name}, against the time from the release, with its fitted growth:", "",
                   "| Time (ms) | Difference (mV) | Fitted (mV) |", "|---|---|---|"]
-        start, final = fit_growth(times, differences, seconds)
         for time, difference in zip(times, differences):
-            fitted = final + (start - final) * math.exp(-time / seconds)
+            fitted = final + (start - final) * math.exp(-time / fit_tau)
             lines.append(f"| {1e3 * time:.3f} | {1e3 * difference:.4g} | {1e3 * fitted:.4g} |")
     lines += ["", verdict if verdict.startswith("inside") else f"**{verdict}**", ""]
     return lines, verdict
@@ -181,10 +244,12 @@ def document(command, taus, groups, runs=()):
     ]
     lines = campaign.header("Chopper ripple through a conversion of N = 4096", command, facts)
     lines += [" ".join([
-        "The difference follows d(t) = d1 + (d0 - d1) exp(-t / (R C)) as the pseudo-resistors drain the OTA inputs.",
-        "d0 and d1 are fitted to each record by least squares with the measured R C, and the difference at the end of",
-        f"the conversion, {1e3 * CONVERSION_SECONDS:.2f} ms after the release, is extrapolated from them",
-        "(`hipsi.ripple.extrapolate`). Every sample must stay within the modulator's spare range of",
+        "Each record is fitted by least squares to a first-order growth d(t) = d1 + (d0 - d1) exp(-t / tau), once",
+        "with tau = R C and once with tau fitted too, over a grid from a third of R C up to",
+        f"{LONGEST_FIT} record lengths. The difference at the end of the conversion,",
+        f"{1e3 * CONVERSION_SECONDS:.2f} ms after the release, is the larger in magnitude of the two extrapolations",
+        "(`hipsi.ripple.end_value`). A sample whose best fit lies at the top of the grid has a growth that the record",
+        "cannot tell, and fails. Every sample must stay within the modulator's spare range of",
         f"{1e3 * SPARE_VOLTS:.0f} mV, its 0.9 V full scale less the CCIA's 0.6 V full-scale output."]), ""]
     lines += ["## Time constants", "", "| Supply | R C (ms) | R (GOhm) | C (pF) |", "|---|---|---|---|"]
     for condition, (tau, error) in taus.items():

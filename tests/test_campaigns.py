@@ -346,3 +346,32 @@ def test_mismatch_table_fails_on_missing_or_garbled_samples(tmp_path):
     assert failed == 1 and "FAILED" in lines[0]
     lines, failed = mismatch.table(campaign.Run("monitor at ff_hot", [], tmp_path / "none", returncode=1), [MONITOR_ROW])
     assert failed == 1 and "FAILED" in lines[0]
+
+
+def test_fitted_time_constant_of_a_slow_growth():
+    record = growth(0.009, 0.090, 10e-3, TIMES)
+    tau, start, final, misfit = ripple.fit_time_constant(TIMES, record, 1.3e-3)
+    assert tau == pytest.approx(10e-3, rel=0.03)
+    assert final == pytest.approx(0.090, rel=0.05) and misfit < 1e-4
+    value, fit_tau, _ = ripple.end_value(TIMES, record, 1.3e-3)
+    assert value == pytest.approx(0.090 + (0.009 - 0.090) * math.exp(-ripple.CONVERSION_SECONDS / 10e-3), rel=0.05)
+    assert fit_tau == pytest.approx(10e-3, rel=0.03)
+    down = ripple.end_value(TIMES, growth(-0.009, -0.090, 10e-3, TIMES), 1.3e-3)[0]
+    assert down == pytest.approx(-value, rel=1e-6)
+
+
+def test_end_value_takes_the_larger_extrapolation():
+    fast = growth(0.0, 0.05, 1.3e-3, TIMES)
+    assert ripple.end_value(TIMES, fast, 1.3e-3)[0] == pytest.approx(0.05, rel=0.01)
+    slow = growth(0.0, 0.2, 8e-3, TIMES)
+    assert ripple.end_value(TIMES, slow, 1.3e-3)[0] > ripple.extrapolate(TIMES, slow, 1.3e-3) * 2
+
+
+def test_a_growth_beyond_the_record_is_not_told():
+    record = growth(0.0, 5.0, 1.0, TIMES)
+    assert ripple.fit_time_constant(TIMES, record, 1.3e-3) is None
+    assert ripple.end_value(TIMES, record, 1.3e-3) == (None, None, None)
+    tau = {"tau_ms": 1.3, "resistance_gohm": 0.09, "capacitance_pf": 14.8}
+    samples = [("s1", (TIMES, growth(0.001, 0.01, 1.3e-3, TIMES))), ("s2", (TIMES, record))]
+    text, inside, verdicts = ripple.document("make ripple", {"ff_hot": (tau, "")}, {("ff_hot", "zero"): (samples, "")})
+    assert not inside and "cannot tell" in verdicts[0] and "s2" in verdicts[0] and "not told" in text
