@@ -30,9 +30,10 @@ crossed: rtl layout
 	$(PYTHON) -m hipsi.crossed -j $(CORES) $(if $(CORNERS),--corners $(CORNERS)) $(if $(BENCHES),--benches $(BENCHES)) \
 		--command "make crossed$(if $(CORNERS), CORNERS=$(CORNERS))$(if $(BENCHES), BENCHES=$(BENCHES))"
 
-# 64-cycle conversions at both full-scale ends at gains 64 and 16, typical corner, outside CI
-fullscale: rtl layout
-	$(PYTHON) -m hipsi.fullscale -j $(CORES) $(if $(CASES),--cases $(CASES)) --command "make fullscale$(if $(CASES), CASES=$(CASES))"
+# 64-cycle conversions at both full-scale ends at gains 64 and 16, at tt and ff_hot, each with the model's result, outside CI
+fullscale: rtl layout $(VENV)
+	$(PYTHON) -m hipsi.fullscale -j $(CORES) $(if $(CASES),--cases $(CASES)) $(if $(CORNERS),--corners $(CORNERS)) \
+		--command "make fullscale$(if $(CASES), CASES=$(CASES))$(if $(CORNERS), CORNERS=$(CORNERS))"
 
 # chopper ripple through an N = 4096 conversion at gain 64 and ff_hot, in mode 00 over the mismatch samples, outside CI
 ripple: rtl layout

@@ -212,26 +212,67 @@ def conversion_log(count, bridge, gain_level, vdd=1.8):
             f"int1_cm_error = 0.001\nint2_cm_error = 0.001\n{bits}")
 
 
-def test_fullscale_rows_from_the_deck_print(tmp_path):
-    run = campaign.Run("gain64_minus", ["true"], tmp_path / "gain64_minus")
-    folder = run.out / "spec" / "conversion" / "tt_bridge_input_-9.375m_gain_pin_1.0"
+def fullscale_case(root, name, corner, count, bridge, gain_level, post):
+    run = campaign.Run(f"{name} at {corner}", ["true"], root / corner / name)
+    folder = run.out / "spec" / "conversion" / f"{corner}_bridge_input_{bridge}_gain_pin_1.0"
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text(conversion_log(347, -9.375e-3, 1.8))
-    line = "| gain64_minus | -9.375 | 64 | 347 | -1024 | -1024.00 | +0.00 | met |"
-    assert fullscale.outcome(run, (-3, 3)) == (line, True)
+    (folder / "run.log").write_text(conversion_log(count, bridge, gain_level))
+    if post is not None:
+        (folder / "post.log").write_text(post)
+    return run, folder
+
+
+def model_post(count, code, agreement):
+    return f"code = 0\nmodel_count = {count}\nmodel_code = {code}\nagreement_codes = {agreement}\n"
+
+
+def test_fullscale_row_puts_the_model_beside_the_transistors(tmp_path):
+    run, folder = fullscale_case(tmp_path, "gain64_minus", "ff_hot", 347, -9.375e-3, 1.8, model_post(346, -1025, -1))
+    line = "| gain64_minus | ff_hot | -9.375 | 64 | 347 | -1024 | -1024.00 | +0.00 | 346 | -1025 | -1 | met |"
+    assert fullscale.outcome(run, (-3, 3), (-3, 3)) == (line, True)
+    (folder / "post.log").write_text(model_post(343, -1029, -5))
+    line, held = fullscale.outcome(run, (-3, 3), (-3, 3))
+    assert line.endswith("| -5 | **FAILED** |") and not held
     (folder / "run.log").write_text(conversion_log(1225, -9.375e-3, 1.8))
-    line, held = fullscale.outcome(run, (-3, 3))
-    assert line.endswith("| **FAILED** |") and not held
-    (folder / "run.log").write_text(conversion_log(1225, -9.375e-3, 0.9))
-    line, held = fullscale.outcome(run, (-3, 3))
-    assert "**FAILED**: the GAIN pin" in line and not held
-    empty = campaign.Run("gain16_plus", ["true"], tmp_path / "gain16_plus")
+    (folder / "post.log").write_text(model_post(1225, 273, 0))
+    line, held = fullscale.outcome(run, (-3, 3), (-3, 3))
+    assert "| +1297.00 |" in line and line.endswith("| +0 | **FAILED** |") and not held
+
+
+@pytest.mark.parametrize("post, message", [
+    (None, "no post.log"),
+    ("model_count = 346\nagreement_codes = -1\n", "no value for model_code"),
+    (model_post(346, "x", -1), "is not a number"),
+    (model_post(346, -1025, 1), "is not the model's"),
+])
+def test_fullscale_row_without_a_readable_model_result_fails(tmp_path, post, message):
+    run, _ = fullscale_case(tmp_path, "gain64_minus", "tt", 347, -9.375e-3, 1.8, post)
+    line, held = fullscale.outcome(run, (-3, 3), (-3, 3))
+    assert "**FAILED**: " in line and message in line and not held
+
+
+def test_fullscale_table_orders_cases_then_corners(tmp_path):
+    hot, _ = fullscale_case(tmp_path, "gain64_minus", "ff_hot", 347, -9.375e-3, 1.8, model_post(346, -1025, -1))
+    typical, _ = fullscale_case(tmp_path, "gain64_minus", "tt", 347, -9.375e-3, 1.8, model_post(347, -1024, 0))
+    wrong_gain, _ = fullscale_case(tmp_path, "gain64_plus", "tt", 1731, 9.375e-3, 0.9, model_post(1731, 1021, 0))
+    empty = campaign.Run("gain16_plus at tt", ["true"], tmp_path / "tt" / "gain16_plus")
     empty.returncode = 1
-    line, held = fullscale.outcome(empty, (-3, 3))
-    assert "**FAILED**: 0 conversion logs" in line and not held
-    text, count = fullscale.document([empty, run], "make fullscale", (-3, 3))
-    assert count == 0 and text.splitlines()[2] == "This document was written by `make fullscale`."
-    assert text.index("| gain64_minus |") < text.index("| gain16_plus |")
+    text, count = fullscale.document([empty, hot, wrong_gain, typical], "make fullscale", (-3, 3), (-3, 3))
+    assert count == 2 and text.splitlines()[2] == "This document was written by `make fullscale`."
+    assert "**FAILED**: the GAIN pin" in text and "**FAILED**: 0 conversion logs" in text
+    assert "bench at tt and ff_hot" in text
+    order = [text.index(row) for row in ("| gain64_plus | tt |", "| gain64_minus | tt |", "| gain64_minus | ff_hot |",
+                                         "| gain16_plus | tt |")]
+    assert order == sorted(order)
+
+
+def test_fullscale_runs_every_case_at_each_corner_before_the_next_case(tmp_path):
+    found = fullscale.runs(["gain64_plus", "gain16_minus"], ["tt", "ff_hot"], tmp_path)
+    assert [run.name for run in found] == ["gain64_plus at tt", "gain64_plus at ff_hot", "gain16_minus at tt",
+                                           "gain16_minus at ff_hot"]
+    assert found[1].command[found[1].command.index("--corner") + 1] == "ff_hot"
+    assert "bridge_input=-37.5m" in found[3].command and "gain_pin=0" in found[3].command
+    assert found[1].out == tmp_path / "ff_hot" / "gain64_plus"
 
 
 def test_runs_report_their_exit_and_stay_within_the_cores(tmp_path, capsys):
