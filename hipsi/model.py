@@ -25,6 +25,7 @@ class Amplifier:
     gain: float            # closed-loop gain, output over bridge input
     tau: float             # settling time constant in a DST window (s)
     ripple_start: float    # CS1 against CS2 window-end difference right after the reset (V)
+    ripple_drift: float = 0.0  # its slope right after the reset from the OTA inputs' common-mode drain (V/s)
 
 
 @dataclass(frozen=True)
@@ -63,9 +64,11 @@ def ripple(amplifier, elapsed, pseudo_tau):
     """Window-end ripple after a time since the reset: the noise gain times Vos at first, then towards gm Vos/(4 fch CL).
 
     With r0 = 2 NG Vos and gm/CL = NG/tau, the end value is r0/(4 fch tau), reached with the pseudo-resistors' R C.
+    The common-mode drain of the OTA inputs adds a difference that leaves the reset at its measured slope and levels
+    off with the same R C, at that slope times R C.
     """
     start = amplifier.ripple_start
-    final = start / (4 * CHOPPER * amplifier.tau)
+    final = start / (4 * CHOPPER * amplifier.tau) + amplifier.ripple_drift * pseudo_tau
     return start + (final - start) * (1 - math.exp(-elapsed / pseudo_tau))
 
 

@@ -30,6 +30,7 @@ def parameter_figures(values):
         "dac_code64": values.dac_codes[64],
         "dac_code16": values.dac_codes[16],
         "ccia_ripple_start_mv": rounded(1e3 * amplifier64.ripple_start),
+        "ccia_ripple_drift_mv_ms": rounded(amplifier64.ripple_drift),
         "ccia_density_chopper_nv": rounded(1e9 * chopper),
         "pseudo_tau_ms": rounded(1e3 * values.pseudo_tau),
         "int1_gain_db": rounded(20 * np.log10(values.integrator_gain[0])),

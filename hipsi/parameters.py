@@ -43,13 +43,16 @@ def amplifier_runs(log):
     """Gain, time constant, ripple, offset and swing of the CCIA from its step deck.
 
     Each run prints the window-end and final outputs at +9 mV, the final at -9 mV, and the times at which the
-    window's error falls through 10 % and 1 %. Runs 1 and 2 are gain 64 with the chopper high and low, run 3
-    gain 16 with the chopper high, and run 1 also prints the outputs at +-30 mV. CS2 samples with the chopper high.
+    window's error falls through 10 % and 1 %, and then the output's drift between the window's end and the final
+    value. Runs 1 and 2 are gain 64 with the chopper high and low, run 3 gain 16 with the chopper high, and run 1
+    also prints the outputs at +-30 mV. CS2 samples with the chopper high.
     """
     high = blocks.echoed(log, "run_1", 5)
     low = blocks.echoed(log, "run_2", 5)
     gain16 = blocks.echoed(log, "run_3", 5)
     clipped = blocks.echoed(log, "swing", 2)
+    drift_high, = blocks.echoed(log, "drift_1", 1)
+    drift_low, = blocks.echoed(log, "drift_2", 1)
 
     def gain_and_tau(values, step):
         _, final, negative, tenth, hundredth = values
@@ -64,9 +67,13 @@ def amplifier_runs(log):
     gain_16, tau16, _ = gain_and_tau(gain16, 4 * STEP)
 
     # The noise gain at gain 16 is taken as (G + 1) over that at gain 64, which leaves out the input pair's capacitance.
+    # A common-mode drain that differs between the OTA inputs acts as a pair offset, so its drift flips with the
+    # chopper state and CS1 against CS2 sees the chopper-low drift minus the chopper-high one.
+    drift64 = drift_low - drift_high
+    scale16 = (gain_16 + 1) / (gain64 + 1)
     amplifiers = {
-        64: Amplifier(gain64, max(tau_high, tau_low), ripple64),
-        16: Amplifier(gain_16, tau16, ripple64 * (gain_16 + 1) / (gain64 + 1)),
+        64: Amplifier(gain64, max(tau_high, tau_low), ripple64, drift64),
+        16: Amplifier(gain_16, tau16, ripple64 * scale16, drift64 * scale16),
     }
     swing = min(abs(value) for value in clipped)
     offset = (middle_high + middle_low) / 2 / gain64

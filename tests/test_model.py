@@ -59,6 +59,28 @@ def test_ripple_grows_from_its_start_with_the_pseudo_resistors():
     assert model.ripple(replace(amplifier, ripple_start=-0.02), 1.0, 1e-3) < 0
 
 
+def test_ripple_drift_leaves_the_reset_at_its_slope_and_levels_off_with_the_pseudo_resistors():
+    # 0.5 V/ms with no start: 0.5 mV after 1 us, 0.5 V (1 - 1/e) after one R C of 1 ms, and 0.5 V at the end
+    drifting = model.Amplifier(64, 1.0e-6, 0.0, 500.0)
+    assert model.ripple(drifting, 0.0, 1e-3) == 0.0
+    assert model.ripple(drifting, 1e-6, 1e-3) == pytest.approx(0.5e-3, rel=1e-3)
+    assert model.ripple(drifting, 1e-3, 1e-3) == pytest.approx(0.5 * (1 - math.exp(-1)), rel=1e-9)
+    assert model.ripple(drifting, 1.0, 1e-3) == pytest.approx(0.5, rel=1e-9)
+    assert model.ripple(replace(drifting, ripple_drift=-500.0), 1e-3, 1e-3) == pytest.approx(-0.5 * (1 - math.exp(-1)))
+
+
+def test_ripple_drift_adds_to_the_growth_from_the_start():
+    amplifier = model.Amplifier(64, 1.0e-6, 0.02, -100.0)
+    alone = model.ripple(replace(amplifier, ripple_drift=0.0), 2e-3, 1e-3)
+    assert model.ripple(amplifier, 2e-3, 1e-3) - alone == pytest.approx(-0.1 * (1 - math.exp(-2)), rel=1e-9)
+
+
+def test_ripple_at_the_end_of_a_conversion_holds_the_drift():
+    values = replace(typical(), pseudo_tau=1.3e-3, amplifiers={64: model.Amplifier(64, 1.0e-6, 0.0, 200.0)})
+    elapsed = model.FIRST_INTEGRATION + 1023 * model.PERIOD
+    assert model.ripple_at_end(values) == pytest.approx(0.2 * 1.3 * (1 - math.exp(-elapsed / 1.3e-3)), rel=1e-9)
+
+
 def test_sampled_white_noise_has_the_first_order_noise_bandwidth():
     values = replace(typical(), amplifiers={64: model.Amplifier(64, 1.0e-6, 0.0)})
     frequency, density = model.sampled_density(values, 64)
@@ -81,12 +103,15 @@ def test_leakage_of_an_infinite_gain_is_none():
 
 
 # block-run readers
-def amplifier_log(tau64, tau16):
+def amplifier_log(tau64, tau16, drifts=(120.0, -30.0, 40.0)):
     tenth = 53e-6
     return (f"run_1 = 0.575 0.576 -0.576 {tenth} {tenth + tau64 * math.log(10)}\n"
             f"swing = 1.5 -1.6\n"
+            f"drift_1 = {drifts[0]}\n"
             f"run_2 = 0.585 0.586 -0.566 {tenth} {tenth + tau64 * math.log(10)}\n"
-            f"run_3 = 0.575 0.576 -0.576 {tenth} {tenth + tau16 * math.log(10)}\n")
+            f"drift_2 = {drifts[1]}\n"
+            f"run_3 = 0.575 0.576 -0.576 {tenth} {tenth + tau16 * math.log(10)}\n"
+            f"drift_3 = {drifts[2]}\n")
 
 
 def test_amplifier_runs_give_gain_time_constant_ripple_and_swing():
@@ -99,6 +124,29 @@ def test_amplifier_runs_give_gain_time_constant_ripple_and_swing():
     assert amplifiers[64].ripple_start == pytest.approx(0.010)
     assert swing == pytest.approx(1.5)
     assert offset == pytest.approx(0.005 / amplifiers[64].gain)
+
+
+def test_amplifier_runs_take_the_ripple_drift_as_chopper_low_minus_high():
+    # CS1 samples with the chopper low, so -30 V/s low and +120 V/s high give -150 V/s at gain 64
+    amplifiers, _, _ = parameters.amplifier_runs(amplifier_log(1.2e-6, 0.4e-6))
+    assert amplifiers[64].ripple_drift == pytest.approx(-150.0)
+    assert amplifiers[16].ripple_drift == pytest.approx(-150.0 * (16.0 + 1) / (64.0 + 1), rel=1e-9)
+    swapped, _, _ = parameters.amplifier_runs(amplifier_log(1.2e-6, 0.4e-6, (-30.0, 120.0, 40.0)))
+    assert swapped[64].ripple_drift == pytest.approx(150.0)
+
+
+@pytest.mark.parametrize("damage", [("drift_2 = -30.0\n", ""), ("drift_1 = 120.0", "drift_1 = fast"),
+                                    ("drift_1 = 120.0", "drift_1 = 120.0 40.0"),
+                                    ("drift_2 = -30.0\n", "drift_2 = -30.0\ndrift_2 = -30.0\n")])
+def test_amplifier_runs_with_a_missing_or_garbled_drift_fail(damage):
+    with pytest.raises(blocks.BlockRunError):
+        parameters.amplifier_runs(amplifier_log(1.2e-6, 0.4e-6).replace(*damage))
+
+
+def test_trimmed_keeps_each_gains_drift():
+    amplifiers = {64: model.Amplifier(64.0, 1e-6, 0.5, -150.0), 16: model.Amplifier(16.0, 0.5e-6, 0.1, -40.0)}
+    found, _ = parameters.trimmed(amplifiers, 0.0104, -0.001, 0.0)
+    assert found[64].ripple_drift == -150.0 and found[16].ripple_drift == -40.0
 
 
 def test_amplifier_runs_fail_on_a_missing_or_garbled_run():

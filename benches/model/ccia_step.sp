@@ -163,7 +163,8 @@ foreach setting 1 2 3
   * take out the output's drift, then read the settling times against the window's own end
   * The bridge's common mode of VDDA/2 lies 50 mV above VCM at 1.9 V, and at 125 C the pseudo-resistors drain
   * that step from the two OTA inputs at rates that differ with mismatch. The drift of up to 0.5 V/ms that this
-  * leaves at the output moved the time constant at gain 64 from 0.84 us to as much as 1.42 us.
+  * leaves at the output moved the time constant at gain 64 from 0.84 us to as much as 1.42 us. The drift is
+  * printed too, because it flips with the chopper state and the model keeps it in its ripple.
   let drift = (final - window_end) / (t_final - t_end)
   let error = abs((output - drift * (time - t_end)) / window_end - 1)
   meas tran t_tenth when error=0.1 fall=last from=$&t_start to=$&t_end
@@ -174,6 +175,7 @@ foreach setting 1 2 3
     echo "swing = $&positive_clip $&negative_clip"
   end
   echo "run_$setting = $&window_end $&final $&negative $&t_tenth $&t_hundredth"
+  echo "drift_$setting = $&drift"
   destroy all
 end
 .endc
