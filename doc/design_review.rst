@@ -180,8 +180,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - Z5
      - Smaller faults of the loop: the DAC's units made with m shared one mismatch draw, the drivers raised ``smpb`` before ``smp`` fell while the comparator's block bench drove ideal complements, the whole-circuit decks decided the comparator at the default ``reltol``, and the plan gave 0.3 uV of residual offset where its formula gives 2.3 uV.
      - minor
-     - Every DAC unit and reference-diode device is its own instance. The datasheet gives 2.3 uV at gain 64 and N = 64.
-     - The ``rrl`` and model samples draw each unit's mismatch.
+     - Every DAC unit and reference-diode device is its own instance. The sampling phase's driver raises its complement about 3 ns after the true phase falls, and the ripple comparator's phase drivers are a cell of their own (``drivers_rrl``) that the whole circuit and the block bench share. The datasheet gives 2.3 uV at gain 64 and N = 64.
+     - The ``rrl`` and model samples draw each unit's mismatch. ``rrl_comparator`` drives the comparator through ``drivers_rrl`` and prints the lead of the sampling phase's fall over its complement's rise: 3.15, 3.79 and 2.91 ns at tt, ss_cold and ff_hot, and 2.87 to 2.95 ns over ten samples at ff_hot (schematic, ``signoff sim`` of the bench with the whole drivers cell, and 3.15 ns again at tt with ``drivers_rrl``). A scratch copy of ``rrl.sp`` with ``reltol=1e-4`` gave the same codes as the bench (3, 4 and 3 after the gain-64 search, the tracking step and the gain-16 search) on the first fixed-seed sample at ff_hot, with window-end differences within 0.09 mV of it.
    * - V1
      - A first fix of Z1 that closed the series switches onto tied CH1 inputs would leave about 12 % of the bridge's difference on the plates through the tie's resistance, 144 mV of window-end difference at +9.0 mV and gain 64, which the search nulls as offset, and it would discharge an input filter at every reset.
      - blocker
@@ -190,8 +190,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - V2
      - The model could not take its ripple from ``make ripple``, which runs outside CI and has no tt figures.
      - blocker
-     - The model keeps the common-mode drift that its step deck measures as a term of its ripple, grown with the pseudo-resistors' R C.
-     - ``model_ripple`` over ten samples at tt and ff_hot.
+     - The step deck prints the output's drift in each chopper state, and the model keeps the chopper-low drift less the chopper-high one as the slope of its ripple after the reset, levelled off with the pseudo-resistors' R C.
+     - ``model_ripple`` over ten samples at tt and ff_hot, and unit tests of the term with a known answer, a swapped sign and a missing line. ``make ripple`` does not yet compare the model's figure with each sample's own.
    * - V3
      - A 2 ms window at ff_hot shows only 78 % of the growth (R C of 1.31 ms), so a sample judged at one instant could pass at 250 mV and end near 316 mV.
      - major
