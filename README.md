@@ -92,7 +92,7 @@ Four longer runs are make targets outside CI, and each writes its record under `
 | Target | What it runs | Record |
 |---|---|---|
 | `make crossed` | Each block's shortest bench at four crossings of the specification's ranges (slow transistors with low passives, cold and hot, at 1.7 V; fast and hot at 1.7 V; fast with high passives) | Crossed corners |
-| `make fullscale` | 64-cycle conversions at both full-scale ends at gain 64 and gain 16, typical corner | Full-scale conversions |
+| `make fullscale` | 64-cycle conversions at both full-scale ends at gain 64 and gain 16, at tt and ff_hot, each with the model's result and its agreement beside the transistors' | Full-scale conversions |
 | `make ripple` | The CCIA with the ripple comparator, the controller and the drivers from RST_N through the loop's search and 2 ms of an N = 4096 conversion in mode 00 at gain 64, with the bridge at VDDA/2 at zero and at +9.0 mV, over ten mismatch samples at ff_hot and at ff_hot with VDDA at 1.7 V. Each sample's window-end difference is extrapolated to the end of the conversion with the pseudo-resistors' R C of its supply (`CONDITIONS=ff_hot` or `SIGNALS=zero` run a part, and `REUSE=1` keeps the runs that an earlier call finished) | Chopper ripple through a conversion of N = 4096 |
 | `make mismatch` | The offset, bias-monitor, `rrl` and ripple-comparator benches over their ten fixed-seed samples at ss_cold and ff_hot, and the noise bench over its samples at ff_hot, each held to the limits of its rows | Mismatch samples at ss_cold and ff_hot |
 
