@@ -181,7 +181,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Smaller faults of the loop: the DAC's units made with m shared one mismatch draw, the drivers raised ``smpb`` before ``smp`` fell while the comparator's block bench drove ideal complements, the whole-circuit decks decided the comparator at the default ``reltol``, and the plan gave 0.3 uV of residual offset where its formula gives 2.3 uV.
      - minor
      - Every DAC unit and reference-diode device is its own instance. The sampling phase's driver raises its complement about 3 ns after the true phase falls, and the ripple comparator's phase drivers are a cell of their own (``drivers_rrl``) that the whole circuit and the block bench share. The datasheet gives 2.3 uV at gain 64 and N = 64.
-     - The ``rrl`` and model samples draw each unit's mismatch. ``rrl_comparator`` drives the comparator through ``drivers_rrl`` and prints the lead of the sampling phase's fall over its complement's rise: 3.15, 3.79 and 2.91 ns at tt, ss_cold and ff_hot, and 2.87 to 2.95 ns over ten samples at ff_hot (schematic, ``signoff sim`` of the bench with the whole drivers cell, and 3.15 ns again at tt with ``drivers_rrl``). A scratch copy of ``rrl.sp`` with ``reltol=1e-4`` gave the same codes as the bench (3, 4 and 3 after the gain-64 search, the tracking step and the gain-16 search) on the first fixed-seed sample at ff_hot, with window-end differences within 0.09 mV of it.
+     - The ``rrl`` and model samples draw each unit's mismatch. ``rrl_comparator`` drives the comparator through ``drivers_rrl`` and prints the lead of the sampling phase's fall over its complement's rise: 3.15, 3.79 and 2.91 ns at tt, ss_cold and ff_hot, and 2.87 to 2.95 ns over ten samples at ff_hot (schematic, ``signoff sim`` of the bench with the whole drivers cell, and 3.15 ns again at tt with ``drivers_rrl``). A scratch copy of ``rrl.sp`` with ``reltol=1e-4`` gave the same codes as the bench on the first two fixed-seed samples at ff_hot (3, 4 and 3, and -10, -11 and -10, after the gain-64 search, the tracking step and the gain-16 search), with window-end differences within 0.1 mV of it.
    * - V1
      - A first fix of Z1 that closed the series switches onto tied CH1 inputs would leave about 12 % of the bridge's difference on the plates through the tie's resistance, 144 mV of window-end difference at +9.0 mV and gain 64, which the search nulls as offset, and it would discharge an input filter at every reset.
      - blocker
