@@ -232,15 +232,35 @@ def section(condition, signal, tau, tau_error, samples, samples_error):
     return lines, verdict
 
 
-def document(command, taus, groups, runs=()):
+# what each condition and signal is, for the record
+SUPPLIES = {"ff_hot": "at 1.9 V", "ff_hot_1v7": "at 1.7 V (`--at vdd=1.7`)"}
+DIFFERENCES = {"zero": "zero bridge difference", "plus9mv": "+9.0 mV"}
+
+
+def ran(groups, kept=()):
+    """A sentence that names the supplies and differences that this record holds, and the runs kept from before."""
+    if not groups:
+        return "No sample run was made."
+    parts = [f"{SUPPLIES[condition]} with {DIFFERENCES[signal]}" for condition, signal in groups]
+    text = f"This record holds the runs {', '.join(parts)}."
+    missing = [f"{SUPPLIES[condition]} with {DIFFERENCES[signal]}" for condition in CONDITIONS for signal in SIGNALS
+               if (condition, signal) not in groups]
+    if missing:
+        text += f" The runs {', '.join(missing)} are not in it."
+    if kept:
+        text += f" The runs {', '.join(kept)} were kept from an earlier call, and may come from an earlier netlist."
+    return text
+
+
+def document(command, taus, groups, runs=(), kept=()):
     facts = [
         "Each sample runs the CCIA with the ripple comparator, the controller and the phase drivers, loaded by 6 pF",
         "a side, from RST_N through the ripple loop's search into a conversion of N = 4096 in mode 00 at gain 64,",
         "with a bridge of 2.5 kOhm a side at VDDA/2. It records the window-end difference (CS1 minus CS2) in 13 frames",
-        f"up to 2 ms after the release, over {SAMPLES} fixed-seed mismatch samples at {CORNER}, at 1.9 V and at 1.7 V",
-        "(`--at vdd=1.7`), with zero bridge difference and with +9.0 mV. The pseudo-resistors' time constant R C of",
-        "each supply comes from the `ripple_tau` bench, which drives both OTA inputs with the same small-signal",
-        "current and takes R C from the pole of their impedance.", campaign.netlists(runs),
+        f"up to 2 ms after the release, over {SAMPLES} fixed-seed mismatch samples at {CORNER}.", ran(groups, kept),
+        "The pseudo-resistors' time constant R C of each supply comes from the `ripple_tau` bench, which drives both",
+        "OTA inputs with the same small-signal current and takes R C from the pole of their impedance.",
+        campaign.netlists(runs),
     ]
     lines = campaign.header("Chopper ripple through a conversion of N = 4096", command, facts)
     lines += [" ".join([
@@ -305,10 +325,11 @@ def main(arguments):
             sample_runs[condition, signal] = campaign.Run(f"{condition} {signal}", command, out,
                                                           cores=min(options.cores, SAMPLES))
     runs = list(tau_runs.values()) + list(sample_runs.values())
-    pending = []
+    pending, kept = [], []
     for run in runs:
         if options.reuse and (run.out / "spec" / "values.csv").exists() and run.log.exists():
             run.returncode, run.text = 0, run.log.read_text(errors="replace")
+            kept.append(run.name)
             print(f"ripple: {run.name} kept from {run.out}", flush=True)
         else:
             pending.append(run)
@@ -326,7 +347,7 @@ def main(arguments):
             groups[key] = (read_samples(run, SAMPLES), "")
         except (OSError, ValueError) as error:
             groups[key] = (None, str(error))
-    text, inside, verdicts = document(options.command, taus, groups, runs)
+    text, inside, verdicts = document(options.command, taus, groups, runs, kept)
     options.doc.write_text(text)
     print(text, end="")
     for verdict in verdicts:

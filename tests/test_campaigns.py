@@ -416,3 +416,13 @@ def test_a_growth_beyond_the_record_is_not_told():
     samples = [("s1", (TIMES, growth(0.001, 0.01, 1.3e-3, TIMES))), ("s2", (TIMES, record))]
     text, inside, verdicts = ripple.document("make ripple", {"ff_hot": (tau, "")}, {("ff_hot", "zero"): (samples, "")})
     assert not inside and "cannot tell" in verdicts[0] and "s2" in verdicts[0] and "not told" in text
+
+
+def test_record_names_the_runs_it_holds_and_those_it_lacks():
+    text = ripple.ran({("ff_hot", "zero"): None, ("ff_hot", "plus9mv"): None}, kept=["ff_hot zero"])
+    assert "at 1.9 V with zero bridge difference, at 1.9 V with +9.0 mV" in text
+    assert "The runs at 1.7 V (`--at vdd=1.7`) with zero bridge difference, at 1.7 V (`--at vdd=1.7`) with +9.0 mV are not in it" in text
+    assert "ff_hot zero were kept" in text
+    every = {(condition, signal): None for condition in ripple.CONDITIONS for signal in ripple.SIGNALS}
+    assert "not in it" not in ripple.ran(every) and "kept" not in ripple.ran(every)
+    assert ripple.ran({}) == "No sample run was made."

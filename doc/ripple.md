@@ -2,7 +2,7 @@
 
 This document was written by `make ripple CONDITIONS=ff_hot REUSE=1`.
 
-Each sample runs the CCIA with the ripple comparator, the controller and the phase drivers, loaded by 6 pF a side, from RST_N through the ripple loop's search into a conversion of N = 4096 in mode 00 at gain 64, with a bridge of 2.5 kOhm a side at VDDA/2. It records the window-end difference (CS1 minus CS2) in 13 frames up to 2 ms after the release, over 10 fixed-seed mismatch samples at ff_hot, at 1.9 V and at 1.7 V (`--at vdd=1.7`), with zero bridge difference and with +9.0 mV. The pseudo-resistors' time constant R C of each supply comes from the `ripple_tau` bench, which drives both OTA inputs with the same small-signal current and takes R C from the pole of their impedance. The figures come from the schematic netlists with estimated wire loads. signoff reported "Schematic of bias, ccia" and "Schematic of drivers, bias, ccia, rrl_comparator".
+Each sample runs the CCIA with the ripple comparator, the controller and the phase drivers, loaded by 6 pF a side, from RST_N through the ripple loop's search into a conversion of N = 4096 in mode 00 at gain 64, with a bridge of 2.5 kOhm a side at VDDA/2. It records the window-end difference (CS1 minus CS2) in 13 frames up to 2 ms after the release, over 10 fixed-seed mismatch samples at ff_hot. This record holds the runs at 1.9 V with zero bridge difference, at 1.9 V with +9.0 mV. The runs at 1.7 V (`--at vdd=1.7`) with zero bridge difference, at 1.7 V (`--at vdd=1.7`) with +9.0 mV are not in it. The runs ff_hot tau, ff_hot zero, ff_hot plus9mv were kept from an earlier call, and may come from an earlier netlist. The pseudo-resistors' time constant R C of each supply comes from the `ripple_tau` bench, which drives both OTA inputs with the same small-signal current and takes R C from the pole of their impedance. The figures come from the schematic netlists with estimated wire loads. signoff reported "Schematic of bias, ccia" and "Schematic of drivers, bias, ccia, rrl_comparator".
 
 Each record is fitted by least squares to a first-order growth d(t) = d1 + (d0 - d1) exp(-t / tau), once with tau = R C and once with tau fitted too, over a grid from a third of R C up to 15 record lengths. The difference at the end of the conversion, 66.70 ms after the release, is the larger in magnitude of the two extrapolations (`hipsi.ripple.end_value`). A sample whose best fit lies at the top of the grid has a growth that the record cannot tell, and fails. Every sample must stay within the modulator's spare range of 300 mV, its 0.9 V full scale less the CCIA's 0.6 V full-scale output.
 
