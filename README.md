@@ -12,60 +12,50 @@ hipsi_ctrl (SystemVerilog, Verilator in ngspice) -> drivers (transistors) -> pha
 
 ## Results
 
-The table gives each row of the specification and the project's own rows from the design review, with its figure at each corner. It comes from one run of `.ci/run` on a clean clone of commit b68ebd9 with 8 cores and an empty HOME, which took 29 minutes, before the ripple-reduction loop was added, and was made from the two configurations' `spec/values.csv` by `python3 -m hipsi.results`. A whole CI run of commit b30e82b, which adds the loop, was started on a clean clone and had not ended when this was written, after more than 45 minutes on 8 cores with other runs on the machine, so its figures are not in the table. The rows that the loop added or moved are given after the table with figures from `signoff sim` runs of the same benches, each named. The first-integrator core is drawn, and every bench that holds it simulates its capacitance extraction inside the whole circuit, the model's block runs among them. The other blocks are schematics with estimated wire loads. The 64-cycle conversion of +10.0 mV at gain 16 gave D = 1225 and the 11-bit result 273 at all three corners, and the model, from its own block runs at each corner, gave the same result. Both configurations ended SIGNOFF PASS in that run: the drawn core's own (DRC, LVS, extraction, its loop's margin and its layout fault) and the whole design's (28 of 28 rows and its three faults).
+The table gives each row of the specification and the project's own rows from the design review, with its figure at each corner. It comes from one run of `.ci/run` on a clean clone of commit 07d1ff4 with 8 cores and an empty HOME, which took 89 minutes of wall time and 609 CPU-minutes (`time bash .ci/run`, real and user plus sys), and was made from the two configurations' `spec/values.csv` by `python3 -m hipsi.results`. It ended SIGNOFF PASS for both configurations: the drawn core's own (DRC, LVS, extraction, its loop's margin and its layout fault) and the whole design's (33 of 33 rows and its three faults), with 261 unit tests passed. The first-integrator core is drawn, and every bench that holds it simulates its capacitance extraction inside the whole circuit, the model's block runs among them. The other blocks are schematics with estimated wire loads. The 64-cycle conversion of +10.0 mV at gain 16 gave D = 1225 and the 11-bit result 273 at all three corners, and the model, from its own block runs at each corner, gave the same result.
 
 | Row | Unit | tt | ss_cold | ff_hot | Limit | Status | From |
 |---|---|---|---|---|---|---|---|
 | conversion_tt | codes | -0.0667 |  |  | -3 to 3 | met | schematic, integ1_core extracted |
 | conversion | codes | -0.0667 | -0.0667 | -0.0667 | -3 to 3 | met | schematic, integ1_core extracted |
-| settling | % | 0.00066 | 0.00477 | 0.00052 | at most 0.1 | met | schematic, integ1_core extracted |
-| noise | nV/rtHz | 17.27 | 17.3 | 18.64 | at most 30 | met | schematic |
-| offset | uV | -23.46 to 39.94 (10 samples) |  |  | -50 to 50 | met | schematic, integ1_core extracted |
-| bias_monitor | % | -0.4621 | -0.704 | 0.3725 | -3 to 3 | met | schematic |
-| supply_current | uA | 124.9 |  |  | at most 230 | met | schematic, integ1_core extracted |
-| ccia_stability | deg | 85.02 | 86.55 | 83 | at least 60 | met | schematic, integ1_core extracted |
-| ccia_cm_stability | deg | 72.11 | 79.46 | 63.83 | at least 45 | met | schematic, integ1_core extracted |
+| settling | % | 0.00075 | 0.00286 | 0.00042 | at most 0.1 | met | schematic, integ1_core extracted |
+| noise | nV/rtHz | 17.22 | 17.39 | 18.64 | at most 30 | met | schematic |
+| offset | uV | -14.2 to 25.47 (10 samples) |  |  | -50 to 50 | met | schematic, integ1_core extracted |
+| bias_monitor | % | -0.1531 | 0.3512 | 0.1618 | -3 to 3 | met | schematic |
+| supply_current | uA | 128.6 |  |  | at most 230 | met | schematic, integ1_core extracted |
+| ccia_stability | deg | 84.92 | 86.67 | 82.98 | at least 60 | met | schematic, integ1_core extracted |
+| ccia_cm_stability | deg | 71.95 | 79.7 | 63.8 | at least 45 | met | schematic, integ1_core extracted |
 | integrator1_stability | deg | 88.92 | 88.61 | 89.01 | at least 60 | met | schematic, integ1_core extracted |
 | integrator2_stability | deg | 91.56 | 99.09 | 90.48 | at least 60 | met | schematic, integ1_core extracted |
-| bias_startup | us | 0.2562 | 0.266 | 0.2581 | at most 20 | met | schematic |
-| resolution | bits | 15.73 | 15.98 | 15.38 | at least 14.5 | met | model, block runs on schematic, integ1_core extracted |
-| resolution_stretch | bits | 15.73 | 15.98 | 15.38 | at least 16 | stretch, gates nothing | model, block runs on schematic, integ1_core extracted |
-| linearity_stretch | ppm | 3.43 | 3.43 | 1.858 | at most 20 | stretch, gates nothing | model, block runs on schematic, integ1_core extracted |
+| bias_startup | us | 0.251 | 0.2532 | 0.2553 | at most 20 | met | schematic |
+| resolution | bits | 15.73 | 15.98 | 15.41 | at least 14.5 | met | model, block runs on schematic, integ1_core extracted |
+| resolution_stretch | bits | 15.73 | 15.98 | 15.41 | at least 16 | stretch, gates nothing | model, block runs on schematic, integ1_core extracted |
+| linearity_stretch | ppm | 5.716 | 2.858 | 3.001 | at most 20 | stretch, gates nothing | model, block runs on schematic, integ1_core extracted |
 | model_agreement | codes | 0 | 0 | 0 | -3 to 3 | met | model against schematic, integ1_core extracted |
 | logic_bench | checks | 0 |  |  | at most 0 | met | RTL in Icarus |
 | logic_reset | outputs | 0 |  |  | at most 0 | met | RTL in Icarus |
 | logic_routing | violations | 0 |  |  | at most 0 | met | stock OpenROAD flow, sky130hd |
-| logic_setup | ns | 804.8 |  |  | at least 0 | met | stock OpenROAD flow, sky130hd |
-| logic_hold | ns | 0.1715 |  |  | at least 0 | met | stock OpenROAD flow, sky130hd |
-| ccia_booster_stability | deg | 71.25 | 69.62 | 75.4 | at least 60 | met | schematic, integ1_core extracted |
+| logic_setup | ns | 805.6 |  |  | at least 0 | met | stock OpenROAD flow, sky130hd |
+| logic_hold | ns | 0.1586 |  |  | at least 0 | met | stock OpenROAD flow, sky130hd |
+| ccia_booster_stability | deg | 71.2 | 70.44 | 75.79 | at least 60 | met | schematic, integ1_core extracted |
 | chop_timing | edges | 0 | 0 | 0 | at most 0 | met | schematic |
-| bias_monitor_matching | % | -1.939 to 1.24 (10 samples) |  |  | -3 to 3 | met | schematic |
-| settling_gain | % | -0.0061 | -0.006 | -0.0347 | -0.1 to 0.1 | met | schematic, integ1_core extracted |
-| settling_ripple | mV | -0.0146 | 0.0041 | -0.5351 | -300 to 300 | met | schematic, integ1_core extracted |
-| integrator1_common_mode | mV | -9.606 | -9.279 | -11.01 | -20 to 20 | met | schematic, integ1_core extracted |
-| integrator2_common_mode | mV | -6.901 | -4.73 | -9.807 | -20 to 20 | met | schematic, integ1_core extracted |
-| model_resolution_matching | bits | 15.37 to 15.5 (10 samples) |  |  | at least 14.5 | met | model, block runs on schematic, integ1_core extracted |
-| model_ripple | mV | -171.1 to 82.91 (10 samples) |  |  | -300 to 300 | met | model, block runs on schematic, integ1_core extracted |
+| bias_monitor_matching | % | -0.238 to 0.658 (10 samples) | -0.2958 to 1.173 (10 samples) |  | -3 to 3 | met | schematic |
+| settling_gain | % | -0.0058 | -0.0061 | -0.0355 | -0.1 to 0.1 | met | schematic, integ1_core extracted |
+| settling_ripple | mV | 0.2332 | 0.6425 | -0.1765 | -300 to 300 | met | schematic, integ1_core extracted |
+| integrator1_common_mode | mV | -9.633 | -9.312 | -11 | -20 to 20 | met | schematic, integ1_core extracted |
+| integrator2_common_mode | mV | -6.923 | -4.738 | -9.778 | -20 to 20 | met | schematic, integ1_core extracted |
+| model_resolution_matching | bits | 15.69 to 15.76 (10 samples) |  | 15.39 to 15.42 (10 samples) | at least 14.5 | met | model, block runs on schematic, integ1_core extracted |
+| model_ripple | mV | -12.09 to 12.01 (10 samples) |  | -132.3 to 113.3 (10 samples) | -300 to 300 | met | model, block runs on schematic, integ1_core extracted |
+| rrl_difference_gain64 | mV | 0.2531 | 0.4968 | -0.5366 | -30 to 30 | met | schematic |
+| rrl_difference_gain16 | mV | -0.0001 | -0.0002 | -0.0077 | -8 to 8 | met | schematic |
+| rrl_comparator_offset | mV | 2.398e-05 | 9.085e-05 | -2.334e-05 | -2 to 2 | met | schematic |
+| release_signal | steps | 0.0214 | 0.0467 | -0.0332 | -1 to 1 | met | schematic |
+| model_linearity_matching | ppm |  |  | 1.715 to 4.859 (10 samples) | at most 20 | met | model, block runs on schematic, integ1_core extracted |
 | integrator1_stability (drawn core alone) | deg | 88.92 | 88.61 | 89.01 | at least 60 | met | extracted layout |
 
-Rows that the ripple-reduction loop added or changed, from `signoff sim` runs of commit b30e82b or of the commits just before it, on the schematic with the drawn core extracted where a bench holds it:
+The run is slower than the 63.8 minutes of 2bd3fe4. The conversion deck took about 39.5 minutes a corner against 28.4, and the settling deck grew alike, because the ripple DAC's 31 units and 17 reference devices are now separate instances (96 more transistors in every CCIA) and the rest of the circuit changed little. The new `release_signal` bench costs about a minute a corner, and the ripple comparator's block bench, now driven through `drivers_rrl`, about a minute where it took 12 s. Reducing the verification time is the next piece of work.
 
-| Row | Unit | tt | ss_cold | ff_hot | Limit | Run |
-|---|---|---|---|---|---|---|
-| conversion_tt, model_agreement | codes | -0.0667, 0 |  |  | -3 to 3 | `conversion` at tt after the re-timing: D = 1225, result 273, supply 128.6 uA |
-| rrl_difference_gain64 | mV | -0.0005 | -0.0006 | -0.03 | -30 to 30 | `rrl` at each corner (earlier search, inputs shorted in the search frames) |
-| rrl_difference_gain16 | mV | -0.0001 | -0.0002 | -0.0077 | -8 to 8 | the same runs |
-| rrl_comparator_offset | mV | -0.0001 | -0.0001 | 0.0002 | -2 to 2 | `rrl_comparator` at each corner |
-| rrl_comparator samples | mV |  | -0.32 to 0.33 (10 samples) | -0.38 to 0.38 (10 samples) | -2 to 2 | `make mismatch` |
-| noise | nV/rtHz | 17.22 |  | 18.64 | at most 30 | `noise` with the balanced operating point |
-| noise samples | nV/rtHz |  |  | 17.95 to 19.11 (10 samples) | at most 30 | `make mismatch` |
-| bias_monitor_matching | % |  | -0.94 to 0.83 (10 samples, sigma 0.62) |  | -3 to 3 | `monitor` over samples |
-| model_resolution_matching | bits | 15.42 to 15.60 (10 samples) |  | 15.08 to 15.41 (10 samples) | at least 14.5 | `model` over samples, before the step deck ran at its own DAC code |
-| model_ripple | mV | -12.75 to 8.08 (10 samples) |  | -114.1 to 103.1 (10 samples) | -300 to 300 | the same runs |
-| model_linearity_matching | ppm |  |  | 1.6 to 3.4 (10 samples) | at most 20 | the same runs |
-| resolution | bits |  |  | 15.40 | at least 14.5 | `model` at ff_hot on b30e82b's step deck |
-
-What was not run in CI: the crossed corners, the full-scale conversions, the ripple estimate and the mismatch samples at ss_cold and ff_hot, which are make targets with records of their own (see Getting started). The samples of the `rrl` bench and of the ripple comparator are in `make mismatch` rather than in CI, because an `rrl` run takes about 8 minutes on one thread. `make mismatch` was last run for the ripple comparator, monitor and noise benches only, so the offset samples at ss_cold and the `rrl` samples at ss_cold and ff_hot with the final search were not run. The crossed corners and the full-scale conversions were not run again on the design with the ripple-reduction loop. The controller's flow is judged by its own reports at its slow and fast corners, not by a sign-off of its layout.
+What was not run in CI: the crossed corners, the full-scale conversions, the ripple through a long conversion and the mismatch samples at ss_cold and ff_hot, which are make targets with records of their own (see Getting started). `make ripple` ran at ff_hot and 1.9 V only, at zero difference on commit 19203fb and at +9.0 mV on 503ad64 (ten samples each, record "Chopper ripple through a conversion of N = 4096"). Every sample stayed within 33 mV over the 2 ms after the release, where the design before the input tie reached 552 mV, but for three samples of each the record cannot tell the final value, so its verdict is open (signoff/pending). `make mismatch` was not run on this design, and its record still holds the earlier design's ripple comparator, monitor and noise samples. The crossed corners and the full-scale conversions were not run again on the design with the ripple-reduction loop. The controller's flow is judged by its own reports at its slow and fast corners, not by a sign-off of its layout.
 
 ## Getting started
 
@@ -77,7 +67,7 @@ Run a 64-cycle transistor-level conversion of +10.0 mV at gain 16 at the typical
 make sim
 ```
 
-Run the tests, which are the project's own unit tests followed by the whole sign-off (28 minutes on 8 cores in the run above):
+Run the tests, which are the project's own unit tests followed by the whole sign-off (89 minutes on 8 cores in the run above):
 
 ```
 make test

@@ -97,40 +97,45 @@ The loop runs in every mode, because the CCIA does. The comparator samples on 0.
 
 ## Results
 
-The table gives every row of the specification and the project's own rows at tt, ss_cold and ff_hot. The figures come from one CI run (`.ci/run` on a clean clone of commit b68ebd9, which ended SIGNOFF PASS for both configurations). That run came before the ripple-reduction loop. With the loop, `signoff sim` runs of the `rrl` bench left a window-end difference within 0.03 mV at gain 64 and 0.008 mV at gain 16 after the search at every corner without mismatch, the ripple comparator's offset over ten samples stayed within 0.38 mV at ss_cold and ff_hot, the conversion at tt still gave D = 1225 and the result 273 with 128.6 uA of supply current, and `make ripple` put the worst of ten samples at ff_hot at 58.9 mV at the end of an N = 1,024 conversion. The From column says where each figure comes from: the transistor schematics with the first-integrator core extracted from its layout, the schematics alone, the extracted core on its own, the model with its parameters from block runs on those netlists, the RTL in Icarus, or the stock OpenROAD flow. Rows with samples give the range over ten fixed-seed mismatch samples at tt. Each row's conditions are those of the specification's row of the same name.
+The table gives every row of the specification and the project's own rows at tt, ss_cold and ff_hot. The figures come from one CI run, `.ci/run` on a clean clone of commit 07d1ff4, which ended SIGNOFF PASS for both configurations (33 of 33 rows of the whole design and its three planted faults, and the drawn core's own checks). The ripple loop's longer records are in the README and in the open items. The From column says where each figure comes from: the transistor schematics with the first-integrator core extracted from its layout, the schematics alone, the extracted core on its own, the model with its parameters from block runs on those netlists, the RTL in Icarus, or the stock OpenROAD flow. Rows with samples give the range over ten fixed-seed mismatch samples. Each row's conditions are those of the specification's row of the same name.
 
 | Row | Unit | tt | ss_cold | ff_hot | Limit | Status | From |
 |---|---|---|---|---|---|---|---|
 | conversion_tt | codes | -0.0667 |  |  | -3 to 3 | met | schematic, integ1_core extracted |
 | conversion | codes | -0.0667 | -0.0667 | -0.0667 | -3 to 3 | met | schematic, integ1_core extracted |
-| settling | % | 0.00066 | 0.00477 | 0.00052 | at most 0.1 | met | schematic, integ1_core extracted |
-| noise | nV/rtHz | 17.27 | 17.3 | 18.64 | at most 30 | met | schematic |
-| offset | uV | -23.46 to 39.94 (10 samples) |  |  | -50 to 50 | met | schematic, integ1_core extracted |
-| bias_monitor | % | -0.4621 | -0.704 | 0.3725 | -3 to 3 | met | schematic |
-| supply_current | uA | 124.9 |  |  | at most 230 | met | schematic, integ1_core extracted |
-| ccia_stability | deg | 85.02 | 86.55 | 83 | at least 60 | met | schematic, integ1_core extracted |
-| ccia_cm_stability | deg | 72.11 | 79.46 | 63.83 | at least 45 | met | schematic, integ1_core extracted |
+| settling | % | 0.00075 | 0.00286 | 0.00042 | at most 0.1 | met | schematic, integ1_core extracted |
+| noise | nV/rtHz | 17.22 | 17.39 | 18.64 | at most 30 | met | schematic |
+| offset | uV | -14.2 to 25.47 (10 samples) |  |  | -50 to 50 | met | schematic, integ1_core extracted |
+| bias_monitor | % | -0.1531 | 0.3512 | 0.1618 | -3 to 3 | met | schematic |
+| supply_current | uA | 128.6 |  |  | at most 230 | met | schematic, integ1_core extracted |
+| ccia_stability | deg | 84.92 | 86.67 | 82.98 | at least 60 | met | schematic, integ1_core extracted |
+| ccia_cm_stability | deg | 71.95 | 79.7 | 63.8 | at least 45 | met | schematic, integ1_core extracted |
 | integrator1_stability | deg | 88.92 | 88.61 | 89.01 | at least 60 | met | schematic, integ1_core extracted |
 | integrator2_stability | deg | 91.56 | 99.09 | 90.48 | at least 60 | met | schematic, integ1_core extracted |
-| bias_startup | us | 0.2562 | 0.266 | 0.2581 | at most 20 | met | schematic |
-| resolution | bits | 15.73 | 15.98 | 15.38 | at least 14.5 | met | model, block runs on schematic, integ1_core extracted |
-| resolution_stretch | bits | 15.73 | 15.98 | 15.38 | at least 16 | stretch, gates nothing | model, block runs on schematic, integ1_core extracted |
-| linearity_stretch | ppm | 3.43 | 3.43 | 1.858 | at most 20 | stretch, gates nothing | model, block runs on schematic, integ1_core extracted |
+| bias_startup | us | 0.251 | 0.2532 | 0.2553 | at most 20 | met | schematic |
+| resolution | bits | 15.73 | 15.98 | 15.41 | at least 14.5 | met | model, block runs on schematic, integ1_core extracted |
+| resolution_stretch | bits | 15.73 | 15.98 | 15.41 | at least 16 | stretch, gates nothing | model, block runs on schematic, integ1_core extracted |
+| linearity_stretch | ppm | 5.716 | 2.858 | 3.001 | at most 20 | stretch, gates nothing | model, block runs on schematic, integ1_core extracted |
 | model_agreement | codes | 0 | 0 | 0 | -3 to 3 | met | model against schematic, integ1_core extracted |
 | logic_bench | checks | 0 |  |  | at most 0 | met | RTL in Icarus |
 | logic_reset | outputs | 0 |  |  | at most 0 | met | RTL in Icarus |
 | logic_routing | violations | 0 |  |  | at most 0 | met | stock OpenROAD flow, sky130hd |
-| logic_setup | ns | 804.8 |  |  | at least 0 | met | stock OpenROAD flow, sky130hd |
-| logic_hold | ns | 0.1715 |  |  | at least 0 | met | stock OpenROAD flow, sky130hd |
-| ccia_booster_stability | deg | 71.25 | 69.62 | 75.4 | at least 60 | met | schematic, integ1_core extracted |
+| logic_setup | ns | 805.6 |  |  | at least 0 | met | stock OpenROAD flow, sky130hd |
+| logic_hold | ns | 0.1586 |  |  | at least 0 | met | stock OpenROAD flow, sky130hd |
+| ccia_booster_stability | deg | 71.2 | 70.44 | 75.79 | at least 60 | met | schematic, integ1_core extracted |
 | chop_timing | edges | 0 | 0 | 0 | at most 0 | met | schematic |
-| bias_monitor_matching | % | -1.939 to 1.24 (10 samples) |  |  | -3 to 3 | met | schematic |
-| settling_gain | % | -0.0061 | -0.006 | -0.0347 | -0.1 to 0.1 | met | schematic, integ1_core extracted |
-| settling_ripple | mV | -0.0146 | 0.0041 | -0.5351 | -300 to 300 | met | schematic, integ1_core extracted |
-| integrator1_common_mode | mV | -9.606 | -9.279 | -11.01 | -20 to 20 | met | schematic, integ1_core extracted |
-| integrator2_common_mode | mV | -6.901 | -4.73 | -9.807 | -20 to 20 | met | schematic, integ1_core extracted |
-| model_resolution_matching | bits | 15.37 to 15.5 (10 samples) |  |  | at least 14.5 | met | model, block runs on schematic, integ1_core extracted |
-| model_ripple | mV | -171.1 to 82.91 (10 samples) |  |  | -300 to 300 | met | model, block runs on schematic, integ1_core extracted |
+| bias_monitor_matching | % | -0.238 to 0.658 (10 samples) | -0.2958 to 1.173 (10 samples) |  | -3 to 3 | met | schematic |
+| settling_gain | % | -0.0058 | -0.0061 | -0.0355 | -0.1 to 0.1 | met | schematic, integ1_core extracted |
+| settling_ripple | mV | 0.2332 | 0.6425 | -0.1765 | -300 to 300 | met | schematic, integ1_core extracted |
+| integrator1_common_mode | mV | -9.633 | -9.312 | -11 | -20 to 20 | met | schematic, integ1_core extracted |
+| integrator2_common_mode | mV | -6.923 | -4.738 | -9.778 | -20 to 20 | met | schematic, integ1_core extracted |
+| model_resolution_matching | bits | 15.69 to 15.76 (10 samples) |  | 15.39 to 15.42 (10 samples) | at least 14.5 | met | model, block runs on schematic, integ1_core extracted |
+| model_ripple | mV | -12.09 to 12.01 (10 samples) |  | -132.3 to 113.3 (10 samples) | -300 to 300 | met | model, block runs on schematic, integ1_core extracted |
+| rrl_difference_gain64 | mV | 0.2531 | 0.4968 | -0.5366 | -30 to 30 | met | schematic |
+| rrl_difference_gain16 | mV | -0.0001 | -0.0002 | -0.0077 | -8 to 8 | met | schematic |
+| rrl_comparator_offset | mV | 2.398e-05 | 9.085e-05 | -2.334e-05 | -2 to 2 | met | schematic |
+| release_signal | steps | 0.0214 | 0.0467 | -0.0332 | -1 to 1 | met | schematic |
+| model_linearity_matching | ppm |  |  | 1.715 to 4.859 (10 samples) | at most 20 | met | model, block runs on schematic, integ1_core extracted |
 | integrator1_stability (drawn core alone) | deg | 88.92 | 88.61 | 89.01 | at least 60 | met | extracted layout |
 
 ## Curves
