@@ -67,10 +67,14 @@ def fit_growth(times, differences, tau):
     return final + slope, final
 
 
+def grown(start, final, tau, seconds):
+    """The first-order growth from start towards final with time constant tau, a time after the release."""
+    return final + (start - final) * math.exp(-finite("time", seconds) / tau)
+
+
 def extrapolate(times, differences, tau, seconds=CONVERSION_SECONDS):
     """The window-end difference at a later time, from the fitted growth."""
-    start, final = fit_growth(times, differences, tau)
-    return final + (start - final) * math.exp(-finite("time", seconds) / tau)
+    return grown(*fit_growth(times, differences, tau), tau, seconds)
 
 
 # time constants tried by the free fit, from a third of R C up to this many record lengths
@@ -93,8 +97,7 @@ def fit_time_constant(times, differences, shortest):
     for step in range(FIT_STEPS + 1):
         tau = shortest * (longest / shortest) ** (step / FIT_STEPS)
         start, final = fit_growth(times, differences, tau)
-        error = sum((final + (start - final) * math.exp(-time / tau) - value) ** 2
-                    for time, value in zip(times, differences))
+        error = sum((grown(start, final, tau, time) - value) ** 2 for time, value in zip(times, differences))
         if best is None or error < best[0]:
             best = (error, step, tau, start, final)
     error, step, tau, start, final = best
@@ -114,7 +117,7 @@ def end_value(times, differences, tau, seconds=CONVERSION_SECONDS):
     if fitted is None:
         return None, None, None
     fit_tau, start, final, misfit = fitted
-    with_fit = final + (start - final) * math.exp(-finite("time", seconds) / fit_tau)
+    with_fit = grown(start, final, fit_tau, seconds)
     return (with_rc if abs(with_rc) > abs(with_fit) else with_fit), fit_tau, misfit
 
 
@@ -226,7 +229,7 @@ def section(condition, signal, tau, tau_error, samples, samples_error):
         lines += ["", f"The worst sample, {worst_name}, against the time from the release, with its fitted growth:", "",
                   "| Time (ms) | Difference (mV) | Fitted (mV) |", "|---|---|---|"]
         for time, difference in zip(times, differences):
-            fitted = final + (start - final) * math.exp(-time / fit_tau)
+            fitted = grown(start, final, fit_tau, time)
             lines.append(f"| {1e3 * time:.3f} | {1e3 * difference:.4g} | {1e3 * fitted:.4g} |")
     lines += ["", verdict if verdict.startswith("inside") else f"**{verdict}**", ""]
     return lines, verdict

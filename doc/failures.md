@@ -141,4 +141,4 @@ With the tie drawn as the input short (2 um NMOS and 4 um PMOS), the bridge's di
 In a search frame the CCIA reset ended at tick 8 and the series switches closed at tick 10, so the ripple comparator's first sample, at the end of tick 15, came 5 ticks after the inputs connected, where the release frame gives 13. With +9.0 mV on the bridge at ss_cold the output had not settled, and the search ended at code 2 with 21.2 mV left in the release frame at gain 64, where zero input ends at code 0. The series switches also opened on the edge that took the second sample. A search frame now resets the CCIA and ties its inputs on ticks 0 and 1, closes the series switches at tick 3 and keeps them closed to the end of tick 31, so both samples come 12 ticks or more after the connection. The controller reads the comparator at tick 1 instead of tick 2, so that the new trial code is applied while the reset still holds. The controller closes the input tie only a tick after the series switches open, and the reverse, so after a search frame the tie closes at tick 1. The `rrl` bench now searches at gain 64 with +9.0 mV on the bridge and ends at code 0 with 0.50 mV left at ss_cold and -0.54 mV at ff_hot (schematic, `signoff sim` of `rrl` at each corner).
 
 ## Ripple comparator's auto-zero closed before its hold opened
-The comparator needs the fall of smp to open its hold switches before smpb, rising, closes the auto-zero switches, but `pair` raises its complement one inverter ahead of the true output. Short scratch copies of the comparator's block bench with the drivers put the rise of rsmpb 0.49, 0.52 and 0.33 ns ahead of the fall of rsmp at half the supply at tt, ss_cold and ff_hot. The driver of rsmp is now a `lagging_pair`, which takes the complement from its first inverter through a delay stage, and the block bench drives the comparator through the drivers cell instead of ideal complements. The `rrl_comparator` runs at tt, ss_cold and ff_hot on the schematic then gave `smp_lead_ns` of 3.15, 3.79 and 2.91 ns, and smp was down to a tenth of the supply 3.07, 3.72 and 2.84 ns before smpb left it (`smp_clear_ns`). Over the ten fixed-seed samples at ff_hot the lead stayed within 2.87 to 2.95 ns. The whole drivers cell added about 250 transistors to the bench, so a run at tt took about 3.5 minutes instead of 12 s, and every model run holds the same block run. The comparator's three phase drivers are now a cell of their own inside the drivers' file, `drivers_rrl`, which the bench drives alone, and the lead at tt read 3.15 ns again.
+The comparator needs the fall of smp to open its hold switches before smpb, rising, closes the auto-zero switches, but `pair` raises its complement one inverter ahead of the true output. Short scratch copies of the comparator's block bench with the drivers put the rise of rsmpb 0.49, 0.52 and 0.33 ns ahead of the fall of rsmp at half the supply at tt, ss_cold and ff_hot. The driver of rsmp is now a `drivers_lagging_pair`, which takes the complement from its first inverter through a delay stage, and the block bench drives the comparator through the drivers cell instead of ideal complements. The `rrl_comparator` runs at tt, ss_cold and ff_hot on the schematic then gave `smp_lead_ns` of 3.15, 3.79 and 2.91 ns, and smp was down to a tenth of the supply 3.07, 3.72 and 2.84 ns before smpb left it (`smp_clear_ns`). Over the ten fixed-seed samples at ff_hot the lead stayed within 2.87 to 2.95 ns. The whole drivers cell added about 250 transistors to the bench, so a run at tt took about 3.5 minutes instead of 12 s, and every model run holds the same block run. The comparator's three phase drivers are now a cell of their own inside the drivers' file, `drivers_rrl`, which the bench drives alone, and the lead at tt read 3.15 ns again.
