@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. A second reading of the plan added S1 and S2. The first landing was then read as a designer would, which gave C1 to C6, and a last reading of the remaining work gave W1 to W5. With every row of the specification met, the additions (the ripple-reduction loop, system chopping, the impedance-boosting loop and the blocks still to draw) were reviewed the same way, which gave X1 to X5 and, on the work that builds them, Y1 to Y5. The ripple-reduction loop as built was then read with cases that no bench ran, which gave Z1 to Z5, and a reading of the repairs gave V1 to V5. The rows of the parts built so far are given here. Each row gives the case that failed, its severity, the fix, and the test or run that now covers it. Where a figure is still unmet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. A second reading of the plan added S1 and S2. The first landing was then read as a designer would, which gave C1 to C6, and a last reading of the remaining work gave W1 to W5. With every row of the specification met, the additions (the ripple-reduction loop, system chopping, the impedance-boosting loop and the blocks still to draw) were reviewed the same way, which gave X1 to X5 and, on the work that builds them, Y1 to Y5. The ripple-reduction loop as built was then read with cases that no bench ran, which gave Z1 to Z5, and a reading of the repairs gave V1 to V5. A reading of the test pins in normal operation gave T1. The rows of the parts built so far are given here. Each row gives the case that failed, its severity, the fix, and the test or run that now covers it. Where a figure is still unmet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - major
      - Each comparator sample comes 12 ticks or more after the inputs connect in both frames, and the datasheet gives both frames' ticks.
      - ``logic``, as for Z2.
+   * - T1
+     - In modes 00 and 01, ATP open or at VDDA leaks through its bypass switch into VOP; conversions fail at 125 C.
+     - major
+     - Documented: ATP and ATN held near VCM.
+     - No bench; whole-circuit benches tie both to the bridge.

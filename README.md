@@ -12,15 +12,15 @@ hipsi_ctrl (SystemVerilog, Verilator in ngspice) -> drivers (transistors) -> pha
 
 ## Results
 
-The table gives each row of the specification and the project's own rows from the design review, with its figure at each corner. It comes from one run of `.ci/run` on a clean clone of commit 07d1ff4 with 8 cores and an empty HOME, which took 89 minutes of wall time and 609 CPU-minutes (`time bash .ci/run`, real and user plus sys), and was made from the two configurations' `spec/values.csv` by `python3 -m hipsi.results`. It ended SIGNOFF PASS for both configurations: the drawn core's own (DRC, LVS, extraction, its loop's margin and its layout fault) and the whole design's (33 of 33 rows and its three faults), with 261 unit tests passed. The first-integrator core is drawn, and every bench that holds it simulates its capacitance extraction inside the whole circuit, the model's block runs among them. The other blocks are schematics with estimated wire loads. The 64-cycle conversion of +10.0 mV at gain 16 gave D = 1225 and the 11-bit result 273 at all three corners, and the model, from its own block runs at each corner, gave the same result.
+The table gives each row of the specification and the project's own rows from the design review, with its figure at each corner. It comes from one run of `.ci/run` on a clean clone of commit 07d1ff4 with 8 cores and an empty HOME, which took 89 minutes of wall time and 609 CPU-minutes (`time bash .ci/run`, real and user plus sys), and was made from the two configurations' `spec/values.csv` by `python3 -m hipsi.results`, but for the offset row's status and the settling row's windows, which are written by hand. It ended SIGNOFF PASS for both configurations: the drawn core's own (DRC, LVS, extraction, its loop's margin and its layout fault) and the whole design's (33 of 33 rows and its three faults), with 261 unit tests passed. The first-integrator core is drawn, and every bench that holds it simulates its capacitance extraction inside the whole circuit, the model's block runs among them. The other blocks are schematics with estimated wire loads. The 64-cycle conversion of +10.0 mV at gain 16 gave D = 1225 and the 11-bit result 273 at all three corners, and the model, from its own block runs at each corner, gave the same result.
 
 | Row | Unit | tt | ss_cold | ff_hot | Limit | Status | From |
 |---|---|---|---|---|---|---|---|
 | conversion_tt | codes | -0.0667 |  |  | -3 to 3 | met | schematic, integ1_core extracted |
 | conversion | codes | -0.0667 | -0.0667 | -0.0667 | -3 to 3 | met | schematic, integ1_core extracted |
-| settling | % | 0.00075 | 0.00286 | 0.00042 | at most 0.1 | met | schematic, integ1_core extracted |
+| settling | % | 0.00075 | 0.00286 | 0.00042 | at most 0.1 | met | schematic, integ1_core extracted; the two windows of the second frame after the release |
 | noise | nV/rtHz | 17.22 | 17.39 | 18.64 | at most 30 | met | schematic |
-| offset | uV | -14.2 to 25.47 (10 samples) |  |  | -50 to 50 | met | schematic, integ1_core extracted |
+| offset | uV | -14.2 to 25.47 (10 samples) |  |  | -50 to 50 | met at tt, fails at ss_cold over mismatch samples, outside CI | schematic, integ1_core extracted |
 | bias_monitor | % | -0.1531 | 0.3512 | 0.1618 | -3 to 3 | met | schematic |
 | supply_current | uA | 128.6 |  |  | at most 230 | met | schematic, integ1_core extracted |
 | ccia_stability | deg | 84.92 | 86.67 | 82.98 | at least 60 | met | schematic, integ1_core extracted |
@@ -113,7 +113,7 @@ The datasheet, `doc/datasheet.md`, is the user guide for integrating hipsi: its 
 | VDDA, VSSA | supply | 1.8 V, 1.7 to 1.9 V |
 | INP, INN | analog input | Bridge output, common mode near VDDA/2 |
 | VREFP, VREFN | analog input | 1.2 V and 0.6 V. VCM = 0.9 V is their midpoint |
-| ATP, ATN | analog test | Modulator input in CCIA bypass. ATP carries the bias-monitor current in mode 11 |
+| ATP, ATN | analog test | Modulator input in CCIA bypass. ATP carries the bias-monitor current in mode 11. In modes 00 and 01 both must be held near VCM (the benches tie each through 10 kOhm to one side of the bridge): left open or tied to VDDA, they make conversions fail at 125 C |
 | CLK | digital input | 983.04 kHz master clock |
 | RST_N, EN | digital input | Reset and enable. RST_N must be low while VDDA ramps |
 | GAIN | digital input | 0 for gain 16, 1 for gain 64 |

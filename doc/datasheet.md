@@ -17,7 +17,7 @@ hipsi_ctrl -> phase drivers -> every switch;  BS -> hipsi_ctrl -> CODE, DRDY
 | VDDA, VSSA | supply | 1.8 V, 1.7 to 1.9 V |
 | INP, INN | analog input | Bridge output, common mode near VDDA/2 |
 | VREFP, VREFN | analog input | 1.2 V and 0.6 V. VCM = 0.9 V is their midpoint, taken by an internal divider |
-| ATP, ATN | analog test | Modulator input in CCIA bypass. ATP carries the bias-monitor current in mode 11 |
+| ATP, ATN | analog test | Modulator input in CCIA bypass. ATP carries the bias-monitor current in mode 11. In modes 00 and 01 both must be held near VCM (the benches tie each through 10 kOhm to one side of the bridge): left open or tied to VDDA, they make conversions fail at 125 C |
 | CLK | digital input | 983.04 kHz master clock |
 | RST_N, EN | digital input | Reset (active low) and enable. RST_N must be low while VDDA ramps |
 | GAIN | digital input | 0 for gain 16, 1 for gain 64 |
@@ -52,9 +52,11 @@ x = 1.5 (4 D / (N (N + 1)) - 1),
 
 where x = 1 is +0.6 V differential at the modulator input. The bridge voltage is 0.6 x / G at a CCIA gain G, so the input span is plus and minus 9.375 mV at gain 64 and plus and minus 37.5 mV at gain 16. The 11-bit result round(1024 x) puts that span on plus and minus 1024. For example, +10.0 mV at gain 16 with N = 64 gives D = 1225 and the result 273.
 
+In modes 00 and 01 hold ATP and ATN near VCM, as the benches do by tying each through 10 kOhm to one side of the bridge. With MON low the bias monitor's off switch leaks into ATP, so ATP left open rises towards VDDA, and the off switch that connects ATP to CS1 and CS2 in bypass then leaks into the CCIA output. Left open or tied to VDDA, the test pins make conversions fail at 125 C.
+
 ## Power-up and reset
 
-Hold RST_N low while VDDA ramps. RST_N low forces the CCIA reset through the phase drivers without the controller, and clears the controller. The bias starts within 0.3 us of EN rising or of VDDA reaching 95 % of its final value.
+Hold RST_N low while VDDA ramps. RST_N low forces the CCIA reset through the phase drivers without the controller, and clears the controller. At tt, ss_cold and ff_hot the bias starts within 0.3 us of EN rising or of VDDA reaching 95 % of its final value. With slow transistors at 125 C and 1.7 V it takes longer.
 
 A release of RST_N, a rise of EN or a change of GAIN, MODE or LEN starts this sequence:
 
@@ -97,15 +99,15 @@ The loop runs in every mode, because the CCIA does. The comparator samples on 0.
 
 ## Results
 
-The table gives every row of the specification and the project's own rows at tt, ss_cold and ff_hot. The figures come from one CI run, `.ci/run` on a clean clone of commit 07d1ff4, which ended SIGNOFF PASS for both configurations (33 of 33 rows of the whole design and its three planted faults, and the drawn core's own checks). The ripple loop's longer records are in the README and in the open items. The From column says where each figure comes from: the transistor schematics with the first-integrator core extracted from its layout, the schematics alone, the extracted core on its own, the model with its parameters from block runs on those netlists, the RTL in Icarus, or the stock OpenROAD flow. Rows with samples give the range over ten fixed-seed mismatch samples. Each row's conditions are those of the specification's row of the same name.
+The table gives every row of the specification and the project's own rows at tt, ss_cold and ff_hot. The figures come from one CI run, `.ci/run` on a clean clone of commit 07d1ff4, which ended SIGNOFF PASS for both configurations (33 of 33 rows of the whole design and its three planted faults, and the drawn core's own checks). The ripple loop's longer records are in the README and in the open items. The From column says where each figure comes from: the transistor schematics with the first-integrator core extracted from its layout, the schematics alone, the extracted core on its own, the model with its parameters from block runs on those netlists, the RTL in Icarus, or the stock OpenROAD flow. Rows with samples give the range over ten fixed-seed mismatch samples. Each row's conditions are those of the specification's row of the same name, except where the row says otherwise.
 
 | Row | Unit | tt | ss_cold | ff_hot | Limit | Status | From |
 |---|---|---|---|---|---|---|---|
 | conversion_tt | codes | -0.0667 |  |  | -3 to 3 | met | schematic, integ1_core extracted |
 | conversion | codes | -0.0667 | -0.0667 | -0.0667 | -3 to 3 | met | schematic, integ1_core extracted |
-| settling | % | 0.00075 | 0.00286 | 0.00042 | at most 0.1 | met | schematic, integ1_core extracted |
+| settling | % | 0.00075 | 0.00286 | 0.00042 | at most 0.1 | met | schematic, integ1_core extracted; the two windows of the second frame after the release |
 | noise | nV/rtHz | 17.22 | 17.39 | 18.64 | at most 30 | met | schematic |
-| offset | uV | -14.2 to 25.47 (10 samples) |  |  | -50 to 50 | met | schematic, integ1_core extracted |
+| offset | uV | -14.2 to 25.47 (10 samples) |  |  | -50 to 50 | met at tt, fails at ss_cold over mismatch samples, outside CI | schematic, integ1_core extracted |
 | bias_monitor | % | -0.1531 | 0.3512 | 0.1618 | -3 to 3 | met | schematic |
 | supply_current | uA | 128.6 |  |  | at most 230 | met | schematic, integ1_core extracted |
 | ccia_stability | deg | 84.92 | 86.67 | 82.98 | at least 60 | met | schematic, integ1_core extracted |
@@ -170,7 +172,7 @@ Each mode is selected with MODE[1:0] and takes effect through the reset sequence
 ### Mode 01, inputs shorted
 1. Leave the bridge connected. The series switches disconnect INP and INN, and the CH1 inputs are tied to VCM.
 2. Run at least 32 conversions at gain 64 and the LEN under test.
-3. The mean of the decoded inputs is the CCIA's residual offset (within 50 uV), and their standard deviation is its noise. log2 of 18.75 mV over that deviation is the effective resolution.
+3. The mean of the decoded inputs is the CCIA's residual offset (within 50 uV at tt; at ss_cold it fails that limit over mismatch samples), and their standard deviation is its noise. log2 of 18.75 mV over that deviation is the effective resolution.
 
 ### Mode 10, CCIA bypassed
 1. Drive ATP and ATN differentially around 0.9 V, within plus and minus 0.6 V. CS1 and CS2 sample them in place of the CCIA output, so the source must settle 6 pF within a window of 14 ticks.
