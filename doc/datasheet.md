@@ -52,11 +52,11 @@ x = 1.5 (4 D / (N (N + 1)) - 1),
 
 where x = 1 is +0.6 V differential at the modulator input. The bridge voltage is 0.6 x / G at a CCIA gain G, so the input span is plus and minus 9.375 mV at gain 64 and plus and minus 37.5 mV at gain 16. The 11-bit result round(1024 x) puts that span on plus and minus 1024. For example, +10.0 mV at gain 16 with N = 64 gives D = 1225 and the result 273.
 
-In modes 00 and 01 hold ATP and ATN near VCM, as the benches do by tying each through 10 kOhm to one side of the bridge. With MON low the bias monitor's off switch leaks into ATP, so ATP left open rises towards VDDA, and the off switch that connects ATP to CS1 and CS2 in bypass then leaks into the CCIA output. Left open or tied to VDDA, the test pins make conversions fail at 125 C.
+In modes 00 and 01 ATP and ATN must be held near VCM (see Pins), because left open or tied to VDDA they make conversions fail at 125 C: with MON low the bias monitor's off switch leaks into ATP, so ATP left open rises towards VDDA, and the off switch that connects ATP to CS1 and CS2 in bypass then leaks into the CCIA output.
 
 ## Power-up and reset
 
-Hold RST_N low while VDDA ramps. RST_N low forces the CCIA reset through the phase drivers without the controller, and clears the controller. At tt, ss_cold and ff_hot the bias starts within 0.3 us of EN rising or of VDDA reaching 95 % of its final value. With slow transistors at 125 C and 1.7 V it takes longer.
+Hold RST_N low while VDDA ramps. RST_N low forces the CCIA reset through the phase drivers without the controller, and clears the controller. At tt, ss_cold and ff_hot the bias starts within 0.3 us of EN rising or of VDDA reaching 95 % of its final value. Elsewhere in the specification's ranges it can take longer: with slow transistors at 125 C and 1.7 V, and with fast transistors at 125 C and high resistors and capacitors (record "Crossed corners", made on the design before the ripple-reduction loop).
 
 A release of RST_N, a rise of EN or a change of GAIN, MODE or LEN starts this sequence:
 
